@@ -1,0 +1,3 @@
+* TAP: ntap to VPWR and ptap to VGND, one site
+.subckt TAP VGND VPWR
+.ends TAP

@@ -1,0 +1,158 @@
+Design review
+=============
+
+Each row of the architecture's design review is listed here with the
+project's fix and the test or run that covers it. A row whose part is not
+built yet names that part, and the part stands on ``signoff/pending``
+until it lands. Tests are under ``tests/``; "signoff run" means
+``signoff run signoff/galder.toml`` as CI runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 38
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Hold with inputs at 0 V: a missing keeper is never caught, because
+       an off precharge pfet leaks more than an off lvt stack
+     - serious
+     - Low inputs of the hold vector sit at 0.2 VDD; NCL gates hold with
+       one input at 1
+     - Spec rows ``hold_*`` of the four dynamic cells and the fault
+       ``keeper_removed``. Not built: the dynamic cells, their hold
+       benches and the fault are pending.
+   * - 2
+     - Folding to fingers under 0.42 um, which have no model
+     - serious
+     - Fold picks n with 0.42 <= W / n <= the largest finger, snaps to
+       5 nm within 1% and marks the attempt infeasible when no n fits
+     - ``test_fold.py`` (0.80 against 0.74, the 0.74 nfet against a
+       0.70 attempt, 0.42 and 0.415 fingers); pex of INVX1 in the
+       signoff run
+   * - 3
+     - The flow's buffering, resizing and pin swapping rewrite the hand
+       netlist of the block unnoticed
+     - serious
+     - Every instance dont_touch, no repair steps, pin swapping off
+     - Not built: the routed block, its netlist comparison and its
+       testbench are pending (``galder:routed:run``,
+       ``plan:block:testbench``).
+   * - 4
+     - A whole signoff run of the 24 cases fails whatever the layouts
+     - serious
+     - ``signoff/cases.toml`` runs with ``--only drc,lvs,pex,lef,original``
+       and a project grader fails CI below 20 clean cells
+     - Not built: the cases, their configuration and the grader are
+       pending (``plan:case:01`` to ``24``).
+   * - 5
+     - Euler break count: INVX1's n graph given one break where brute
+       force finds none
+     - serious
+     - A component with 2k odd vertices needs k - 1 breaks; separate
+       components add one each
+     - ``test_order.py`` (one transistor and a series pair give 0, stars
+       with 4 and 6 odd vertices give 1 and 2, two components give 1).
+       The brute-force comparison is pending (``plan:euler:brute_force``).
+   * - 6
+     - One ngspice process per table point breaks the CI budget
+     - serious
+     - One process per cell and corner, sweeping its points in a
+       ``.control`` loop
+     - Not built: the characteriser is pending (``galder:liberty:run``);
+       its time goes into ``doc/ci.rst`` when it lands.
+   * - 7
+     - NULL wave against an unconditional hold-low device: Q never falls
+     - serious
+     - Spec row release
+     - Spec rows ``release_*``. Not built: the NCL cells and their
+       benches are pending.
+   * - 8
+     - A failed synthesis keeps the last good layout, which a planted
+       fault's rebuild then judges
+     - minor
+     - A failed cell exits non-zero and removes its stale GDS, LEF and
+       .mag; sources and committed views are never touched
+     - ``test_write.py`` (a layout that fails every attempt and an
+       unreadable netlist both exit 1 and leave no output of the cell)
+   * - 9
+     - li1 lines 0.24 apart are 0.07 from each other, under the 0.17
+       rule
+     - minor
+     - The li1 grid has a 0.24 step and neighbouring columns never carry
+       different nets at one height; gaps inside a net are filled
+     - drc and abutment of INVX1 and TAP in the signoff run;
+       ``test_route.py`` for the spacing test that each routed cell
+       passes before it is written
+   * - 10
+     - p and n trails chosen apart order the same gates differently and
+       cost columns
+     - minor
+     - The trails of both rows are searched together and scored by
+       columns, then by shared gates
+     - ``test_order.py`` (the two-finger NOR2: 5 columns apart, 4
+       together, every column shared)
+   * - 11
+     - A 0.42/0.15 DAND2X1 keeper switches past the 200 ps contention
+       limit
+     - minor
+     - Keeper L >= 0.3 um
+     - Spec rows ``contention_*``. Not built: DAND2X1 and its bench are
+       pending.
+   * - 12
+     - Dynamic cells are wider than the hs cells of the same function
+     - minor
+     - No area limit; widths are measured and set beside the hs cells
+     - Not built: the dynamic cells and the datasheets are pending
+       (``plan:datasheet:*``).
+   * - 13
+     - Release against an unconditional hold-low is slow at tt and never
+       happens at -40 C
+     - serious
+     - The hold-low path is conditional on the inputs (and RESET_B);
+       release and hold_low run at -40, 25 and 100 C
+     - Spec rows ``release_*`` and ``hold_low_*`` with their
+       temperatures. Not built: the NCL cells are pending.
+   * - 14
+     - Retry shortens a 0.74 um nfet into illegal fingers, and the wider
+       attempt inherits the short diffusion
+     - serious
+     - Shortened widths come from W / n values legal for every device,
+       the p row first; the wider attempt restarts from the tallest rows
+     - ``test_route.py`` (the INVX1 schedule) and ``test_fold.py``
+       (``legal_widths``). A cell that fails its first route and reaches
+       a later attempt comes with the dynamic cells
+       (``plan:retry:first_route_fails``).
+   * - 15
+     - RNCL2W11OF2X1 had no charge-sharing row
+     - serious
+     - RNCL2W11OF2X1 joins the charge_sharing row
+     - Spec rows ``charge_sharing_*_RNCL2W11OF2X1``. Not built: the cell
+       and its bench are pending.
+   * - 16
+     - The hold_low vector asserted reset on RNCL2W11OF2X1
+     - minor
+     - RESET_B = 1 in hold_low
+     - Spec row ``hold_low_RNCL2W11OF2X1``. Not built: pending.
+   * - 17
+     - Model loading takes 8 to 14 s for each ngspice process
+     - minor
+     - The plan quotes 7 to 14 s and the measured time goes into
+       ``doc/ci.rst``
+     - Not built: the characteriser is pending.
+   * - 18
+     - nf=2 or mult=2 would be read at the wrong size
+     - minor
+     - The reader refuses nf and mult other than 1, naming the file and
+       line
+     - ``test_read.py`` (nf=2 and mult=2 fail, nf=1 and mult=1 pass)
+   * - 19
+     - Checked and found sound: the CLK and A swap is caught by logic,
+       a keeper that never lets Z fall fails contention
+     - none
+     - none
+     - The fault ``clk_a_swapped`` and the contention rows. Not built:
+       pending with DAND2X1.

@@ -1,0 +1,180 @@
+Row template
+============
+
+Every Galder cell is one row high and a whole number of ``galder_core``
+sites wide. Gates stand on a 0.48 um column pitch with the diffusion
+contacts half way between them, the n row lies below a middle channel and
+the p row above it, and signals are wired in li1 and met1 on a fixed grid.
+The values below are held in ``tech/template.toml``, which the synthesiser
+reads, and the kit rule that fixes each one is named beside it. Lengths are
+in um, with y measured from the VGND edge of the row and x from the left
+edge of the cell.
+
+Site and rails
+--------------
+
+=====================  ==========================================================
+Item                   Value
+=====================  ==========================================================
+SITE                   ``galder_core``, CLASS CORE, SYMMETRY Y, 0.48 by 3.33,
+                       in ``lef/galder_site.lef``
+Cell width             (gate columns + 2 + extra columns) sites
+VGND rail              met1 from y = -0.24 to 0.24 over li1 from -0.085 to 0.085
+VPWR rail              met1 from y = 3.09 to 3.57 over li1 from 3.245 to 3.415
+met1 rail width        0.48, centred on the row edge
+Rail mcons             0.17 square at x = 0.24 + 0.48k, one a site, on both rails
+=====================  ==========================================================
+
+Both rails run the full width of the cell, so abutted cells join them and
+flipped rows share them.
+
+Routing grid
+------------
+
+==================  ===============================================================
+Item                Value
+==================  ===============================================================
+met1 tracks         horizontal at y = 0.185 + 0.37k for k = 0 to 8; tracks 0 and 8
+                    lie under the rails, tracks 1 to 7 are free
+met1 wire in cell   0.23 wide, so that an mcon is enclosed by 0.03 (m1.4); an mcon
+                    landing is 0.29 long for the 0.06 end enclosure (m1.5)
+li1 grid            vertical lines at x = 0.24k for k = 1 to 2 x sites - 1, with
+                    vertices on met1 tracks 1 to 7; lines are 0.17 wide (li.1)
+li1 exclusion       lines 0.24 apart leave 0.07, under the 0.17 of li.3, so two
+                    neighbouring grid columns never carry different nets at the
+                    same height; gaps under 0.17 within one net are filled
+Gate columns        x = 0.24 + 0.48k for k = 1 to the number of gate columns
+Contact columns     x = 0.48k; a strap of li1 0.17 wide covers the contacts
+Rail drops          li1 from track 1 to VGND and from track 7 to VPWR
+==================  ===============================================================
+
+The contacted gate pitch of the kit is 0.43 (gate 0.15, licon 0.17 and
+0.055 on each side, licon.11), so the 0.48 column pitch leaves 0.08
+between a contact and a gate.
+
+Pins
+----
+
+Signal pins are on li1. Each signal port is given two li1 vertices, one
+above the other on two met1 tracks, where an mcon and a met1 landing fit
+beside every other net of the cell; the landings are kept free while the
+cell is routed. The LEF pin of a signal holds all li1 of its net. The
+power pins VPWR and VGND are the met1 rails, their li1 is listed as OBS,
+and VPB and VNB are given on nwell and pwell. Every other li1 and met1
+shape of the cell is OBS.
+
+Wells and implants
+------------------
+
+==================  =============================================================
+Layer               Extent
+==================  =============================================================
+nwell               y from 1.665 to 3.52, x from -0.19 to width + 0.19
+nsdm                y from -0.19 to 1.665, x from 0 to width
+psdm                y from 1.665 to 3.52, x from 0 to width
+==================  =============================================================
+
+The edge at y = 1.665 is the same for every cell. The wells and implants
+cross the row edges by 0.19, so that flipped rows merge them. The edge
+keeps the p diffusion 0.265 inside the nwell (0.18 needed, difftap.8), the
+n diffusion 0.655 outside it (0.34 needed, difftap.9), and the gate
+contacts 0.285 below the psdm (0.11 needed, licon.9).
+
+Diffusion rows
+--------------
+
+==============================  ======================================
+Item                            Value
+==============================  ======================================
+n row                           from y = 0.27 up, tallest finger 0.74
+p row                           down from y = 3.05, tallest finger 1.12
+Gate poly                       0.15 wide, end caps 0.13 (poly.8), from
+                                y = 0.14 to 3.18
+Diffusion past an end contact   0.145 (0.06 licon enclosure, licon.5c)
+Diffusion past a gate           at least 0.25 (poly.7)
+Break between strips            two empty gate columns (difftap.3)
+==============================  ======================================
+
+A finger narrower than its row sits against the rail side of the row, so
+that the channel stays as tall as the attempt allows. Where two fingers of
+unequal width share a contact, the wider stops 0.25 past its own gate,
+which leaves 0.08 to the poly of the narrower one (poly.4). Diffusion
+contacts are 0.17 square at a 0.34 pitch (licon.2), centred in the room
+that their strap may take: from y = 0.255 to 0.975 in the n row, which
+keeps the strap 0.17 off the VGND rail and 0.155 below a gate pad on the
+neighbouring column, and from y = 1.92 to 3.075 in the p row, which keeps
+it 0.17 off track 4 and off the VPWR rail.
+
+Gate contacts
+-------------
+
+Every gate column has one poly contact on track 3 (y = 1.295). Its licon
+is 0.17 square, the poly pad is 0.27 wide and 0.33 tall (licon.8,
+licon.8a) and the li1 over it is 0.17 wide and 0.33 tall (li.5), from
+y = 1.13 to 1.46. One npc band covers every poly contact of the cell with
+0.1 to spare, from y = 1.11 to 1.48. The contact lies 0.2 above the
+tallest n finger (licon.14) and 0.55 below the tallest p finger (0.235
+needed, licon.9 with psdm.5a).
+
+Attempts
+--------
+
+The synthesiser starts from the tallest rows. If a cell does not route,
+the p row is shortened first and then the n row, each to a largest finger
+that folds every device of that row into fingers of at least 0.42, and
+then the cell is tried one column wider, from the tallest rows again. For
+INVX1 (n 0.74, p 1.12) the attempts are:
+
+=======  ==============  ==============  =============
+Attempt  Largest n       Largest p       Extra columns
+=======  ==============  ==============  =============
+1        0.74            1.12            0
+2        0.74            0.56            0
+3        0.74            1.12            1
+4        0.74            0.56            1
+5        0.74            1.12            2
+6        0.74            0.56            2
+=======  ==============  ==============  =============
+
+A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
+0.42.
+
+lvtn
+----
+
+The kit rules that lvtn shapes will keep are those of the KLayout deck
+and of Magic: width 0.38 (lvtn.1a), spacing 0.38 (lvtn.2), 0.36 from a
+gate of another threshold (lvtn.3a) and 0.415 from one in the source and
+drain direction (lvtn.3b). The template draws no lvtn yet, and the
+synthesiser refuses an lvt or hvt device until it does.
+
+TAP
+---
+
+TAP is one site wide and holds no device. Its pins are VGND and VPWR, and
+its schematic ``cells/TAP.spice`` has only those ports.
+
+=============  ===========================================================
+Shape          Extent
+=============  ===========================================================
+ptap           x from 0.135 to 0.345, y from 0.32 to 1.16, two licons,
+               strapped in li1 down to VGND
+ntap           x from 0.135 to 0.345, y from 2.17 to 3.01, two licons,
+               strapped in li1 up to VPWR
+nsdm           y from -0.19 to 0.19 and from 2.045 to 3.14
+psdm           y from 0.19 to 1.285 and from 3.14 to 3.52
+nwell          as in every cell
+=============  ===========================================================
+
+Tap licons have 0.12 of tap beyond them in y (licon.7). No implant lies
+between y = 1.285 and 2.045, so the corners of the TAP implants stay 0.38
+from the opposite implant of a neighbour (nsdm.1, psdm.1). Two TAPs side
+by side keep their taps 0.27 apart (difftap.3).
+
+Tap spacing in a block
+----------------------
+
+No diffusion may lie more than 15 from a tap of its well (LU.2 and LU.3).
+A block places a TAP at each end of every row and between them at most
+every 28 sites (13.44), which keeps every diffusion of the row within
+13.44 of a tap.

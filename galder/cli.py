@@ -1,0 +1,35 @@
+import argparse
+import sys
+
+from . import synth, write
+from .netlist import SynthError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="galder", description="Galder cell-layout synthesiser")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("synth", help="lay out cells/CELL.spice into build/")
+    one.add_argument("netlists", nargs="+")
+    one.add_argument("--build", default="build")
+    one.add_argument("--backend", choices=("laygo2", "gdstk"), default="laygo2")
+    site = commands.add_parser("site", help="write the SITE LEF")
+    site.add_argument("path")
+    args = parser.parse_args(argv)
+
+    if args.command == "site":
+        write.site_lef(args.path, "galder site")
+        return 0
+    failed = 0
+    for spice in args.netlists:
+        try:
+            result = synth.synthesise(spice, args.build, args.backend)
+        except (SynthError, RuntimeError, OSError) as error:
+            print(f"galder: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{result.name}: {result.sites} sites; {result.attempts[-1]}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+import heapq
+import itertools
+import math
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .fold import Infeasible
+from .place import Shape
+from .template import load
+
+ROUTING_LAYERS = ("li1", "mcon", "met1")
+POWER = ("VGND", "VPWR")
+BODIES = ("VNB", "VPB")
+ROUNDS = 40
+COST = {"li": 1.0, "lih": 1.0, "liv": 1.5, "drop": 1.0, "m1": 2.0, "m1h": 2.0, "m1v": 3.0, "via": 4.0}
+
+
+@dataclass
+class Routed:
+    shapes: list
+    pins: dict  # net: [(column, row)] where an mcon can land
+    rounds: int
+    used: dict = field(default_factory=dict)
+
+
+def spacing():
+    rules = load().rule
+    return {"li1": rules["li1_space"], "met1": rules["met1_space"], "mcon": rules["mcon_space"]}
+
+
+def distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def contains(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and outer[2] >= inner[2] and outer[3] >= inner[3]
+
+
+class Grid:
+    def __init__(self, shapes, sites):
+        self.template = template = load()
+        rules = template.rule
+        self.width = sites * template.site_width
+        self.columns = range(1, 2 * sites)
+        self.rows = template.routing_rows
+        step = template["tracks.li1_step"]
+        li, m1, via = rules["li1_width"] // 2, template["tracks.met1_width"] // 2, rules["mcon"] // 2
+        m1_end = via + rules["met1_enclosure_end"]
+        m1_wire = rules["met1_width"] // 2
+        top, bottom = self.rows[-1], self.rows[0]
+        self.resources, self.edges = {}, defaultdict(list)
+
+        def x(i):
+            return i * step
+
+        def y(j):
+            return template.track_y(j)
+
+        for i in self.columns:
+            for j in self.rows:
+                self.resources[("li", i, j)] = [("li1", (x(i) - li, y(j) - li, x(i) + li, y(j) + li))]
+                self.resources[("m1", i, j)] = [("met1", (x(i) - m1_end, y(j) - m1, x(i) + m1_end, y(j) + m1))]
+                self.resources[("via", i, j)] = [("mcon", (x(i) - via, y(j) - via, x(i) + via, y(j) + via))]
+                self._edge(("li", i, j), ("m1", i, j), ("via", i, j))
+                if i + 1 in self.columns:
+                    self.resources[("lih", i, j)] = [("li1", (x(i), y(j) - li, x(i + 1), y(j) + li))]
+                    self.resources[("m1h", i, j)] = [("met1", (x(i), y(j) - m1, x(i + 1), y(j) + m1))]
+                    self._edge(("li", i, j), ("li", i + 1, j), ("lih", i, j))
+                    self._edge(("m1", i, j), ("m1", i + 1, j), ("m1h", i, j))
+                if j + 1 in self.rows:
+                    self.resources[("liv", i, j)] = [("li1", (x(i) - li, y(j), x(i) + li, y(j + 1)))]
+                    self.resources[("m1v", i, j)] = [("met1", (x(i) - m1_wire, y(j), x(i) + m1_wire, y(j + 1)))]
+                    self._edge(("li", i, j), ("li", i, j + 1), ("liv", i, j))
+                    self._edge(("m1", i, j), ("m1", i, j + 1), ("m1v", i, j))
+            self.resources[("drop", i, "VGND")] = [("li1", (x(i) - li, 0, x(i) + li, y(bottom)))]
+            self.resources[("drop", i, "VPWR")] = [("li1", (x(i) - li, y(top), x(i) + li, template.height))]
+            self._edge(("li", i, bottom), ("rail", "VGND"), ("drop", i, "VGND"))
+            self._edge(("li", i, top), ("rail", "VPWR"), ("drop", i, "VPWR"))
+
+        self.fixed = [shape for shape in shapes if shape.layer in ROUTING_LAYERS and shape.net]
+        self._conflicts()
+
+    def _edge(self, a, b, resource):
+        self.edges[a].append((b, resource))
+        self.edges[b].append((a, resource))
+
+    def _conflicts(self):
+        space = spacing()
+        step = self.template["tracks.li1_step"]
+        buckets = defaultdict(list)
+        for key, rects in self.resources.items():
+            for layer, rect in rects:
+                for bucket in range(rect[0] // step - 1, rect[2] // step + 2):
+                    buckets[bucket].append((key, layer, rect))
+        self.near = defaultdict(set)
+        for key, rects in self.resources.items():
+            for layer, rect in rects:
+                for other, other_layer, other_rect in buckets[(rect[0] + rect[2]) // 2 // step]:
+                    if other != key and other_layer == layer and distance(rect, other_rect) < space[layer]:
+                        self.near[key].add(other)
+        self.fixed_nets = defaultdict(set)
+        self.owner = {}
+        for key, rects in self.resources.items():
+            for layer, rect in rects:
+                for shape in self.fixed:
+                    if shape.layer != layer:
+                        continue
+                    if distance(rect, shape.rect) < space[layer]:
+                        self.fixed_nets[key].add(shape.net)
+                    if contains(shape.rect, rect) and key[0] in ("li", "m1"):
+                        self.owner.setdefault(key, shape.net)
+                        if self.owner[key] != shape.net:
+                            self.owner[key] = None
+
+    def usable(self, key, net):
+        return self.fixed_nets[key] <= {net}
+
+    def terminals(self, net):
+        """Groups of vertices that are already joined: one per fixed shape of the net, and its rail."""
+        groups = []
+        for shape in self.fixed:
+            if shape.net != net or shape.layer != "li1":
+                continue
+            group = {key for key, rects in self.resources.items() if key[0] == "li" and self.owner.get(key) == net
+                     and any(contains(shape.rect, rect) for _, rect in rects)}
+            if shape.rect[1] < 0 or shape.rect[3] > self.template.height:
+                group.add(("rail", net))
+            if group:
+                groups.append(group)
+        merged = []
+        for group in groups:
+            for other in merged:
+                if other & group:
+                    other |= group
+                    break
+            else:
+                merged.append(set(group))
+        return merged
+
+
+class Router:
+    def __init__(self, grid, nets):
+        self.grid = grid
+        self.nets = nets
+        self.history = defaultdict(float)
+        self.used = {}  # net: routed resources, ripped up and routed again each round
+        self.pinned = defaultdict(set)  # net: pin resources that are drawn and never ripped up
+        self.reserved = defaultdict(set)  # net: mcon and met1 landings kept free at its pins, not drawn
+        self.joined = set()  # nets whose pin touches their own shapes
+        self.present = 1.0
+
+    def holders(self, key, net):
+        return {other for other, keys in self.used.items() if other != net and (key in keys or keys & self.grid.near[key])}
+
+    def hard(self, key, net):
+        """Whether a pin of another net rules the resource out."""
+        return any(other != net and (key in keys or keys & self.grid.near[key])
+                   for table in (self.pinned, self.reserved) for other, keys in table.items())
+
+    def cost(self, key, net):
+        kind = key[0]
+        return COST[kind] * (1.0 + self.history[key]) + 10.0 * self.present * len(self.holders(key, net))
+
+    def route_net(self, net, groups):
+        grid = self.grid
+        tree = set(groups[0])
+        claimed = set(vertex for vertex in tree if vertex[0] != "rail") | self.pinned[net]
+        remaining = [set(group) for group in groups[1:]]
+        while remaining:
+            targets = set().union(*remaining)
+            queue = [(0.0, vertex) for vertex in sorted(tree)]
+            heapq.heapify(queue)
+            best, back = {vertex: 0.0 for vertex in tree}, {}
+            reached = None
+            while queue:
+                spent, vertex = heapq.heappop(queue)
+                if spent > best.get(vertex, math.inf):
+                    continue
+                if vertex in targets:
+                    reached = vertex
+                    break
+                for after, resource in grid.edges.get(vertex, []):
+                    if not grid.usable(resource, net) or self.hard(resource, net):
+                        continue
+                    if after[0] != "rail" and (not grid.usable(after, net) or self.hard(after, net)):
+                        continue
+                    if after[0] == "rail" and after[1] != net:
+                        continue
+                    step = self.cost(resource, net)
+                    if after[0] != "rail" and after not in claimed:
+                        step += self.cost(after, net)
+                    total = spent + step
+                    if total < best.get(after, math.inf):
+                        best[after] = total
+                        back[after] = (vertex, resource)
+                        heapq.heappush(queue, (total, after))
+            if reached is None:
+                return None
+            vertex = reached
+            while vertex not in tree:
+                previous, resource = back[vertex]
+                claimed.add(resource)
+                if vertex[0] != "rail":
+                    claimed.add(vertex)
+                tree.add(vertex)
+                vertex = previous
+            for group in [group for group in remaining if reached in group]:
+                tree |= group
+                claimed |= {vertex for vertex in group if vertex[0] != "rail"}
+                remaining.remove(group)
+        return claimed
+
+    def overlaps(self):
+        found = set()
+        for net, keys in self.used.items():
+            for key in keys:
+                if self.holders(key, net):
+                    found.add(key)
+        return found
+
+    def run(self, groups_of):
+        for round_number in range(1, ROUNDS + 1):
+            for net in sorted(groups_of):
+                self.used.pop(net, None)
+                claimed = self.route_net(net, groups_of[net])
+                if claimed is None:
+                    raise Infeasible(f"net {net} has no path on the free tracks")
+                self.used[net] = claimed
+            crossed = self.overlaps()
+            if not crossed:
+                return round_number
+            for key in crossed:
+                self.history[key] += 1.0
+            self.present *= 1.6
+        raise Infeasible(f"nets still cross after {ROUNDS} rounds of rip-up: {', '.join(sorted({net for net, keys in self.used.items() if keys & crossed}))}")
+
+
+def reserve_pins(grid, router, ports):
+    """Give each signal port two li1 vertices, one above the other, with room for an mcon and a met1 landing on each."""
+    pins = {}
+    for net in sorted(port for port in ports if port not in POWER and port not in BODIES):
+        owned = {key for key, owner in grid.owner.items() if owner == net and key[0] == "li"}
+        if not owned:
+            raise Infeasible(f"port {net} has no shape to land a pin on")
+        choices = []
+        for i in grid.columns:
+            for j in grid.rows:
+                pair = [("li", i, j), ("li", i, j + 1)]
+                if j + 1 not in grid.rows:
+                    continue
+                landings = [(kind, i, row) for row in (j, j + 1) for kind in ("via", "m1")]
+                keys = pair + [("liv", i, j)] + landings
+                if not all(grid.usable(key, net) and not router.hard(key, net) for key in keys):
+                    continue
+                added = sum(1 for key in pair if key not in owned)
+                reach = min(abs(i - other[1]) + min(abs(j - other[2]), abs(j + 1 - other[2])) for other in owned)
+                choices.append(((added + 2 * reach, -abs(2 * j + 1 - 8), i, j), pair, landings))
+        if not choices:
+            raise Infeasible(f"pin {net} has no two met1 tracks free to reach it")
+        _, pair, landings = min(choices)
+        router.pinned[net] |= {key for key in pair if key not in owned}
+        if router.pinned[net]:
+            router.pinned[net].add(("liv", pair[0][1], pair[0][2]))
+        if any(key in owned for key in pair):
+            router.joined.add(net)
+        router.reserved[net] |= set(landings)
+        pins[net] = [(key[1], key[2]) for key in pair]
+    return pins
+
+
+def route(shapes, sites, ports):
+    grid = Grid(shapes, sites)
+    nets = sorted({shape.net for shape in grid.fixed if shape.layer == "li1"})
+    router = Router(grid, nets)
+    pins = reserve_pins(grid, router, ports)
+    groups_of = {}
+    for net in nets:
+        groups = grid.terminals(net)
+        if net in POWER and not any(("rail", net) in group for group in groups):
+            groups.append({("rail", net)})
+        if router.pinned[net] and net not in router.joined:
+            groups.append({key for key in router.pinned[net] if key[0] == "li"})
+        if len(groups) > 1:
+            groups_of[net] = groups
+    rounds = router.run(groups_of) if groups_of else 0
+    for net in nets:
+        router.used[net] = router.used.get(net, set()) | router.pinned[net]
+    return Routed(closed(grid, router), pins, rounds, router.used)
+
+
+def too_close(first, second, space):
+    """Whether two sets of polygons (nm) lie less than space apart anywhere, corner to corner included."""
+    reach = space / 2 - 0.5
+    grown = [gdstk.offset(polygons, reach, join="round", tolerance=0.5, precision=0.1) for polygons in (first, second)]
+    return bool(gdstk.boolean(grown[0], grown[1], "and", precision=0.1))
+
+
+def _outline(rect):
+    x0, y0, x1, y1 = rect
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def closed(grid, router):
+    """Each net's wiring with the gaps narrower than the spacing rule filled, since a notch is a violation too."""
+    space = spacing()
+    pieces = defaultdict(list)
+    for shape in grid.fixed:
+        if shape.layer in ("li1", "met1"):
+            pieces[(shape.net, shape.layer)].append(shape.outline)
+    drawn = []
+    for net, keys in sorted(router.used.items()):
+        for key in sorted(keys, key=str):
+            for layer, rect in grid.resources[key]:
+                if layer == "mcon":
+                    drawn.append(Shape(layer, rect, net))
+                else:
+                    pieces[(net, layer)].append(_outline(rect))
+    regions = {}
+    for (net, layer), outlines in sorted(pieces.items()):
+        half = space[layer] / 2
+        union = gdstk.boolean([gdstk.Polygon(points) for points in outlines], [], "or", precision=1)
+        grown = gdstk.offset(union, half, join="miter", use_union=True, precision=1)
+        regions[(net, layer)] = gdstk.offset(grown, -half, join="miter", use_union=True, precision=1)
+    for layer in ("li1", "met1"):
+        nets = sorted(net for net, kind in regions if kind == layer)
+        for first, second in itertools.combinations(nets, 2):
+            if too_close(regions[(first, layer)], regions[(second, layer)], space[layer]):
+                raise Infeasible(f"{layer} of {first} and {second} come closer than {space[layer]} nm")
+    for (net, layer), polygons in sorted(regions.items()):
+        for polygon in polygons:
+            points = tuple((int(round(x)), int(round(y))) for x, y in polygon.points)
+            xs, ys = [x for x, _ in points], [y for _, y in points]
+            drawn.append(Shape(layer, (min(xs), min(ys), max(xs), max(ys)), net, points))
+    return drawn

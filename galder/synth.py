@@ -1,0 +1,173 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import fold, netlist, order, place, route, write
+from .fold import Infeasible
+from .netlist import SynthError
+from .template import ROOT, load
+
+POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+OUTPUTS = (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag"))
+CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP"}
+
+
+@dataclass
+class Options:
+    cell_class: str = "CORE"
+    tap: bool = False
+    extra_columns: int = 2
+    pins: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    name: str
+    sites: int
+    shapes: list
+    labels: list
+    ports: list
+    pins: dict
+    attempts: list
+    gate_area: dict = field(default_factory=dict)
+
+
+def options_for(spice):
+    path = Path(spice).with_suffix(".toml")
+    if not path.is_file():
+        raise SynthError(f"{path}: the options file of {Path(spice).stem} is missing")
+    try:
+        values = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SynthError(f"{path}: {error}") from None
+    cell = values.get("cell", {})
+    unknown = (set(values) - {"cell", "pins"}) | (set(cell) - {"class", "tap", "extra_columns"})
+    if unknown:
+        raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
+    pins = values.get("pins", {})
+    for pin, direction in pins.items():
+        if direction not in ("input", "output"):
+            raise SynthError(f"{path}: pin {pin} must be input or output, not {direction}")
+    kind = cell.get("class", "core")
+    if kind not in CLASSES:
+        raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
+    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins)
+
+
+def schedule(devices, extra_columns):
+    """Tallest diffusion first, then the p row shortened, then the n row; then one column wider, from the top."""
+    template = load()
+    n_widths = fold.legal_widths(devices, "n", template["diffusion.n_max"])
+    p_widths = fold.legal_widths(devices, "p", template["diffusion.p_max"])
+    heights = [(n_widths[0], p) for p in p_widths] + [(n, p_widths[-1]) for n in n_widths[1:]]
+    return [place.Attempt(n, p, extra) for extra in range(extra_columns + 1) for n, p in heights]
+
+
+def layout_cell(circuit, options, backend="laygo2"):
+    ports = circuit.ports
+    if options.tap:
+        placement = place.plan_tap(circuit.name)
+        shapes = place.draw(placement, backend)
+        return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
+    attempts = []
+    for attempt in schedule(circuit.devices, options.extra_columns):
+        try:
+            fingers = fold.fold(circuit.devices, attempt.largest_n, attempt.largest_p)
+            columns = order.order(fingers)
+            if columns is None:
+                raise Infeasible("no column order aligns the two rows")
+            placement = place.plan(circuit.name, columns, attempt, set(ports))
+            shapes = place.draw(placement, backend)
+            routed = route.route(shapes, placement.sites, ports)
+        except Infeasible as error:
+            attempts.append(f"{attempt.describe()}: {error}")
+            continue
+        attempts.append(f"{attempt.describe()}: routed in {routed.rounds} round(s), {placement.sites} sites")
+        labels = power_labels(placement.width, ports) + signal_labels(routed)
+        area = {port: sum(f.width * f.length for f in fingers if f.gate == port) / 1e6
+                for port in ports if any(f.gate == port for f in fingers)}
+        return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
+    raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts))
+
+
+def power_labels(width, ports):
+    template = load()
+    middle = width // 2
+    labels = []
+    for port in ports:
+        if port == "VGND":
+            labels.append(("VGND", "met1_label", middle, 0))
+        elif port == "VPWR":
+            labels.append(("VPWR", "met1_label", middle, template.height))
+        elif port == "VPB":
+            labels.append(("VPB", "nwell_label", middle, (template["wells.edge"] + template.height) // 2))
+        elif port == "VNB":
+            labels.append(("VNB", "pwell_label", middle, template["wells.edge"] // 2))
+    return labels
+
+
+def signal_labels(routed):
+    template = load()
+    step = template["tracks.li1_step"]
+    return [(net, "li1_label", sites[0][0] * step, template.track_y(sites[0][1])) for net, sites in sorted(routed.pins.items())]
+
+
+def pin_shapes(result):
+    """li1 and met1 pin shapes for the labelled ports, as the kit draws them beside the label text."""
+    found = []
+    for shape in result.shapes:
+        if shape.net in result.ports and shape.layer == "li1" and shape.net not in POWER_PORTS:
+            found.append(place.Shape("li1_pin", shape.rect, shape.net))
+        if shape.net in ("VGND", "VPWR") and shape.layer == "met1" and (shape.rect[1] < 0 or shape.rect[3] > load().height):
+            found.append(place.Shape("met1_pin", shape.rect, shape.net))
+    return found
+
+
+def shown(path):
+    """The path as a command run from the project's root would name it."""
+    try:
+        return Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return Path(path).as_posix()
+
+
+def outputs(build, name):
+    return {kind: Path(build) / kind / f"{name}{suffix}" for kind, suffix in OUTPUTS}
+
+
+def synthesise(spice, build="build", backend="laygo2", command=None):
+    spice = Path(spice)
+    name = spice.stem
+    targets = outputs(build, name)
+    for target in targets.values():
+        target.unlink(missing_ok=True)
+    log = Path(build) / "synth" / f"{name}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.unlink(missing_ok=True)
+    options = options_for(spice)
+    circuit = netlist.read(spice, devices_expected=not options.tap)
+    if circuit.name != name:
+        raise SynthError(f"{spice}:{circuit.line}: the subcircuit is {circuit.name}, not {name}")
+    try:
+        result = layout_cell(circuit, options, backend)
+    except SynthError as error:
+        log.write_text(f"{error}\n")
+        raise
+    log.write_text("".join(f"attempt {number}: {line}\n" for number, line in enumerate(result.attempts, start=1)))
+    for target in targets.values():
+        target.parent.mkdir(parents=True, exist_ok=True)
+    staged = {kind: target.with_name(target.name + ".partial") for kind, target in targets.items()}
+    try:
+        write.gds(staged["gds"], name, result.shapes + pin_shapes(result), result.labels)
+        write.lef(staged["lef"], name, result.sites * load().site_width, result.ports, result.shapes, options.pins,
+                  command or f"galder synth {shown(spice)}", options.cell_class, result.gate_area)
+        staged["gds"].replace(targets["gds"])
+        magic = write.mag(targets["gds"], name, targets["mag"].parent)
+        if magic != targets["mag"]:
+            magic.replace(targets["mag"])
+        staged["lef"].replace(targets["lef"])
+    except Exception:
+        for path in [*staged.values(), *targets.values()]:
+            path.unlink(missing_ok=True)
+        raise
+    return result
