@@ -1,0 +1,32 @@
+CI times
+========
+
+``.ci/run`` installs the Debian packages and the virtual environment,
+builds the cells with ``make``, runs ``make test`` (the unit tests, then
+``signoff run signoff/galder.toml`` whole) and prints ``signoff/pending``.
+It prints the time of each step.
+
+The times below come from one run on commit ``edc6caf``: a clean clone,
+started as ``taskset -c 0,1 bash .ci/run`` with an empty HOME on an 8-core
+Intel Xeon at 2.0 GHz held to two cores, on 2026-12-20. The Debian
+packages were already installed, so that step only checked them, and pip
+downloaded every Python package afresh.
+
+===================================  ==============  ===========================
+Step                                 Budget          Measured on two cores
+===================================  ==============  ===========================
+set-up: Debian packages              3 min with the  6 s
+                                     environment
+set-up: virtual environment                          36 s
+synthesis of INVX1 and TAP, .mag     5 min           6 s
+unit tests                           3 min           4 s (57 tests, as pytest
+                                                     reports)
+signoff run galder                   20 min          16 s (the rest of the 20 s
+                                                     of ``make test``)
+whole run                            60 min          68 s
+===================================  ==============  ===========================
+
+The steps of the plan that do not exist yet have no time: characterisation,
+the FO4 and margin benches, the block's place and route and testbench, and
+the run of ``signoff/cases.toml``. Each is measured on two cores in the
+change that first runs it.
