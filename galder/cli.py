@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import synth, write
 from .netlist import SynthError
@@ -24,7 +25,8 @@ def main(argv=None):
         try:
             result = synth.synthesise(spice, args.build, args.backend)
         except (SynthError, RuntimeError, OSError) as error:
-            print(f"galder: {error}", file=sys.stderr)
+            name, text = Path(spice).stem, str(error)
+            print(f"galder: {text if text.startswith(name + ':') else f'{name}: {text}'}", file=sys.stderr)
             failed += 1
             continue
         print(f"{result.name}: {result.sites} sites; {result.attempts[-1]}")

@@ -99,9 +99,10 @@ class Grid:
         self.near = defaultdict(set)
         for key, rects in self.resources.items():
             for layer, rect in rects:
-                for other, other_layer, other_rect in buckets[(rect[0] + rect[2]) // 2 // step]:
-                    if other != key and other_layer == layer and distance(rect, other_rect) < space[layer]:
-                        self.near[key].add(other)
+                for bucket in range(rect[0] // step, rect[2] // step + 1):
+                    for other, other_layer, other_rect in buckets[bucket]:
+                        if other != key and other_layer == layer and distance(rect, other_rect) < space[layer]:
+                            self.near[key].add(other)
         self.fixed_nets = defaultdict(set)
         self.owner = {}
         for key, rects in self.resources.items():
@@ -299,6 +300,11 @@ def too_close(first, second, space):
     return bool(gdstk.boolean(grown[0], grown[1], "and", precision=0.1))
 
 
+def cuts_clash(cuts, space):
+    """Whether two different cut rectangles lie less than space apart, whatever their nets."""
+    return any(distance(first, second) < space for first, second in itertools.combinations(sorted(set(cuts)), 2))
+
+
 def _outline(rect):
     x0, y0, x1, y1 = rect
     return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
@@ -319,6 +325,10 @@ def closed(grid, router):
                     drawn.append(Shape(layer, rect, net))
                 else:
                     pieces[(net, layer)].append(_outline(rect))
+    cuts = [shape.rect for shape in grid.fixed if shape.layer == "mcon"] + [shape.rect for shape in drawn]
+    cuts += [rect for keys in router.reserved.values() for key in keys if key[0] == "via" for _, rect in grid.resources[key]]
+    if cuts_clash(cuts, space["mcon"]):
+        raise Infeasible(f"two mcons, or an mcon and a pin landing, lie closer than {space['mcon']} nm")
     regions = {}
     for (net, layer), outlines in sorted(pieces.items()):
         half = space[layer] / 2

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from galder import netlist, synth
-from galder.route import too_close
+from galder.route import cuts_clash, too_close
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,6 +23,14 @@ def test_spacing_side_by_side(gap, close):
 def test_spacing_corner_to_corner(gap, close):
     step = gap / 2 ** 0.5
     assert too_close(square(0, 0), square(170 + step, 170 + step), 170) is close
+
+
+@pytest.mark.parametrize("gap, clash", [(185, True), (190, False)])
+def test_mcon_spacing(gap, clash):
+    first, second = (0, 0, 170, 170), (170 + gap, 0, 340 + gap, 170)
+    assert cuts_clash([first, second], 190) is clash
+    assert cuts_clash([second, first], 190) is clash
+    assert not cuts_clash([first, first], 190)
 
 
 def test_invx1_pins_reach_two_tracks():

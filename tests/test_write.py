@@ -80,5 +80,5 @@ def test_unreadable_netlist_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
     build = tmp_path / "build"
     paths = stale(build, "INVX1")
     assert cli.main(["synth", str(cells / "INVX1.spice"), "--build", str(build)]) == 1
-    assert f"{cells / 'INVX1.spice'}:4:" in capsys.readouterr().err
+    assert f"INVX1: {cells / 'INVX1.spice'}:4:" in capsys.readouterr().err
     assert not any(path.exists() for path in paths)

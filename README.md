@@ -1,12 +1,13 @@
 # Galder
 
 Galder is a cell-layout synthesiser for SKY130 and the standard-cell library
-that it builds. A transistor netlist written by hand goes in; the package
+that it builds. A transistor netlist goes in; the package
 `galder` folds and orders the transistors, places them on the Galder row
 template (laygo2 grids, or plain gdstk where laygo2 is missing), routes them
 on li1 and met1 tracks and writes GDS, a Magic `.mag` and a LEF abstract. The
 first cells are keeper-based dynamic NCL threshold gates in the style of the
-ASCEnD-FreePDK45 asynchronous library, with a few static support cells.
+ASCEnD open asynchronous cell library from Porto Alegre, with a few static
+support cells.
 
 ## Commands
 
