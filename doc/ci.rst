@@ -6,7 +6,7 @@ builds the cells with ``make``, runs ``make test`` (the unit tests, then
 ``signoff run signoff/galder.toml`` whole) and prints ``signoff/pending``.
 It prints the time of each step.
 
-The times below come from one run on commit ``edc6caf``: a clean clone,
+The times below come from one run on commit ``761078c``: a clean clone,
 started as ``taskset -c 0,1 bash .ci/run`` with an empty HOME on an 8-core
 Intel Xeon at 2.0 GHz held to two cores, on 2026-12-20. The Debian
 packages were already installed, so that step only checked them, and pip
@@ -15,15 +15,15 @@ downloaded every Python package afresh.
 ===================================  ==============  ===========================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===========================
-set-up: Debian packages              3 min with the  6 s
+set-up: Debian packages              3 min with the  5 s
                                      environment
-set-up: virtual environment                          36 s
-synthesis of INVX1 and TAP, .mag     5 min           6 s
-unit tests                           3 min           4 s (57 tests, as pytest
+set-up: virtual environment                          35 s
+synthesis of INVX1 and TAP, .mag     5 min           8 s
+unit tests                           3 min           4 s (59 tests, as pytest
                                                      reports)
-signoff run galder                   20 min          16 s (the rest of the 20 s
+signoff run galder                   20 min          17 s (the rest of the 21 s
                                                      of ``make test``)
-whole run                            60 min          68 s
+whole run                            60 min          69 s
 ===================================  ==============  ===========================
 
 The steps of the plan that do not exist yet have no time: characterisation,
