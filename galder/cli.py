@@ -12,7 +12,7 @@ def main(argv=None):
     one = commands.add_parser("synth", help="lay out cells/CELL.spice into build/")
     one.add_argument("netlists", nargs="+")
     one.add_argument("--build", default="build")
-    one.add_argument("--backend", choices=("laygo2", "gdstk"), default="laygo2")
+    one.add_argument("--backend", choices=("auto", "laygo2", "gdstk"), default="auto")
     site = commands.add_parser("site", help="write the SITE LEF")
     site.add_argument("path")
     args = parser.parse_args(argv)

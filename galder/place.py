@@ -322,10 +322,12 @@ def draw_laygo2(placement):
     return shapes
 
 
-def draw(placement, backend="laygo2"):
-    if backend == "laygo2":
+def draw(placement, backend="auto"):
+    """laygo2 where it is installed, or where asked for; plain gdstk otherwise."""
+    if backend == "auto":
         try:
             import laygo2  # noqa: F401
+            backend = "laygo2"
         except ImportError:
             backend = "gdstk"
     return draw_laygo2(placement) if backend == "laygo2" else draw_gdstk(placement)

@@ -63,7 +63,7 @@ def schedule(devices, extra_columns):
     return [place.Attempt(n, p, extra) for extra in range(extra_columns + 1) for n, p in heights]
 
 
-def layout_cell(circuit, options, backend="laygo2"):
+def layout_cell(circuit, options, backend="auto"):
     ports = circuit.ports
     if options.tap:
         placement = place.plan_tap(circuit.name)
@@ -135,7 +135,7 @@ def outputs(build, name):
     return {kind: Path(build) / kind / f"{name}{suffix}" for kind, suffix in OUTPUTS}
 
 
-def synthesise(spice, build="build", backend="laygo2", command=None):
+def synthesise(spice, build="build", backend="auto", command=None):
     spice = Path(spice)
     name = spice.stem
     targets = outputs(build, name)
