@@ -58,7 +58,11 @@ Pins
 Signal pins are on li1. Each signal port is given two li1 vertices, one
 above the other on two met1 tracks, where an mcon and a met1 landing fit
 beside every other net of the cell; the landings are kept free while the
-cell is routed. The LEF pin of a signal holds all li1 of its net. The
+cell is routed. Of the places that fit, a pin takes the one that rules
+out the fewest vertices other nets could use, which in practice extends a
+gate pad up from track 3 to track 4. The LEF pin of a signal holds all
+li1 of its net. An inner net that benches probe, such as the dynamic
+node Z, is named in the cell's options and labelled on its li1. The
 power pins VPWR and VGND are the met1 rails, their li1 is listed as OBS,
 and VPB and VNB are given on nwell and pwell. Every other li1 and met1
 shape of the cell is OBS.
@@ -100,53 +104,109 @@ that the channel stays as tall as the attempt allows. Where two fingers of
 unequal width share a contact, the wider stops 0.25 past its own gate,
 which leaves 0.08 to the poly of the narrower one (poly.4). Diffusion
 contacts are 0.17 square at a 0.34 pitch (licon.2), centred in the room
-that their strap may take: from y = 0.255 to 0.975 in the n row, which
+that their strap may take: from y = 0.255 to 1.01 in the n row, which
 keeps the strap 0.17 off the VGND rail and 0.155 below a gate pad on the
 neighbouring column, and from y = 1.92 to 3.075 in the p row, which keeps
-it 0.17 off track 4 and off the VPWR rail.
+it 0.17 off track 4 and off the VPWR rail. Where a centred stack would
+leave its strap short of every routing vertex, as a single contact in a
+0.42 finger does, the stack moves by the least amount that puts one
+vertex under the strap.
+
+Fingers of one strip share their diffusion. A strip may hold an empty
+column, over which the diffusion runs on with no gate, and two strips
+whose end nets are the same net join in this way rather than break.
 
 Gate contacts
 -------------
 
-Every gate column has one poly contact on track 3 (y = 1.295). Its licon
-is 0.17 square, the poly pad is 0.27 wide and 0.33 tall (licon.8,
-licon.8a) and the li1 over it is 0.17 wide and 0.33 tall (li.5), from
-y = 1.13 to 1.46. One npc band covers every poly contact of the cell with
-0.1 to spare, from y = 1.11 to 1.48. The contact lies 0.2 above the
-tallest n finger (licon.14) and 0.55 below the tallest p finger (0.235
-needed, licon.9 with psdm.5a).
+A gate column has at most one poly contact, centred at y = 1.33, which
+is 0.035 above track 3. The raise lets li1 on track 2 pass a pad on the
+neighbouring column at the li.3 spacing, so that the n straps reach two
+tracks. An mcon on track 3 still lies inside the pad. Its licon is 0.17
+square, the poly pad is 0.27 wide and 0.33 tall (licon.8, licon.8a) and
+the li1 over it is 0.17 wide and 0.33 tall (li.5), from y = 1.165 to
+1.495. One npc band covers every poly contact of the cell with 0.1 to
+spare, from y = 1.145 to 1.515. The contact lies 0.235 above the tallest
+n finger (0.19 needed, licon.14) and 0.515 below the tallest p finger
+(0.235 needed, licon.9 with psdm.5a). An n finger and a p finger in one
+column share the contact and so must have the same gate.
+
+Long gates
+----------
+
+A gate longer than 0.15 takes ``ceil((L + 0.33) / 0.48)`` gate columns,
+so that each of its edges stays at least 0.165 from its contact column,
+as a 0.15 gate does and as the 0.25 diffusion overhang of poly.7 needs
+where a narrower neighbour shares the contact. An L of 0.3 to 0.63 takes
+two columns and one of 0.635 to 1.11 takes three.
+
+=====================  ==================================================
+Item                   Value
+=====================  ==================================================
+Contact column         the middle column of the span, or the left one of
+                       the two middle columns
+Gate position          centred between its contacts, or moved just enough
+                       to cover the 0.15 strip of its contact column
+Poly                   the gate with its 0.13 end caps, and a 0.15 strip
+                       from it to the poly pad
+Other columns          free for the other row's gates, except where the
+                       long poly comes nearer than 0.21 (poly.2) to their
+                       pads; that happens only for n fingers wider than
+                       0.52
+=====================  ==================================================
 
 Attempts
 --------
 
-The synthesiser starts from the tallest rows. If a cell does not route,
-the p row is shortened first and then the n row, each to a largest finger
-that folds every device of that row into fingers of at least 0.42, and
-then the cell is tried one column wider, from the tallest rows again. For
-INVX1 (n 0.74, p 1.12) the attempts are:
+The synthesiser starts from the tallest rows, whose straps cover the
+most tracks. If a cell does not route, the p row is shortened first and
+then the n row, each to a largest finger that folds every device of that
+row into fingers of at least 0.42. A shorter row has shorter straps, so
+fewer tracks lie over its diffusion and the middle channel widens. After
+the last height the cell is tried one column wider, from the tallest rows
+again. For INVX1 (n 0.74, p 1.12) the attempts are:
 
-=======  ==============  ==============  =============
-Attempt  Largest n       Largest p       Extra columns
-=======  ==============  ==============  =============
-1        0.74            1.12            0
-2        0.74            0.56            0
-3        0.74            1.12            1
-4        0.74            0.56            1
-5        0.74            1.12            2
-6        0.74            0.56            2
-=======  ==============  ==============  =============
+=======  ==============  ==============  ===============  =============
+Attempt  Largest n       Largest p       Channel tracks   Extra columns
+=======  ==============  ==============  ===============  =============
+1        0.74            1.12            3 and 4          0
+2        0.74            0.56            3 to 6           0
+3        0.74            1.12            3 and 4          1
+4        0.74            0.56            3 to 6           1
+5        0.74            1.12            3 and 4          2
+6        0.74            0.56            3 to 6           2
+=======  ==============  ==============  ===============  =============
 
 A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
-0.42.
+0.42. Each attempt and the reason it failed go to
+``build/synth/CELL.log``, and a cell whose every attempt fails ends with
+that list and writes nothing.
 
-lvtn
-----
+Threshold implants
+------------------
 
-The kit rules that lvtn shapes will keep are those of the KLayout deck
-and of Magic: width 0.38 (lvtn.1a), spacing 0.38 (lvtn.2), 0.36 from a
-gate of another threshold (lvtn.3a) and 0.415 from one in the source and
-drain direction (lvtn.3b). The template draws no lvtn yet, and the
-synthesiser refuses an lvt or hvt device until it does.
+Low-threshold devices (``_lvt``) lie under lvtn and high-threshold ones
+(``_hvt``) under hvtp. One rectangle covers each run of neighbouring
+fingers of one implant in a strip, enclosing every gate by 0.18
+(lvtn.4b). Where the implant changes inside a strip, the two gates are
+one empty column apart: their channels are then 0.81 apart against the
+0.415 of Magic's lvtn.3b, and the lvtn keeps 0.63 from the other gate
+against the 0.18 of lvtn.3a in the KLayout deck.
+
+An implanted finger stands back from the rail side of its row, so that
+its implant ends 0.19 inside the row edge and flipped rows keep their
+implants 0.38 apart (lvtn.2).
+
+==================  ========================  ===========================
+Row                 Implanted finger          Tallest implanted finger
+==================  ========================  ===========================
+n                   from y = 0.37 up          0.64 (0.1 less than the row)
+p                   down from y = 2.96        1.03 (0.09 less than the row)
+==================  ========================  ===========================
+
+A cell attempt that shortens a row shortens its implanted fingers by the
+same amount, and a device is folded against the limit of its own
+implant.
 
 TAP
 ---

@@ -4,7 +4,11 @@ from .template import load
 
 
 class Infeasible(Exception):
-    pass
+    """An attempt that cannot be laid out; where holds the x (nm) of the trouble, if it has a place."""
+
+    def __init__(self, message, where=()):
+        super().__init__(message)
+        self.where = tuple(where)
 
 
 @dataclass(frozen=True)
@@ -22,6 +26,30 @@ class Finger:
     @property
     def name(self):
         return f"{self.device}#{self.index}"
+
+    @property
+    def vt(self):
+        return threshold(self.model)
+
+    @property
+    def span(self):
+        return gate_span(self.length)
+
+
+def threshold(model):
+    """The threshold flavour of a device: its implant layer, or None for the standard device."""
+    if model.endswith("_lvt"):
+        return "lvtn"
+    if model.endswith("_hvt"):
+        return "hvtp"
+    return None
+
+
+def gate_span(length):
+    """Gate columns that a gate of this length takes, keeping each edge as far from its contact as a 0.15 gate does."""
+    template, rules = load(), load().rule
+    clearance = (template.site_width - rules["poly_width"]) // 2
+    return max(1, -(-(length + 2 * clearance) // template.site_width))
 
 
 def finger_count(width, largest, floor=None, grid=None):
@@ -44,10 +72,28 @@ def finger_count(width, largest, floor=None, grid=None):
     return count, snapped
 
 
+def implant_inset(kind):
+    """How far a finger under a threshold implant keeps back from the rail side of its row.
+
+    The implant encloses the gate by its margin and stays half its spacing inside the row edge, so that
+    rows flipped against each other keep their implants apart.
+    """
+    template, rules = load(), load().rule
+    reach = rules["implant_gate_enclosure"] + rules["lvtn_space"] // 2
+    if kind == "n":
+        return max(0, reach - template["diffusion.n_bottom"])
+    return max(0, template["diffusion.p_top"] - (template.height - reach))
+
+
+def finger_limit(kind, model, largest):
+    """The largest finger of a device in a row whose tallest finger is largest."""
+    return largest - implant_inset(kind) if threshold(model) else largest
+
+
 def fold(devices, largest_n, largest_p):
     fingers = []
     for device in devices:
-        largest = largest_n if device.kind == "n" else largest_p
+        largest = finger_limit(device.kind, device.model, largest_n if device.kind == "n" else largest_p)
         try:
             count, width = finger_count(device.width, largest)
         except Infeasible as error:
@@ -59,22 +105,21 @@ def fold(devices, largest_n, largest_p):
 
 
 def legal_widths(devices, kind, largest):
-    """Largest-finger values, tallest first, under which every device of the row folds legally."""
+    """Tallest-finger values of a row, tallest first, under which every device of the row folds legally."""
     grid, floor = load().rule["grid"], load().rule["width_floor"]
+    row = [device for device in devices if device.kind == kind]
     candidates = {largest}
-    for device in devices:
-        if device.kind != kind:
-            continue
+    for device in row:
+        inset = largest - finger_limit(kind, device.model, largest)
         for count in range(1, device.width // floor + 1):
             finger = -(-device.width // (count * grid)) * grid
-            if floor <= finger <= largest:
-                candidates.add(finger)
+            if floor <= finger <= largest - inset:
+                candidates.add(finger + inset)
     legal = []
     for candidate in sorted(candidates, reverse=True):
         try:
-            for device in devices:
-                if device.kind == kind:
-                    finger_count(device.width, candidate)
+            for device in row:
+                finger_count(device.width, finger_limit(kind, device.model, candidate))
         except Infeasible:
             continue
         legal.append(candidate)

@@ -6,6 +6,7 @@ import networkx as nx
 
 CIRCUITS_PER_PAIRING = 64
 CANDIDATES_PER_ROW = 48
+ARRANGEMENTS_PER_ROW = 20000
 
 
 @dataclass(frozen=True)
@@ -18,11 +19,35 @@ class Slot:
     def gate(self):
         return self.finger.gate
 
+    @property
+    def span(self):
+        return self.finger.span
+
+    @property
+    def vt(self):
+        return self.finger.vt
+
 
 @dataclass(frozen=True)
 class Column:
+    """One gate column: the slot of each row that covers it, and how far into that slot it lies."""
     n: Slot = None
     p: Slot = None
+    n_offset: int = 0
+    p_offset: int = 0
+
+    def part(self, row):
+        return (self.n, self.n_offset) if row == "n" else (self.p, self.p_offset)
+
+    @property
+    def pad(self):
+        """The gate whose poly contact sits in this column, if any."""
+        return contact_of(self, "n") or contact_of(self, "p")
+
+
+def pad_offset(span):
+    """Which column of a gate's span holds its poly contact: the middle, or left of the middle."""
+    return (span - 1) // 2
 
 
 def network(fingers):
@@ -150,81 +175,117 @@ def _reversed(trail):
     return [(finger, b, a) for finger, a, b in reversed(trail)]
 
 
-def row_candidates(fingers, limit=CANDIDATES_PER_ROW):
-    """Orders of a row: lists of strips, each a list of Slot. The networkx cover comes first."""
+def junction(before, after):
+    """Empty columns needed between two slots of a row: none where they share a net and an implant, one where
+    only the implant changes, and two for a diffusion break."""
+    if before.right != after.left:
+        return 2
+    return 0 if before.vt == after.vt else 1
+
+
+def row_candidates(fingers, limit=CANDIDATES_PER_ROW, budget=ARRANGEMENTS_PER_ROW):
+    """Orders of a row, as lists of strips, each a list of Slot: the networkx cover first, then the narrowest of
+    the arrangements tried. Each implant's fingers are covered apart, so that trails change implant only where
+    they meet."""
     if not fingers:
         return [[]]
-    graph = network(fingers)
-    first = [[Slot(finger, a, b) for finger, a, b in trail] for trail in networkx_cover(graph)]
-    per_component = [component_covers(graph, nodes)
-                     for nodes in sorted(nx.connected_components(graph), key=lambda nodes: sorted(nodes))]
-    found, seen = [first], {_signature(first)}
+    by_vt = {}
+    for finger in fingers:
+        by_vt.setdefault(finger.vt or "", []).append(finger)
+    first, per_component = [], []
+    for vt in sorted(by_vt):
+        graph = network(by_vt[vt])
+        first += [[Slot(finger, a, b) for finger, a, b in trail] for trail in networkx_cover(graph)]
+        per_component += [component_covers(graph, nodes)
+                          for nodes in sorted(nx.connected_components(graph), key=lambda nodes: sorted(nodes))]
+    ranked = {_signature(first): (row_width(first), 0, first)}
+    tried = 0
     for choice in itertools.product(*per_component):
-        trails = [trail for cover in choice for trail in cover]
+        trails = [[Slot(*step) for step in trail] for cover in choice for trail in cover]
+        turned = [[Slot(slot.finger, slot.right, slot.left) for slot in reversed(trail)] for trail in trails]
         for order in itertools.permutations(range(len(trails))):
             for flips in itertools.product((False, True), repeat=len(trails)):
-                strips = [[Slot(*step) for step in (_reversed(trails[index]) if flip else trails[index])]
-                          for index, flip in zip(order, flips)]
+                tried += 1
+                if tried > budget:
+                    break
+                strips = [turned[index] if flip else trails[index] for index, flip in zip(order, flips)]
                 signature = _signature(strips)
-                if signature not in seen:
-                    seen.add(signature)
-                    found.append(strips)
-                if len(found) >= limit:
-                    return found
-    return found
+                if signature not in ranked:
+                    ranked[signature] = (row_width(strips), tried, strips)
+            if tried > budget:
+                break
+        if tried > budget:
+            break
+    best = sorted(ranked.values(), key=lambda entry: entry[:2])[:limit - 1]
+    return [first] + [strips for _, _, strips in best if strips is not first]
+
+
+def row_width(strips):
+    slots = [slot for strip in strips for slot in strip]
+    return sum(slot.span for slot in slots) + sum(junction(a, b) for a, b in zip(slots, slots[1:]))
 
 
 def _signature(strips):
     return tuple(tuple((slot.gate, slot.left, slot.right) for slot in strip) for strip in strips)
 
 
-def align(n_strips, p_strips):
-    """Columns for two rows. Shared columns carry one gate signal; each row keeps two empty columns at a break."""
-    rows = []
-    for strips in (n_strips, p_strips):
-        slots = [slot for strip in strips for slot in strip]
-        starts = set(itertools.accumulate([0] + [len(strip) for strip in strips[:-1]]))
-        rows.append((slots, starts))
-    (n_slots, n_starts), (p_slots, p_starts) = rows
+def align(n_strips, p_strips, blocked=None):
+    """Columns for two rows, fewest first, then most shared poly contacts.
 
-    def placeable(slots, starts, index, gap):
-        if index >= len(slots):
-            return False
-        if index in starts:
-            return index == 0 or gap >= 2
-        return gap == 0
+    Slots keep at least the empty columns that junction() asks between them; over more, a diffusion that joins
+    them runs on. A column holds one poly contact, so two slots whose contacts fall in one column share their
+    gate, and blocked(slot) names the columns of a long slot over which the other row can have no contact.
+    """
+    blocked = blocked or (lambda slot: ())
+    rows = [[slot for strip in strips for slot in strip] for strips in (n_strips, p_strips)]
 
-    def skippable(slots, starts, index):
-        return index == 0 or index == len(slots) or index in starts
+    def moves(row, position, busy, gap):
+        """(slot, offset) or None for this column of one row, with the row's next state."""
+        slots = rows[row]
+        if busy:
+            slot = slots[position - 1]
+            return [((slot, slot.span - busy), position, busy - 1, 0)]
+        found = []
+        if position < len(slots):
+            slot = slots[position]
+            if position == 0 or gap >= 2 or gap >= junction(slots[position - 1], slot):
+                found.append(((slot, 0), position + 1, slot.span - 1, 0))
+        found.append((None, position, 0, min(gap + 1, 2)))
+        return found
+
+    def contact(part):
+        return part and part[1] == pad_offset(part[0].span) and part[0].gate
+
+    def blocks(part):
+        return part and part[1] in blocked(part[0])
 
     @lru_cache(maxsize=None)
-    def best(i, j, gap_n, gap_p):
-        if i == len(n_slots) and j == len(p_slots):
+    def best(i, j, busy_n, busy_p, gap_n, gap_p):
+        if i == len(rows[0]) and j == len(rows[1]) and not busy_n and not busy_p:
             return (0, 0), ()
-        options = []
-        put_n = placeable(n_slots, n_starts, i, gap_n)
-        put_p = placeable(p_slots, p_starts, j, gap_p)
-        skip_n = skippable(n_slots, n_starts, i)
-        skip_p = skippable(p_slots, p_starts, j)
-        if put_n and put_p and n_slots[i].gate == p_slots[j].gate:
-            options.append(((1, -1), Column(n_slots[i], p_slots[j]), (i + 1, j + 1, 0, 0)))
-        if put_n and skip_p:
-            options.append(((1, 0), Column(n_slots[i], None), (i + 1, j, 0, min(gap_p + 1, 2))))
-        if put_p and skip_n:
-            options.append(((1, 0), Column(None, p_slots[j]), (i, j + 1, min(gap_n + 1, 2), 0)))
-        if skip_n and skip_p and (gap_n < 2 or gap_p < 2):
-            options.append(((1, 0), Column(None, None), (i, j, min(gap_n + 1, 2), min(gap_p + 1, 2))))
         choices = []
-        for cost, column, state in options:
-            rest, columns = best(*state)
-            if rest is None:
-                continue
-            choices.append(((cost[0] + rest[0], cost[1] + rest[1]), (column,) + columns))
+        for n_part, *n_state in moves(0, i, busy_n, gap_n):
+            for p_part, *p_state in moves(1, j, busy_p, gap_p):
+                state = (n_state[0], p_state[0], n_state[1], p_state[1], n_state[2], p_state[2])
+                if state == (i, j, busy_n, busy_p, gap_n, gap_p):
+                    continue
+                n_gate, p_gate = contact(n_part), contact(p_part)
+                if n_gate and p_gate and n_gate != p_gate:
+                    continue
+                if (n_gate and blocks(p_part)) or (p_gate and blocks(n_part)):
+                    continue
+                rest, columns = best(*state)
+                if rest is None:
+                    continue
+                column = Column(n_part and n_part[0], p_part and p_part[0], n_part[1] if n_part else 0,
+                                p_part[1] if p_part else 0)
+                shared_here = -1 if n_gate and p_gate else 0
+                choices.append(((1 + rest[0], shared_here + rest[1]), (column,) + columns))
         if not choices:
             return None, ()
         return min(choices, key=lambda choice: choice[0])
 
-    score, columns = best(0, 0, 2, 2)
+    score, columns = best(0, 0, 0, 0, 2, 2)
     best.cache_clear()
     if score is None:
         return None
@@ -232,17 +293,24 @@ def align(n_strips, p_strips):
 
 
 def shared(columns):
-    return sum(1 for column in columns if column.n and column.p)
+    """Columns whose poly contact serves both rows."""
+    return sum(1 for column in columns
+               if contact_of(column, "n") and contact_of(column, "n") == contact_of(column, "p"))
 
 
-def order(fingers):
+def contact_of(column, row):
+    slot, offset = column.part(row)
+    return slot.gate if slot and offset == pad_offset(slot.span) else None
+
+
+def order(fingers, blocked=None):
     """The placement with the fewest columns, then the most columns that share a gate."""
     n_fingers = [finger for finger in fingers if finger.kind == "n"]
     p_fingers = [finger for finger in fingers if finger.kind == "p"]
     best = None
     for n_strips in row_candidates(n_fingers):
         for p_strips in row_candidates(p_fingers):
-            columns = align(n_strips, p_strips)
+            columns = align(n_strips, p_strips, blocked)
             if columns is None:
                 continue
             key = (len(columns), -shared(columns))

@@ -1,7 +1,9 @@
+import itertools
 import math
 from dataclasses import dataclass, field
 
-from .fold import Infeasible
+from .fold import Infeasible, implant_inset
+from .order import Column, pad_offset
 from .template import load, snap
 
 
@@ -52,21 +54,42 @@ class Attempt:
     extra: int
 
     def describe(self):
-        return f"n {self.largest_n / 1000:g} um, p {self.largest_p / 1000:g} um, {self.extra} extra column(s)"
+        n_tracks, p_tracks = tracks_over("n", self.largest_n), tracks_over("p", self.largest_p)
+        channel = [row for row in load().routing_rows if row not in n_tracks + p_tracks]
+        return (f"n {self.largest_n / 1000:g} um over {_rows(n_tracks)}, p {self.largest_p / 1000:g} um over "
+                f"{_rows(p_tracks)}, channel {_rows(channel)}, {self.extra} extra column(s)")
 
 
-def row_span(kind, width):
+def tracks_over(kind, width):
+    """Routing tracks that the contact strap of the tallest finger of a row covers."""
+    template, rules = load(), load().rule
+    stack = contact_stack(kind, *row_span(kind, width))
+    low, high = stack[0][0] - rules["li1_enclosure_end"], stack[-1][1] + rules["li1_enclosure_end"]
+    return [row for row in template.routing_rows if low <= template.track_y(row) <= high]
+
+
+def _rows(rows):
+    if not rows:
+        return "no track"
+    return f"tracks {rows[0]}-{rows[-1]}" if len(rows) > 1 else f"track {rows[0]}"
+
+
+def row_span(kind, width, vt=None):
     template = load()
+    inset = implant_inset(kind) if vt else 0
     if kind == "n":
-        bottom = template["diffusion.n_bottom"]
+        bottom = template["diffusion.n_bottom"] + inset
         return bottom, bottom + width
-    top = template["diffusion.p_top"]
+    top = template["diffusion.p_top"] - inset
     return top - width, top
 
 
 def gate_contact_y():
-    template = load()
-    return template.track_y(template["diffusion.gate_contact_row"])
+    """The poly contacts sit just far enough above their track that li1 on the track below can pass beside them."""
+    template, rules = load(), load().rule
+    row = template["diffusion.gate_contact_row"]
+    below = template.track_y(row - 1) + rules["li1_width"] // 2 + diagonal_space()
+    return max(template.track_y(row), below + rules["li1_enclosure_end"] + rules["licon"] // 2)
 
 
 def pad_span():
@@ -96,44 +119,113 @@ def strap_limits(kind):
     return max(next_row + rules["licon"] // 2 + rules["li1_space"], high + diagonal_space()), rail_bottom - rules["li1_space"]
 
 
-def contact_stack(kind, width):
-    """y spans of the diffusion contacts in a finger of this width, centred in the room that is left."""
-    rules = load().rule
-    bottom, top = row_span(kind, width)
+def finger_span(finger):
+    return row_span(finger.kind, finger.width, finger.vt)
+
+
+def contact_stack(kind, bottom, top):
+    """y spans of the diffusion contacts over diffusion from bottom to top: centred in the room that is left,
+    or moved as little as will let their strap take in a routing vertex."""
+    template, rules = load(), load().rule
     low, high = strap_limits(kind)
     start = max(bottom + rules["diff_enclosure"], low + rules["li1_enclosure_end"])
     end = min(top - rules["diff_enclosure"], high - rules["li1_enclosure_end"])
     pitch = rules["licon"] + rules["licon_space"]
     count = (end - start + rules["licon_space"]) // pitch
     if count < 1:
-        raise Infeasible(f"a {width / 1000:g} um {kind} finger has no room for a contact")
+        raise Infeasible(f"a {(top - bottom) / 1000:g} um {kind} diffusion has no room for a contact")
     used = count * pitch - rules["licon_space"]
-    first = snap(start + (end - start - used) / 2)
+    centred = snap(start + (end - start - used) / 2)
+
+    # the strap must take in at least one routing vertex, or the router cannot reach it
+    def covered(first):
+        low, high = first - rules["li1_enclosure_end"], first + used + rules["li1_enclosure_end"]
+        half = rules["li1_width"] // 2
+        return sum(1 for row in template.routing_rows if low <= template.track_y(row) - half
+                   and template.track_y(row) + half <= high)
+
+    firsts = range(start, end - used + 1, rules["grid"])
+    first = max(firsts, key=lambda first: (covered(first), -abs(first - centred)), default=centred)
     return [(first + index * pitch, first + index * pitch + rules["licon"]) for index in range(count)]
 
 
 # templates, as shapes relative to their column
 
-def finger_shapes(kind, width, left_reach, right_reach, model):
-    rules = load().rule
-    bottom, top = row_span(kind, width)
+def gate_left(span, length):
+    """x of a gate's left edge from its left contact column: centred, or moved just far enough to cover the
+    column of its poly contact, and never nearer a contact than a 0.15 gate is."""
+    template, rules = load(), load().rule
+    half = rules["poly_width"] // 2
+    clearance = (template.site_width - rules["poly_width"]) // 2
+    pad = template.gate_x(pad_offset(span))
+    left = snap((span * template.site_width - length) / 2)
+    left = max(min(left, pad - half), pad + half - length)
+    return max(clearance, min(left, span * template.site_width - clearance - length))
+
+
+def gate_poly(kind, bottom, top, span, length):
+    """Poly of one finger: the gate with its end caps and, where the gate is long, the strip up to its contact."""
+    template, rules = load(), load().rule
     half = rules["poly_width"] // 2
     pad = gate_contact_y()
     pad_half = rules["licon"] // 2 + rules["poly_enclosure_end"]
+    x = template.gate_x(pad_offset(span))
     if kind == "n":
-        poly = (-half, bottom - rules["poly_endcap"], half, pad + pad_half)
+        strip = (x - half, bottom - rules["poly_endcap"], x + half, pad + pad_half)
     else:
-        poly = (-half, pad - pad_half, half, top + rules["poly_endcap"])
-    shapes = [Shape("diff", (-left_reach, bottom, right_reach, top)), Shape("poly", poly)]
-    if model.endswith("_lvt") or model.endswith("_hvt"):
-        raise Infeasible(f"{model} needs threshold-implant shapes, which this template does not draw yet")
-    return shapes
+        strip = (x - half, pad - pad_half, x + half, top + rules["poly_endcap"])
+    if span == 1:
+        return [strip]
+    left = gate_left(span, length)
+    return [(left, bottom - rules["poly_endcap"], left + length, top + rules["poly_endcap"]), strip]
 
 
-def contact_shapes(kind, width, net):
+def blocked_offsets(finger):
+    """Columns of a long finger's span, by offset, where the other row cannot have a poly contact."""
+    if finger.span == 1:
+        return ()
+    template, rules = load(), load().rule
+    wide = gate_poly(finger.kind, *finger_span(finger), finger.span, finger.length)[0]
+    reach_x = rules["licon"] // 2 + rules["poly_enclosure"]
+    reach_y = rules["licon"] // 2 + rules["poly_enclosure_end"]
+    y = gate_contact_y()
+    found = []
+    for offset in range(finger.span):
+        x = template.gate_x(offset)
+        pad = (x - reach_x, y - reach_y, x + reach_x, y + reach_y)
+        if offset != pad_offset(finger.span) and rect_distance(wide, pad) < rules["poly_space"]:
+            found.append(offset)
+    return tuple(found)
+
+
+def rect_distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def finger_shapes(finger, left_reach, right_reach):
+    """Diffusion and poly of one finger, from its left contact column."""
+    bottom, top = finger_span(finger)
+    right = finger.span * load().site_width
+    shapes = [Shape("diff", (-left_reach, bottom, right + right_reach, top))]
+    return shapes + [Shape("poly", rect) for rect in gate_poly(finger.kind, bottom, top, finger.span, finger.length)]
+
+
+def implant_shape(run):
+    """A threshold implant over a run of (x of the left contact, finger), enclosing each gate by the kit's margin."""
+    margin = load().rule["implant_gate_enclosure"]
+    spans = [finger_span(finger) for _, finger in run]
+    (first_x, first), (last_x, last) = run[0], run[-1]
+    x0 = first_x + gate_left(first.span, first.length) - margin
+    x1 = last_x + gate_left(last.span, last.length) + last.length + margin
+    return Shape(first.vt, (x0, min(low for low, _ in spans) - margin, x1, max(high for _, high in spans) + margin))
+
+
+def contact_shapes(kind, bottom, top, net):
     rules = load().rule
     half = rules["licon"] // 2
-    stack = contact_stack(kind, width)
+    stack = contact_stack(kind, bottom, top)
     shapes = [Shape("licon", (-half, low, half, high)) for low, high in stack]
     shapes.append(Shape("li1", (-half, stack[0][0] - rules["li1_enclosure_end"],
                                 half, stack[-1][1] + rules["li1_enclosure_end"]), net))
@@ -213,58 +305,95 @@ def needs_contact(net, count, ports, gates):
     return net in ports or net in gates or count[net] > 1
 
 
-def plan(name, columns, attempt, ports):
+def segments(columns, row):
+    """Runs of fingers on one unbroken diffusion: lists of (first gate column, slot)."""
+    found = []
+    for index, column in enumerate(columns):
+        slot, offset = column.part(row)
+        if not slot or offset:
+            continue
+        if found and found[-1][-1][1].right == slot.left:
+            found[-1].append((index + 1, slot))
+        else:
+            found.append([(index + 1, slot)])
+    return found
+
+
+def overlap(*fingers):
+    """The y range that the diffusion of every finger covers."""
+    spans = [finger_span(finger) for finger in fingers]
+    return max(low for low, _ in spans), min(high for _, high in spans)
+
+
+def widen(columns, spots):
+    """The columns with one empty column added for each x in spots, at the nearest edge that no long gate spans."""
+    template = load()
+    columns = list(columns)
+    for x in spots:
+        edges = [index for index in range(len(columns) + 1)
+                 if index == len(columns) or (not columns[index].n_offset and not columns[index].p_offset)]
+        # the edge before list index k lies at the contact column k + 1
+        index = min(edges, key=lambda index: (abs((index + 1) * template.site_width - x), index))
+        columns.insert(index, Column())
+    return columns
+
+
+def plan(name, columns, ports):
     """Instances for every finger, contact and gate contact of the columns. Column k of the list is gate column k + 1."""
     template, rules = load(), load().rule
-    step = template["tracks.li1_step"]
-    sites = len(columns) + 2 + attempt.extra
-    instances, pads = [], {}
-    gates = {slot.gate for column in columns for slot in (column.n, column.p) if slot}
-    nets_at = {}
-    for row in ("n", "p"):
-        slots = [getattr(column, row) for column in columns]
-        for index, slot in enumerate(slots):
-            if not slot:
-                continue
-            gate_column = index + 1
-            if index == 0 or not slots[index - 1]:
-                nets_at[(row, gate_column)] = slot.left
-            nets_at[(row, gate_column + 1)] = slot.right
+    sites = len(columns) + 2
+    pads = {index + 1: column.pad for index, column in enumerate(columns) if column.pad}
+    gates = set(pads.values())
+    runs = {row: segments(columns, row) for row in ("n", "p")}
+
+    # diffusion nodes: (row, net, contact columns, the fingers beside)
+    nodes = []
+    for row, found in runs.items():
+        for segment in found:
+            first_column, first = segment[0]
+            nodes.append((row, first.left, [first_column], [first.finger]))
+            for (column, slot), (after_column, after) in zip(segment, segment[1:]):
+                nodes.append((row, slot.right, list(range(column + slot.span, after_column + 1)),
+                              [slot.finger, after.finger]))
+            last_column, last = segment[-1]
+            nodes.append((row, last.right, [last_column + last.span], [last.finger]))
     count = {}
-    for net in nets_at.values():
+    for _, net, _, _ in nodes:
         count[net] = count.get(net, 0) + 1
 
-    for row in ("n", "p"):
-        largest = attempt.largest_n if row == "n" else attempt.largest_p
-        slots = [getattr(column, row) for column in columns]
-        for index, slot in enumerate(slots):
-            if not slot:
-                continue
-            if slot.finger.width > largest:
-                raise Infeasible(f"{slot.finger.device} is wider than the {row} row")
-            if slot.finger.length != rules["length_floor"]:
-                raise Infeasible(f"{slot.finger.device} has L {slot.finger.length / 1000:g} um; long gates are not placed yet")
-            width = slot.finger.width
-            before = slots[index - 1] if index > 0 else None
-            after = slots[index + 1] if index + 1 < len(slots) else None
-            full = rules["licon"] // 2 + rules["diff_enclosure_end"]
-            short = rules["diff_overhang"] - (template.site_width // 2 - rules["poly_width"] // 2)
-            left = step + (full if not before or before.finger.width >= width else short)
-            right = step + (full if not after or after.finger.width >= width else short)
-            gate_column = index + 1
-            instances.append(Instance(f"{row}fet", 2 * gate_column + 1,
-                                      finger_shapes(row, width, left, right, slot.finger.model)))
-        for (contact_row, contact_column), net in sorted(nets_at.items()):
-            if contact_row != row or not needs_contact(net, count, ports, gates):
-                continue
-            beside = [slots[index].finger.width for index in (contact_column - 2, contact_column - 1)
-                      if 0 <= index < len(slots) and slots[index]]
-            instances.append(Instance(f"{row}contact", 2 * contact_column, contact_shapes(row, min(beside), net)))
-    for index, column in enumerate(columns):
-        gate = (column.n or column.p).gate if (column.n or column.p) else None
-        if gate:
-            instances.append(Instance("gatecontact", 2 * (index + 1) + 1, gate_contact_shapes(gate)))
-            pads[index + 1] = gate
+    instances = []
+    full = rules["licon"] // 2 + rules["diff_enclosure_end"]
+    short = rules["diff_overhang"] - (template.site_width // 2 - rules["poly_width"] // 2)
+    for row, found in runs.items():
+        for segment in found:
+            for index, (column, slot) in enumerate(segment):
+                finger = slot.finger
+                reach = []
+                for neighbour in (index - 1, index + 1):
+                    if not 0 <= neighbour < len(segment):
+                        reach.append(full)
+                        continue
+                    other_column, other = segment[neighbour]
+                    touching = other_column + other.span == column or column + slot.span == other_column
+                    narrower = other.finger.width < finger.width
+                    reach.append(short if touching and narrower else full)
+                instances.append(Instance(f"{row}fet", 2 * column, finger_shapes(finger, *reach)))
+            for (column, slot), (after_column, after) in zip(segment, segment[1:]):
+                gap = after_column - column - slot.span
+                if gap:
+                    bottom, top = overlap(slot.finger, after.finger)
+                    instances.append(Instance("diffusion", 2 * (column + slot.span),
+                                              [Shape("diff", (0, bottom, gap * template.site_width, top))]))
+            for vt, group in itertools.groupby(segment, key=lambda placed: placed[1].vt):
+                if vt:
+                    group = list(group)
+                    run = [(column * template.site_width, slot.finger) for column, slot in group]
+                    instances.append(Instance(vt, 0, [implant_shape(run)]))
+    for row, net, contact_columns, beside in nodes:
+        if needs_contact(net, count, ports, gates):
+            instances.append(Instance(f"{row}contact", 2 * contact_columns[0], contact_shapes(row, *overlap(*beside), net)))
+    for column, gate in sorted(pads.items()):
+        instances.append(Instance("gatecontact", 2 * column + 1, gate_contact_shapes(gate)))
     width = sites * template.site_width
     frame = frame_shapes(width)
     if pads:

@@ -122,7 +122,7 @@ class Grid:
 
     def terminals(self, net):
         """Groups of vertices that are already joined: one per fixed shape of the net, and its rail."""
-        groups = []
+        groups, unreachable = [], []
         for shape in self.fixed:
             if shape.net != net or shape.layer != "li1":
                 continue
@@ -132,6 +132,11 @@ class Grid:
                 group.add(("rail", net))
             if group:
                 groups.append(group)
+            else:
+                unreachable.append(shape)
+        if unreachable and len(groups) + len(unreachable) > 1:
+            x0, y0, x1, y1 = unreachable[0].rect
+            raise Infeasible(f"li1 of {net} at ({x0 / 1000:g}, {y0 / 1000:g}) covers no routing vertex")
         merged = []
         for group in groups:
             for other in merged:
@@ -229,7 +234,8 @@ class Router:
                 self.used.pop(net, None)
                 claimed = self.route_net(net, groups_of[net])
                 if claimed is None:
-                    raise Infeasible(f"net {net} has no path on the free tracks")
+                    raise Infeasible(f"net {net} has no path on the free tracks",
+                                     where=places(vertex for group in groups_of[net] for vertex in group))
                 self.used[net] = claimed
             crossed = self.overlaps()
             if not crossed:
@@ -237,7 +243,24 @@ class Router:
             for key in crossed:
                 self.history[key] += 1.0
             self.present *= 1.6
-        raise Infeasible(f"nets still cross after {ROUNDS} rounds of rip-up: {', '.join(sorted({net for net, keys in self.used.items() if keys & crossed}))}")
+        nets = ", ".join(sorted({net for net, keys in self.used.items() if keys & crossed}))
+        raise Infeasible(f"nets still cross after {ROUNDS} rounds of rip-up: {nets}", where=places(crossed))
+
+
+def lost(grid, net, taken):
+    """Vertices that another net could have used, and that the taken resources rule out."""
+    found = set()
+    for key in taken:
+        for other in grid.near[key] | {key}:
+            if other[0] in ("li", "m1") and net not in grid.fixed_nets[other] and len(grid.fixed_nets[other]) <= 1:
+                found.add(other)
+    return found
+
+
+def places(keys):
+    """x of grid resources and vertices, leaving out the rails."""
+    step = load()["tracks.li1_step"]
+    return sorted(key[1] * step for key in keys if key[0] != "rail")
 
 
 def reserve_pins(grid, router, ports):
@@ -259,7 +282,9 @@ def reserve_pins(grid, router, ports):
                     continue
                 added = sum(1 for key in pair if key not in owned)
                 reach = min(abs(i - other[1]) + min(abs(j - other[2]), abs(j + 1 - other[2])) for other in owned)
-                choices.append(((added + 2 * reach, -abs(2 * j + 1 - 8), i, j), pair, landings))
+                taken = [key for key in pair if key not in owned] + landings
+                cost = added + 2 * reach + len(lost(grid, net, taken))
+                choices.append(((cost, -abs(2 * j + 1 - 8), i, j), pair, landings))
         if not choices:
             raise Infeasible(f"pin {net} has no two met1 tracks free to reach it")
         _, pair, landings = min(choices)

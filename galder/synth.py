@@ -18,6 +18,7 @@ class Options:
     tap: bool = False
     extra_columns: int = 2
     pins: dict = field(default_factory=dict)
+    probes: list = field(default_factory=list)
 
 
 @dataclass
@@ -41,7 +42,7 @@ def options_for(spice):
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
     cell = values.get("cell", {})
-    unknown = (set(values) - {"cell", "pins"}) | (set(cell) - {"class", "tap", "extra_columns"})
+    unknown = (set(values) - {"cell", "pins"}) | (set(cell) - {"class", "tap", "extra_columns", "probes"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
     pins = values.get("pins", {})
@@ -51,7 +52,10 @@ def options_for(spice):
     kind = cell.get("class", "core")
     if kind not in CLASSES:
         raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
-    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins)
+    probes = cell.get("probes", [])
+    if not isinstance(probes, list) or not all(isinstance(net, str) for net in probes):
+        raise SynthError(f"{path}: probes must be a list of net names")
+    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins, probes)
 
 
 def schedule(devices, extra_columns):
@@ -69,21 +73,30 @@ def layout_cell(circuit, options, backend="auto"):
         placement = place.plan_tap(circuit.name)
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
-    attempts = []
+    attempts, orders, spots = [], {}, {}
     for attempt in schedule(circuit.devices, options.extra_columns):
+        height = (attempt.largest_n, attempt.largest_p)
+        inserted = spots.setdefault(height, [])
         try:
             fingers = fold.fold(circuit.devices, attempt.largest_n, attempt.largest_p)
-            columns = order.order(fingers)
+            if tuple(fingers) not in orders:
+                orders[tuple(fingers)] = order.order(fingers, blocked=lambda slot: place.blocked_offsets(slot.finger))
+            columns = orders[tuple(fingers)]
             if columns is None:
                 raise Infeasible("no column order aligns the two rows")
-            placement = place.plan(circuit.name, columns, attempt, set(ports))
+            columns = place.widen(columns, inserted[:attempt.extra])
+            placement = place.plan(circuit.name, columns, set(ports))
             shapes = place.draw(placement, backend)
             routed = route.route(shapes, placement.sites, ports)
         except Infeasible as error:
             attempts.append(f"{attempt.describe()}: {error}")
+            # the next wider attempt of this height takes its new column where this one failed
+            if len(inserted) == attempt.extra:
+                where = error.where or [(len(orders.get(tuple(fingers), None) or []) + 2) * load().site_width // 2]
+                inserted.append(sorted(where)[len(where) // 2])
             continue
         attempts.append(f"{attempt.describe()}: routed in {routed.rounds} round(s), {placement.sites} sites")
-        labels = power_labels(placement.width, ports) + signal_labels(routed)
+        labels = power_labels(placement.width, ports) + signal_labels(routed) + probe_labels(shapes, options.probes)
         area = {port: sum(f.width * f.length for f in fingers if f.gate == port) / 1e6
                 for port in ports if any(f.gate == port for f in fingers)}
         return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
@@ -106,6 +119,18 @@ def power_labels(width, ports):
     return labels
 
 
+def probe_labels(shapes, nets):
+    """A label on li1 of each inner net that benches probe, such as the dynamic node Z."""
+    labels = []
+    for net in nets:
+        found = sorted(shape.rect for shape in shapes if shape.net == net and shape.layer == "li1")
+        if not found:
+            raise SynthError(f"the probed net {net} has no li1 to carry its label")
+        x0, y0, x1, y1 = found[0]
+        labels.append((net, "li1_label", (x0 + x1) // 2, (y0 + y1) // 2))
+    return labels
+
+
 def signal_labels(routed):
     template = load()
     step = template["tracks.li1_step"]
@@ -121,6 +146,12 @@ def pin_shapes(result):
         if shape.net in ("VGND", "VPWR") and shape.layer == "met1" and (shape.rect[1] < 0 or shape.rect[3] > load().height):
             found.append(place.Shape("met1_pin", shape.rect, shape.net))
     return found
+
+
+def directions(circuit, pins):
+    """Each signal port's direction: as the options file gives it, else output where it reaches a drain or source."""
+    driven = {net for device in circuit.devices for net in device.terminals}
+    return {port: pins.get(port, "output" if port in driven else "input") for port in circuit.ports}
 
 
 def shown(path):
@@ -148,6 +179,13 @@ def synthesise(spice, build="build", backend="auto", command=None):
     circuit = netlist.read(spice, devices_expected=not options.tap)
     if circuit.name != name:
         raise SynthError(f"{spice}:{circuit.line}: the subcircuit is {circuit.name}, not {name}")
+    inner = {net for device in circuit.devices for net in (*device.terminals, device.gate)} - set(circuit.ports)
+    for net in options.probes:
+        if net not in inner:
+            raise SynthError(f"{spice.with_suffix('.toml')}: the probed net {net} is no inner net of {name}")
+    for pin in options.pins:
+        if pin not in circuit.ports:
+            raise SynthError(f"{spice.with_suffix('.toml')}: the pin {pin} is no port of {name}")
     try:
         result = layout_cell(circuit, options, backend)
     except SynthError as error:
@@ -159,7 +197,8 @@ def synthesise(spice, build="build", backend="auto", command=None):
     staged = {kind: target.with_name(target.name + ".partial") for kind, target in targets.items()}
     try:
         write.gds(staged["gds"], name, result.shapes + pin_shapes(result), result.labels)
-        write.lef(staged["lef"], name, result.sites * load().site_width, result.ports, result.shapes, options.pins,
+        write.lef(staged["lef"], name, result.sites * load().site_width, result.ports, result.shapes,
+                  directions(circuit, options.pins),
                   command or f"galder synth {shown(spice)}", options.cell_class, result.gate_area)
         staged["gds"].replace(targets["gds"])
         magic = write.mag(targets["gds"], name, targets["mag"].parent)

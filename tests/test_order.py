@@ -60,9 +60,14 @@ def test_joint_search_beats_separate(reverse):
     assert all(column.n.gate == column.p.gate for column in joint)
 
 
-def slot(kind, gate):
-    finger = Finger(f"{kind}{gate}", kind, NFET if kind == "n" else PFET, gate, "D", "S", 420, 150, 0)
-    return Slot(finger, "D", "S")
+def slot(kind, gate, left="D", right="S"):
+    finger = Finger(f"{kind}{gate}", kind, NFET if kind == "n" else PFET, gate, left, right, 420, 150, 0)
+    return Slot(finger, left, right)
+
+
+def strip(kind, gates):
+    """Slots in series, each sharing a node with the next."""
+    return [slot(kind, gate, f"x{index}", f"x{index + 1}") for index, gate in enumerate(gates)]
 
 
 def n_gap(columns):
@@ -76,13 +81,13 @@ def test_break_alone_in_row():
 
 
 def test_break_filled_by_other_row():
-    columns = align([[slot("n", "A")], [slot("n", "B")]], [[slot("p", gate) for gate in "AXYB"]])
+    columns = align([[slot("n", "A")], [slot("n", "B")]], [strip("p", "AXYB")])
     assert len(columns) == 4
     assert shared(columns) == 2
     assert n_gap(columns) == 2
 
 
 def test_break_not_closed_to_one_column():
-    columns = align([[slot("n", "A")], [slot("n", "B")]], [[slot("p", gate) for gate in "AXB"]])
+    columns = align([[slot("n", "A")], [slot("n", "B")]], [strip("p", "AXB")])
     assert len(columns) == 4
     assert n_gap(columns) >= 2

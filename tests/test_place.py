@@ -2,6 +2,7 @@ from collections import defaultdict
 from pathlib import Path
 
 import gdstk
+import pytest
 
 from galder import netlist, synth
 
@@ -15,9 +16,10 @@ def polygons(shapes):
     return found
 
 
-def test_backends_draw_the_same_invx1():
-    circuit = netlist.read(ROOT / "cells" / "INVX1.spice")
-    options = synth.options_for(ROOT / "cells" / "INVX1.spice")
+@pytest.mark.parametrize("name", ["INVX1", "DAND2X1", "RNCL2W11OF2X1"])
+def test_backends_draw_the_same_cell(name):
+    circuit = netlist.read(ROOT / "cells" / f"{name}.spice")
+    options = synth.options_for(ROOT / "cells" / f"{name}.spice")
     laygo2 = polygons(synth.layout_cell(circuit, options, backend="laygo2").shapes)
     plain = polygons(synth.layout_cell(circuit, options, backend="gdstk").shapes)
     assert set(laygo2) == set(plain)

@@ -4,6 +4,7 @@ import gdstk
 import pytest
 
 from galder import netlist, synth
+from galder.fold import fold
 from galder.route import cuts_clash, too_close
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,3 +46,38 @@ def test_schedule_shortens_p_first_then_widens():
     circuit = netlist.read(ROOT / "cells" / "INVX1.spice")
     attempts = [(one.largest_n, one.largest_p, one.extra) for one in synth.schedule(circuit.devices, 1)]
     assert attempts == [(740, 1120, 0), (740, 560, 0), (740, 1120, 1), (740, 560, 1)]
+
+
+OAI = """.subckt OAIX1 A B C D E VGND VNB VPB VPWR X
+XN1 Y A m1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XN2 Y B m1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XN3 m1 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XN4 m1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XN5 Y E VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XP1 Y A m8 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP2 m8 B m7 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP3 Y C m11 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP4 m11 D m7 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP5 m7 E VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XNO X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XPO X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends OAIX1
+"""
+
+
+def test_first_route_fails_and_a_later_attempt_is_legal(tmp_path):
+    spice = tmp_path / "OAIX1.spice"
+    spice.write_text(OAI)
+    (tmp_path / "OAIX1.toml").write_text('[cell]\nclass = "core"\n')
+    result = synth.synthesise(spice, tmp_path / "build", backend="gdstk")
+    assert len(result.attempts) > 1
+    assert "nets still cross" in result.attempts[0] and "p 1.12 um" in result.attempts[0]
+    assert "routed" in result.attempts[-1]
+    log = (tmp_path / "build" / "synth" / "OAIX1.log").read_text().splitlines()
+    assert len(log) == len(result.attempts)
+    # the 0.74 um nfet has no legal shorter finger, so it stays whole while the p row shrinks
+    final = [attempt for attempt in synth.schedule(netlist.read(spice).devices, 2)
+             if attempt.describe() == result.attempts[-1].split(":")[0]][0]
+    fingers = fold(netlist.read(spice).devices, final.largest_n, final.largest_p)
+    assert all(finger.width >= 420 for finger in fingers)
+    assert [finger.width for finger in fingers if finger.device == "XNO"] == [740]

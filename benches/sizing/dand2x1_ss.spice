@@ -1,0 +1,10 @@
+* DAND2X1 sizing runs, ss 1.60 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../cells/DAND2X1.spice
+.param vdd=1.6
+.control
+set num_threads=1
+set corner = ss
+.endc
+.include dand2x1.inc
+.end
