@@ -22,16 +22,17 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - serious
      - Low inputs of the hold vector sit at 0.2 VDD; NCL gates hold with
        one input at 1
-     - Spec rows ``hold_*`` of the four dynamic cells and the fault
-       ``keeper_removed``. Not built: the dynamic cells, their hold
-       benches and the fault are pending.
+     - Sizing decks in ``benches/sizing/`` (hold at 0.2 VDD, figures
+       in ``doc/cells.rst``). The spec rows ``hold_*``, their benches
+       and the fault ``keeper_removed`` are pending, and DAND2X2 is not
+       built.
    * - 2
      - Folding to fingers under 0.42 um, which have no model
      - serious
      - Fold picks n with 0.42 <= W / n <= the largest finger, snaps to
        5 nm within 1% and marks the attempt infeasible when no n fits
      - ``test_fold.py`` (0.80 against 0.74, the 0.74 nfet against a
-       0.70 attempt, 0.42 and 0.415 fingers); pex of INVX1 in the
+       0.70 attempt, 0.42 and 0.415 fingers); pex of every built cell in the
        signoff run
    * - 3
      - The flow's buffering, resizing and pin swapping rewrite the hand
@@ -68,8 +69,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - NULL wave against an unconditional hold-low device: Q never falls
      - serious
      - Spec row release
-     - Spec rows ``release_*``. Not built: the NCL cells and their
-       benches are pending.
+     - Sizing decks (release of each input falling last, and of
+       RESET_B, at -40, 25 and 100 C). The spec rows ``release_*`` and
+       their benches are pending.
    * - 8
      - A failed synthesis keeps the last good layout, which a planted
        fault's rebuild then judges
@@ -84,7 +86,7 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - minor
      - The li1 grid has a 0.24 step and neighbouring columns never carry
        different nets at one height; gaps inside a net are filled
-     - drc and abutment of INVX1 and TAP in the signoff run;
+     - drc and abutment of every built cell in the signoff run;
        ``test_route.py`` for the spacing test that each routed cell
        passes before it is written
    * - 10
@@ -100,13 +102,15 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        limit
      - minor
      - Keeper L >= 0.3 um
-     - Spec rows ``contention_*``. Not built: DAND2X1 and its bench are
+     - Keepers of the three cells are 0.42 by 0.5; contention in the
+       sizing decks. The spec rows ``contention_*`` and their benches are
        pending.
    * - 12
      - Dynamic cells are wider than the hs cells of the same function
      - minor
      - No area limit; widths are measured and set beside the hs cells
-     - Not built: the dynamic cells and the datasheets are pending
+     - Widths from the committed LEF beside the hs cells in
+       ``doc/cells.rst``. The datasheets are pending
        (``plan:datasheet:*``).
    * - 13
      - Release against an unconditional hold-low is slow at tt and never
@@ -114,29 +118,32 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - serious
      - The hold-low path is conditional on the inputs (and RESET_B);
        release and hold_low run at -40, 25 and 100 C
-     - Spec rows ``release_*`` and ``hold_low_*`` with their
-       temperatures. Not built: the NCL cells are pending.
+     - Hold-low paths of ``cells/RNCL2W11OF2X1.spice`` and
+       ``cells/NCL2W111OF3X1.spice``; release and hold_low at -40, 25
+       and 100 C in the sizing decks. The spec rows and their benches are
+       pending.
    * - 14
      - Retry shortens a 0.74 um nfet into illegal fingers, and the wider
        attempt inherits the short diffusion
      - serious
      - Shortened widths come from W / n values legal for every device,
        the p row first; the wider attempt restarts from the tallest rows
-     - ``test_route.py`` (the INVX1 schedule) and ``test_fold.py``
-       (``legal_widths``). A cell that fails its first route and reaches
-       a later attempt comes with the dynamic cells
-       (``plan:retry:first_route_fails``).
+     - ``test_route.py`` (the INVX1 schedule, and a cell with a 0.74
+       nfet whose first route fails and whose later attempt routes with
+       every finger legal), ``test_fold.py`` and ``test_dynamic.py``
+       (``legal_widths``, with lvt devices too)
    * - 15
      - RNCL2W11OF2X1 had no charge-sharing row
      - serious
      - RNCL2W11OF2X1 joins the charge_sharing row
-     - Spec rows ``charge_sharing_*_RNCL2W11OF2X1``. Not built: the cell
-       and its bench are pending.
+     - The RNCL2W11OF2X1 vector of the sizing deck. The spec rows
+       ``charge_sharing_*_RNCL2W11OF2X1`` and their bench are pending.
    * - 16
      - The hold_low vector asserted reset on RNCL2W11OF2X1
      - minor
      - RESET_B = 1 in hold_low
-     - Spec row ``hold_low_RNCL2W11OF2X1``. Not built: pending.
+     - The sizing deck holds RESET_B at 1 in hold_low. The spec row
+       ``hold_low_RNCL2W11OF2X1`` and its bench are pending.
    * - 17
      - Model loading takes 8 to 14 s for each ngspice process
      - minor
@@ -154,5 +161,26 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        a keeper that never lets Z fall fails contention
      - none
      - none
-     - The fault ``clk_a_swapped`` and the contention rows. Not built:
-       pending with DAND2X1.
+     - The fault ``clk_a_swapped`` (pending until DAND2X1 has Liberty
+       and Verilog) and the contention rows (pending until their
+       benches).
+   * - 20
+     - hold_low with the hold-low path missing passes when the low
+       inputs sit at 0.2 VDD
+     - minor
+     - The other data inputs of hold_low are at 0 V, as in use; a
+       planted fault removes the hold-low path from RNCL2W11OF2X1
+     - The study in the sizing decks (``doc/cells.rst``) shows the case
+       at the sizes chosen: with B at 0.2 VDD the cell without its path
+       keeps Z under the limit, with B at 0 V it fails. The spec row and
+       the fault are pending (``plan:fault:hold_low_removed``).
+   * - 21
+     - Domino outputs report NULL before their inputs do, so the next
+       evaluate can take an old operand
+     - serious
+     - Four-phase order: the request falls before the operands and
+       rises only after completion has seen every domino data input and
+       every output at 0; completion covers the domino inputs
+     - Not built: the slice, its completion fan-in test, the fault that
+       drops one input from it and the testbench are pending
+       (``plan:fault:completion_fanin``, ``plan:block:testbench``).

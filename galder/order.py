@@ -171,10 +171,6 @@ def component_covers(graph, nodes):
     return covers
 
 
-def _reversed(trail):
-    return [(finger, b, a) for finger, a, b in reversed(trail)]
-
-
 def junction(before, after):
     """Empty columns needed between two slots of a row: none where they share a net and an implant, one where
     only the implant changes, and two for a diffusion break."""
@@ -254,7 +250,7 @@ def align(n_strips, p_strips, blocked=None):
         return found
 
     def contact(part):
-        return part and part[1] == pad_offset(part[0].span) and part[0].gate
+        return part and gate_contact(*part)
 
     def blocks(part):
         return part and part[1] in blocked(part[0])
@@ -299,7 +295,11 @@ def shared(columns):
 
 
 def contact_of(column, row):
-    slot, offset = column.part(row)
+    return gate_contact(*column.part(row))
+
+
+def gate_contact(slot, offset):
+    """The gate whose poly contact lies at this offset into a slot, if any."""
     return slot.gate if slot and offset == pad_offset(slot.span) else None
 
 

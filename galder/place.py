@@ -326,10 +326,13 @@ def overlap(*fingers):
 
 
 def widen(columns, spots):
-    """The columns with one empty column added for each x in spots, at the nearest edge that no long gate spans."""
+    """The columns with one empty column added for each x in spots (None for the middle), at the nearest edge
+    that no long gate spans."""
     template = load()
     columns = list(columns)
     for x in spots:
+        if x is None:
+            x = (len(columns) + 2) * template.site_width // 2
         edges = [index for index in range(len(columns) + 1)
                  if index == len(columns) or (not columns[index].n_offset and not columns[index].p_offset)]
         # the edge before list index k lies at the contact column k + 1

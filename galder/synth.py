@@ -89,18 +89,22 @@ def layout_cell(circuit, options, backend="auto"):
             shapes = place.draw(placement, backend)
             routed = route.route(shapes, placement.sites, ports)
         except Infeasible as error:
-            attempts.append(f"{attempt.describe()}: {error}")
+            attempts.append(f"{described(attempt, inserted)}: {error}")
             # the next wider attempt of this height takes its new column where this one failed
             if len(inserted) == attempt.extra:
-                where = error.where or [(len(orders.get(tuple(fingers), None) or []) + 2) * load().site_width // 2]
-                inserted.append(sorted(where)[len(where) // 2])
+                inserted.append(sorted(error.where)[len(error.where) // 2] if error.where else None)
             continue
-        attempts.append(f"{attempt.describe()}: routed in {routed.rounds} round(s), {placement.sites} sites")
+        attempts.append(f"{described(attempt, inserted)}: routed in {routed.rounds} round(s), {placement.sites} sites")
         labels = power_labels(placement.width, ports) + signal_labels(routed) + probe_labels(shapes, options.probes)
         area = {port: sum(f.width * f.length for f in fingers if f.gate == port) / 1e6
                 for port in ports if any(f.gate == port for f in fingers)}
         return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
     raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts))
+
+
+def described(attempt, inserted):
+    spots = [f"{x / 1000:g}" if x is not None else "the middle" for x in inserted[:attempt.extra]]
+    return attempt.describe() + (f" near x = {', '.join(spots)} um" if spots else "")
 
 
 def power_labels(width, ports):

@@ -3,7 +3,7 @@ import math
 import gdstk
 import pytest
 
-from galder import netlist, place, synth
+from galder import netlist, order, place, synth
 from galder.fold import fold, gate_span, legal_widths
 from galder.template import load
 
@@ -147,3 +147,27 @@ def test_contact_strap_reaches_a_routing_vertex():
     half = rules["li1_width"] // 2
     assert any(low <= template.track_y(row) - half and template.track_y(row) + half <= high
                for row in template.routing_rows)
+
+
+def long_columns():
+    """Four columns, the middle two under one long p gate."""
+    short = order.Slot(fold(
+        [netlist.Device("XS", "n", NFET, "Y", "A", "VGND", "VNB", 420, 150, 1)], 740, 1120)[0], "Y", "VGND")
+    long = order.Slot(fold(
+        [netlist.Device("XL", "p", PFET, "Y", "B", "VPWR", "VPB", 420, 500, 2)], 740, 1120)[0], "Y", "VPWR")
+    return [order.Column(n=short), order.Column(p=long, p_offset=0), order.Column(p=long, p_offset=1),
+            order.Column(n=short)]
+
+
+@pytest.mark.parametrize("x, index", [(960, 1), (1440, 1), (1920, 3), (0, 0), (5000, 4)])
+def test_extra_column_goes_to_the_nearest_edge_outside_a_long_gate(x, index):
+    widened = place.widen(long_columns(), [x])
+    assert len(widened) == 5
+    assert widened[index] == order.Column()
+    assert [column.p_offset for column in widened if column.p] == [0, 1]
+
+
+def test_extra_column_without_a_place_goes_to_the_middle():
+    widened = place.widen(long_columns(), [None])
+    assert widened[1] == order.Column()
+
