@@ -206,7 +206,8 @@ p                   down from y = 2.96        1.03 (0.09 less than the row)
 
 A cell attempt that shortens a row shortens its implanted fingers by the
 same amount, and a device is folded against the limit of its own
-implant.
+implant. An lvt pfet gate must be at least 0.35 long (poly.1b), and the
+reader refuses a shorter one.
 
 TAP
 ---

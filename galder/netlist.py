@@ -146,8 +146,9 @@ def _device(words, where, number, rules):
     width, length = round(values["w"] * 1000), round(values["l"] * 1000)
     if width < rules["width_floor"]:
         raise SynthError(f"{where}: {name} has W {values['w']:g} um, under the floor of {rules['width_floor'] / 1000:g} um")
-    if length < rules["length_floor"]:
-        raise SynthError(f"{where}: {name} has L {values['l']:g} um, under the floor of {rules['length_floor'] / 1000:g} um")
+    floor = rules["lvt_pfet_length_floor"] if model.lower() == "sky130_fd_pr__pfet_01v8_lvt" else rules["length_floor"]
+    if length < floor:
+        raise SynthError(f"{where}: {name} has L {values['l']:g} um, under the floor of {floor / 1000:g} um for {model}")
     copies = values.get("m", 1)
     if copies != int(copies) or copies < 1:
         raise SynthError(f"{where}: {name} has m={copies:g}; m must be a whole number")

@@ -107,3 +107,12 @@ def test_multiplier_copies_device(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(SynthError, match="no such netlist"):
         read(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("length, refused", [("0.345", True), ("0.35", False)])
+def test_lvt_pfet_length_floor(tmp_path, length, refused):
+    line = f"X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l={length}"
+    if refused:
+        assert_error(tmp_path, inverter(nfet=line), 5, "floor of 0.35 um for sky130_fd_pr__pfet_01v8_lvt")
+    else:
+        assert len(read(write(tmp_path, inverter(nfet=line))).devices) == 3
