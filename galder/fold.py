@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from functools import cache
 
 from .template import load
 
@@ -36,6 +37,7 @@ class Finger:
         return gate_span(self.length)
 
 
+@cache
 def threshold(model):
     """The threshold flavour of a device: its implant layer, or None for the standard device."""
     if model.endswith("_lvt"):
@@ -45,6 +47,7 @@ def threshold(model):
     return None
 
 
+@cache
 def gate_span(length):
     """Gate columns that a gate of this length takes, keeping each edge as far from its contact as a 0.15 gate does."""
     template, rules = load(), load().rule

@@ -179,10 +179,10 @@ def junction(before, after):
     return 0 if before.vt == after.vt else 1
 
 
-def row_candidates(fingers, limit=CANDIDATES_PER_ROW, budget=ARRANGEMENTS_PER_ROW):
+def row_candidates(fingers, limit=CANDIDATES_PER_ROW, budget=ARRANGEMENTS_PER_ROW, skip=()):
     """Orders of a row, as lists of strips, each a list of Slot: the networkx cover first, then the narrowest of
-    the arrangements tried. Each implant's fingers are covered apart, so that trails change implant only where
-    they meet."""
+    the arrangements tried, and of those the least crowded (nets in skip left out). Each implant's fingers are
+    covered apart, so that trails change implant only where they meet."""
     if not fingers:
         return [[]]
     by_vt = {}
@@ -194,7 +194,7 @@ def row_candidates(fingers, limit=CANDIDATES_PER_ROW, budget=ARRANGEMENTS_PER_RO
         first += [[Slot(finger, a, b) for finger, a, b in trail] for trail in networkx_cover(graph)]
         per_component += [component_covers(graph, nodes)
                           for nodes in sorted(nx.connected_components(graph), key=lambda nodes: sorted(nodes))]
-    ranked = {_signature(first): (row_width(first), 0, first)}
+    ranked = {_signature(first): (row_width(first), row_density(first, skip), 0, first)}
     tried = 0
     for choice in itertools.product(*per_component):
         trails = [[Slot(*step) for step in trail] for cover in choice for trail in cover]
@@ -207,18 +207,30 @@ def row_candidates(fingers, limit=CANDIDATES_PER_ROW, budget=ARRANGEMENTS_PER_RO
                 strips = [turned[index] if flip else trails[index] for index, flip in zip(order, flips)]
                 signature = _signature(strips)
                 if signature not in ranked:
-                    ranked[signature] = (row_width(strips), tried, strips)
+                    ranked[signature] = (row_width(strips), row_density(strips, skip), tried, strips)
             if tried > budget:
                 break
         if tried > budget:
             break
-    best = sorted(ranked.values(), key=lambda entry: entry[:2])[:limit - 1]
-    return [first] + [strips for _, _, strips in best if strips is not first]
+    best = sorted(ranked.values(), key=lambda entry: entry[:3])[:limit - 1]
+    return [first] + [entry[-1] for entry in best if entry[-1] is not first]
 
 
 def row_width(strips):
     slots = [slot for strip in strips for slot in strip]
     return sum(slot.span for slot in slots) + sum(junction(a, b) for a, b in zip(slots, slots[1:]))
+
+
+def row_density(strips, skip=()):
+    """density() of a row laid out alone, its slots as close as junction() allows."""
+    slots = [slot for strip in strips for slot in strip]
+    columns, before = [], None
+    for slot in slots:
+        if before:
+            columns += [Column()] * junction(before, slot)
+        columns += [Column(n=slot, n_offset=offset) for offset in range(slot.span)]
+        before = slot
+    return density(columns, "n", skip)
 
 
 def _signature(strips):
@@ -234,58 +246,64 @@ def align(n_strips, p_strips, blocked=None):
     """
     blocked = blocked or (lambda slot: ())
     rows = [[slot for strip in strips for slot in strip] for strips in (n_strips, p_strips)]
+    spans = [[slot.span for slot in slots] for slots in rows]
+    contacts = [[pad_offset(slot.span) for slot in slots] for slots in rows]
+    fenced = [[set(blocked(slot)) for slot in slots] for slots in rows]
+    needs = [[0] + [junction(a, b) for a, b in zip(slots, slots[1:])] for slots in rows]
 
     def moves(row, position, busy, gap):
-        """(slot, offset) or None for this column of one row, with the row's next state."""
-        slots = rows[row]
+        """(slot index, offset) or None for this column of one row, with the row's next state."""
         if busy:
-            slot = slots[position - 1]
-            return [((slot, slot.span - busy), position, busy - 1, 0)]
+            return [((position - 1, spans[row][position - 1] - busy), position, busy - 1, 0)]
         found = []
-        if position < len(slots):
-            slot = slots[position]
-            if position == 0 or gap >= 2 or gap >= junction(slots[position - 1], slot):
-                found.append(((slot, 0), position + 1, slot.span - 1, 0))
+        if position < len(rows[row]) and (position == 0 or gap >= 2 or gap >= needs[row][position]):
+            found.append(((position, 0), position + 1, spans[row][position] - 1, 0))
         found.append((None, position, 0, min(gap + 1, 2)))
         return found
 
-    def contact(part):
-        return part and gate_contact(*part)
+    def contact(row, part):
+        return part and part[1] == contacts[row][part[0]] and rows[row][part[0]].gate
 
-    def blocks(part):
-        return part and part[1] in blocked(part[0])
+    def blocks(row, part):
+        return part and part[1] in fenced[row][part[0]]
 
     @lru_cache(maxsize=None)
     def best(i, j, busy_n, busy_p, gap_n, gap_p):
+        """(columns, -shared) from this state to the end, and the first step: (next state, n part, p part)."""
         if i == len(rows[0]) and j == len(rows[1]) and not busy_n and not busy_p:
-            return (0, 0), ()
-        choices = []
+            return (0, 0), None
+        found = None
         for n_part, *n_state in moves(0, i, busy_n, gap_n):
             for p_part, *p_state in moves(1, j, busy_p, gap_p):
                 state = (n_state[0], p_state[0], n_state[1], p_state[1], n_state[2], p_state[2])
                 if state == (i, j, busy_n, busy_p, gap_n, gap_p):
                     continue
-                n_gate, p_gate = contact(n_part), contact(p_part)
+                n_gate, p_gate = contact(0, n_part), contact(1, p_part)
                 if n_gate and p_gate and n_gate != p_gate:
                     continue
-                if (n_gate and blocks(p_part)) or (p_gate and blocks(n_part)):
+                if (n_gate and blocks(1, p_part)) or (p_gate and blocks(0, n_part)):
                     continue
-                rest, columns = best(*state)
+                rest, _ = best(*state)
                 if rest is None:
                     continue
-                column = Column(n_part and n_part[0], p_part and p_part[0], n_part[1] if n_part else 0,
-                                p_part[1] if p_part else 0)
-                shared_here = -1 if n_gate and p_gate else 0
-                choices.append(((1 + rest[0], shared_here + rest[1]), (column,) + columns))
-        if not choices:
-            return None, ()
-        return min(choices, key=lambda choice: choice[0])
+                score = (1 + rest[0], (-1 if n_gate and p_gate else 0) + rest[1])
+                if found is None or score < found[0]:
+                    found = (score, (state, n_part, p_part))
+        return found or (None, None)
 
-    score, columns = best(0, 0, 0, 0, 2, 2)
-    best.cache_clear()
+    state = (0, 0, 0, 0, 2, 2)
+    score, step = best(*state)
     if score is None:
+        best.cache_clear()
         return None
-    return list(columns)
+    columns = []
+    while step:
+        state, n_part, p_part = step
+        columns.append(Column(n_part and rows[0][n_part[0]], p_part and rows[1][p_part[0]],
+                              n_part[1] if n_part else 0, p_part[1] if p_part else 0))
+        step = best(*state)[1]
+    best.cache_clear()
+    return columns
 
 
 def shared(columns):
@@ -303,20 +321,77 @@ def gate_contact(slot, offset):
     return slot.gate if slot and offset == pad_offset(slot.span) else None
 
 
-def order(fingers, blocked=None):
+def spans(columns, row, skip=()):
+    """(first, last) contact column of each net of one row that has contacts in two places, leaving out skip."""
+    reach = {}
+    for index, column in enumerate(columns):
+        slot, offset = column.part(row)
+        if slot and not offset:
+            for net, at in ((slot.left, index + 1), (slot.right, index + 1 + slot.span)):
+                low, high = reach.get(net, (at, at))
+                reach[net] = (min(low, at), max(high, at))
+    return [span for net, span in reach.items() if net not in skip and span[0] < span[1]]
+
+
+def gate_spans(columns):
+    """(first, last) contact column of each gate net whose poly contacts are not all side by side."""
+    reach = {}
+    for index, column in enumerate(columns):
+        if column.pad:
+            reach.setdefault(column.pad, []).append(index + 1)
+    return [(at[0], at[-1] + 1) for at in reach.values() if at[-1] - at[0] >= len(at)]
+
+
+def crowding(found, width):
+    """The most spans that cover one contact column."""
+    return max((sum(1 for low, high in found if low <= at <= high) for at in range(width + 2)), default=0)
+
+
+def density(columns, row, skip=()):
+    """The most nets of one row whose contacts lie on both sides of one contact column, which is how many
+    tracks over the row its own wiring needs there. Nets in skip (the rails) need none."""
+    return crowding(spans(columns, row, skip), len(columns))
+
+
+def order(fingers, blocked=None, tracks=None, skip=()):
     """The placement with the fewest columns, then the most columns that share a gate."""
+    found = orders(fingers, blocked, tracks, skip)
+    return found[0] if found else None
+
+
+def orders(fingers, blocked=None, tracks=None, skip=()):
+    """Placements to try in turn: the one with the fewest columns (then the most columns that share a gate), and,
+    where it differs, the one that asks the fewest nets more than the tracks over each row (tracks, by row) can
+    carry, then the fewest nets side by side. Nets in skip, the rails, need no tracks."""
     n_fingers = [finger for finger in fingers if finger.kind == "n"]
     p_fingers = [finger for finger in fingers if finger.kind == "p"]
-    best = None
-    for n_strips in row_candidates(n_fingers):
-        for p_strips in row_candidates(p_fingers):
+    tracks = tracks or {}
+    narrowest = roomiest = None
+    rows = [[(strips, row_width(strips), row_density(strips, skip)) for strips in row_candidates(fingers, skip=skip)]
+            for fingers in (n_fingers, p_fingers)]
+    for n_strips, n_width, n_crowd in rows[0]:
+        for p_strips, p_width, p_crowd in rows[1]:
+            # a row laid out alone is as narrow and as uncrowded as it can be, so some pairs cannot win
+            least = max(n_width, p_width)
+            fewest = sum(max(0, crowd - tracks[row]) for row, crowd in (("n", n_crowd), ("p", p_crowd))
+                         if row in tracks)
+            if narrowest and least > narrowest[0][0] and roomiest and (fewest, least) > roomiest[0][:2]:
+                continue
             columns = align(n_strips, p_strips, blocked)
             if columns is None:
                 continue
+            crowd = {row: density(columns, row, skip) for row in ("n", "p")}
+            every = crowding(spans(columns, "n", skip) + spans(columns, "p", skip) + gate_spans(columns), len(columns))
+            over = sum(max(0, crowd[row] - tracks[row]) for row in tracks)
+            over += max(0, every - sum(tracks.values())) if tracks else 0
             key = (len(columns), -shared(columns))
-            if best is None or key < best[0]:
-                best = (key, columns)
-    return best[1] if best else None
+            if narrowest is None or key < narrowest[0]:
+                narrowest = (key, columns)
+            if roomiest is None or (over,) + key + (every,) < roomiest[0]:
+                roomiest = ((over,) + key + (every,), columns)
+    if narrowest is None:
+        return []
+    return [narrowest[1]] + ([roomiest[1]] if roomiest[1] != narrowest[1] else [])
 
 
 def separate_order(fingers):

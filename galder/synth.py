@@ -73,21 +73,20 @@ def layout_cell(circuit, options, backend="auto"):
         placement = place.plan_tap(circuit.name)
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
-    attempts, orders, spots = [], {}, {}
+    attempts, placements, spots = [], {}, {}
     for attempt in schedule(circuit.devices, options.extra_columns):
         height = (attempt.largest_n, attempt.largest_p)
         inserted = spots.setdefault(height, [])
         try:
             fingers = fold.fold(circuit.devices, attempt.largest_n, attempt.largest_p)
-            if tuple(fingers) not in orders:
-                orders[tuple(fingers)] = order.order(fingers, blocked=lambda slot: place.blocked_offsets(slot.finger))
-            columns = orders[tuple(fingers)]
-            if columns is None:
+            if tuple(fingers) not in placements:
+                tracks = {row: len(place.tracks_over(row, height)) for row, height in zip("np", height)}
+                placements[tuple(fingers)] = order.orders(fingers, lambda slot: place.blocked_offsets(slot.finger),
+                                                          tracks, POWER_PORTS)
+            if not placements[tuple(fingers)]:
                 raise Infeasible("no column order aligns the two rows")
-            columns = place.widen(columns, inserted[:attempt.extra])
-            placement = place.plan(circuit.name, columns, set(ports))
-            shapes = place.draw(placement, backend)
-            routed = route.route(shapes, placement.sites, ports)
+            placement, shapes, routed = arrange(circuit, placements[tuple(fingers)], inserted[:attempt.extra],
+                                                backend)
         except Infeasible as error:
             attempts.append(f"{described(attempt, inserted)}: {error}")
             # the next wider attempt of this height takes its new column where this one failed
@@ -100,6 +99,22 @@ def layout_cell(circuit, options, backend="auto"):
                 for port in ports if any(f.gate == port for f in fingers)}
         return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
     raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts))
+
+
+def arrange(circuit, candidates, spots, backend):
+    """Place, draw and route the first of the column orders that routes. Where none does, the failure of the
+    narrowest stands, and the wider attempts take their columns where it failed."""
+    failure = None
+    for columns in candidates:
+        placement = place.plan(circuit.name, place.widen(columns, spots), set(circuit.ports))
+        shapes = place.draw(placement, backend)
+        try:
+            return placement, shapes, route.route(shapes, placement.sites, circuit.ports)
+        except Infeasible as error:
+            failure = failure or error
+    if len(candidates) > 1:
+        raise Infeasible(f"{failure} (and in {len(candidates) - 1} other column order)", failure.where)
+    raise failure
 
 
 def described(attempt, inserted):

@@ -2,7 +2,8 @@ import pytest
 
 from galder.fold import Finger, fold
 from galder.netlist import Device
-from galder.order import Slot, align, fewest_breaks, network, order, row_candidates, separate_order, shared
+from galder.order import (Column, Slot, align, density, fewest_breaks, gate_spans, network, order, orders,
+                          row_candidates, separate_order, shared)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -91,3 +92,41 @@ def test_break_not_closed_to_one_column():
     columns = align([[slot("n", "A")], [slot("n", "B")]], [strip("p", "AXB")])
     assert len(columns) == 4
     assert n_gap(columns) >= 2
+
+
+def test_density_counts_nets_side_by_side():
+    # contacts: x0 A x1 B x2 A x3 B x4, so x1 and x2 ... each net twice, overlapping
+    gates = "ABAB"
+    nets = ["r", "m", "n", "m", "n"]
+    columns = [Column(n=Slot(Finger(f"X{i}", "n", NFET, gate, nets[i], nets[i + 1], 420, 150, 0), nets[i], nets[i + 1]))
+               for i, gate in enumerate(gates)]
+    assert density(columns, "n") == 2
+    assert density(columns, "n", skip=("m",)) == 1
+    assert density(columns, "p") == 0
+
+
+def test_gate_spans_skip_contacts_side_by_side():
+    def pads(gates):
+        return [Column(n=slot("n", gate)) for gate in gates]
+    assert gate_spans(pads("AAB")) == []
+    assert gate_spans(pads("ABA")) == [(1, 4)]
+    assert gate_spans(pads("BAA")) == []
+
+
+def aoi22x2():
+    devices = []
+    for index, (gate, drain, source) in enumerate([("A1", "Y", "n1"), ("A2", "n1", "VGND"), ("B1", "Y", "n2"),
+                                                   ("B2", "n2", "VGND")]):
+        devices.append(Device(f"XN{index}", "n", NFET, drain, gate, source, "VNB", 1480, 150, index))
+    for index, (gate, drain, source) in enumerate([("A1", "p", "VPWR"), ("A2", "p", "VPWR"), ("B1", "Y", "p"),
+                                                   ("B2", "Y", "p")]):
+        devices.append(Device(f"XP{index}", "p", PFET, drain, gate, source, "VPB", 2240, 150, index))
+    return fold(devices, 740, 1120)
+
+
+def test_roomier_order_follows_the_narrowest():
+    found = orders(aoi22x2(), tracks={"n": 2, "p": 3}, skip=("VGND", "VPWR"))
+    assert len(found) == 2
+    narrowest, roomier = found
+    assert len(narrowest) <= len(roomier)
+    assert density(roomier, "n", ("VGND", "VPWR")) <= 2 < density(narrowest, "n", ("VGND", "VPWR"))
