@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .template import load
@@ -162,11 +162,23 @@ def _check_connections(circuit, devices_expected):
     flat = []
     for device in circuit.devices:
         flat.extend(device if isinstance(device, list) else [device])
-    circuit.devices = flat
-    names = [device.name for device in flat]
+    # SPICE names are blind to case, so f and F are one net: each net takes the spelling of a port, or its first
+    spelling = {}
+    for port in circuit.ports:
+        if port.lower() in spelling:
+            raise SynthError(f"{circuit.path}:{circuit.line}: the port {port} is listed twice")
+        spelling[port.lower()] = port
     for device in flat:
-        if names.count(device.name) > 1:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            spelling.setdefault(net.lower(), net)
+    flat = [replace(device, drain=spelling[device.drain.lower()], gate=spelling[device.gate.lower()],
+                    source=spelling[device.source.lower()], bulk=spelling[device.bulk.lower()]) for device in flat]
+    circuit.devices = flat
+    seen = set()
+    for device in flat:
+        if device.name.lower() in seen:
             raise SynthError(f"{circuit.path}:{device.line}: the device name {device.name} is used twice")
+        seen.add(device.name.lower())
     if not devices_expected:
         if flat:
             raise SynthError(f"{circuit.path}:{flat[0].line}: a tap cell holds no device")

@@ -116,3 +116,20 @@ def test_lvt_pfet_length_floor(tmp_path, length, refused):
         assert_error(tmp_path, inverter(nfet=line), 5, "floor of 0.35 um for sky130_fd_pr__pfet_01v8_lvt")
     else:
         assert len(read(write(tmp_path, inverter(nfet=line))).devices) == 3
+
+
+def test_nets_differing_in_case_are_one_net(tmp_path):
+    text = inverter(nfet="X0 y a vgnd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+    nfet = nfet_of(tmp_path, text)[0]
+    assert (nfet.drain, nfet.gate, nfet.source) == ("Y", "A", "VGND")
+
+
+def test_inner_net_takes_the_spelling_of_a_port(tmp_path):
+    text = inverter(nfet="X0 Y A f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                         "X2 F A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", ports="A F Y VGND VPWR VNB VPB")
+    assert {device.source for device in nfet_of(tmp_path, text)} == {"F", "VGND"}
+
+
+def test_device_names_differing_in_case_clash(tmp_path):
+    text = inverter(nfet=f"{NFET}\nx0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+    assert_error(tmp_path, text, 5, "the device name x0 is used twice")
