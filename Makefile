@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 SOURCES := $(wildcard galder/*.py) tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells views unit signoff test clean sizing
+.PHONY: all venv cells views unit signoff test clean sizing sizing-extracted
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef
@@ -37,12 +37,21 @@ signoff: all
 
 test: unit signoff
 
+SIZING_NAMES := DAND2X1 RNCL2W11OF2X1 NCL2W111OF3X1
+SIZING_CELLS := $(SIZING_NAMES:%=cells/%.spice)
+SIZING_EXTRACTED := $(SIZING_NAMES:%=build/extracted/%.spice)
 SIZING_DECKS := $(sort $(basename $(notdir $(wildcard benches/sizing/*.spice))))
-SIZING_LOGS := $(SIZING_DECKS:%=build/sizing/%/ngspice.log)
-SIZING_CELLS := cells/DAND2X1.spice cells/RNCL2W11OF2X1.spice cells/NCL2W111OF3X1.spice
+SIZING_SHARED := $(filter-out %_study,$(SIZING_DECKS))
+SIZING_COMMIT = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo unknown)
 
-sizing: $(SIZING_LOGS)
-	$(PYTHON) benches/sizing/collect.py $$(git rev-parse --short HEAD 2>/dev/null || echo unknown) benches/sizing/results.txt $^
+sizing: $(SIZING_DECKS:%=build/sizing/%/ngspice.log)
+	$(PYTHON) benches/sizing/collect.py schematic $(SIZING_COMMIT) benches/sizing/results.txt $^
+
+sizing-extracted: $(SIZING_SHARED:%=build/sizing_extracted/%/ngspice.log)
+	$(PYTHON) benches/sizing/collect.py extracted $(SIZING_COMMIT) benches/sizing/results_extracted.txt $^
+
+$(SIZING_EXTRACTED) &: $(SIZING_NAMES:%=build/gds/%.gds)
+	signoff extract signoff/galder.toml $(SIZING_NAMES)
 
 build/sizing/RNCL2W11OF2X1_no_hold_low.spice: cells/RNCL2W11OF2X1.spice
 	mkdir -p $(@D)
@@ -50,13 +59,26 @@ build/sizing/RNCL2W11OF2X1_no_hold_low.spice: cells/RNCL2W11OF2X1.spice
 
 build/sizing/rncl2w11of2x1_study/ngspice.log: build/sizing/RNCL2W11OF2X1_no_hold_low.spice
 
-# ngspice reads the .spiceinit of the folder that it runs in, and the kit's models want hsa compatibility
-build/sizing/%/ngspice.log: benches/sizing/%.spice $(wildcard benches/sizing/*.inc) $(SIZING_CELLS)
+# netlist.inc in the run folder picks the netlist and sets the lumped estimate. ngspice
+# finds it there because the deck's folder has none, and it reads the .spiceinit of that folder too
+# (the kit's models want hsa compatibility). The extracted mode sets the estimate to zero rather
+# than dropping it with .if, because any .if makes ngspice evaluate the kit's unused capacitor
+# models, which fail on undefined parameters.
+define sizing_run
 	test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > $(@D)/.spiceinit
+	cell=$$(echo $* | sed 's/_.*//' | tr a-z A-Z) && \
+	printf '.include ../../../%s/%s.spice\n.param estimate_z=%s estimate_node=%s\n' $(1) $$cell $(2) $(3) > $(@D)/netlist.inc
 	cd $(@D) && PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/$< > ngspice.log 2>&1 || { tail -n 20 ngspice.log; exit 1; }
+endef
+
+build/sizing/%/ngspice.log: benches/sizing/%.spice $(wildcard benches/sizing/*.inc) $(SIZING_CELLS)
+	$(call sizing_run,cells,1.5f,0.3f)
+
+build/sizing_extracted/%/ngspice.log: benches/sizing/%.spice $(wildcard benches/sizing/*.inc) $(SIZING_EXTRACTED)
+	$(call sizing_run,build/extracted,0,0)
 
 clean:
 	rm -rf build

@@ -1,22 +1,22 @@
 * NCL2W111OF3X1: 2-of-3 NCL gate; Q = 1 when two or more inputs are 1, 0 when all are 0, else held
 .subckt NCL2W111OF3X1 A B C VGND VNB VPB VPWR Q
 * precharge stack (NULL wave) and keeper
-XMPA VPWR A pa VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMPA VPWR A pa VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
 XMPB pa B pb VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XMPC pb C Z VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMPK Z Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMPK Z Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.63
 * evaluate network, A (B + C) + B C
-XMNA Z A sa VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMNAB sa B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMNAC sa C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMNB Z B sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMNBC sb C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XMNA Z A sa VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15
+XMNAB sa B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15
+XMNAC sa C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15
+XMNB Z B sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15
+XMNBC sb C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15
 * hold-low path: Q in series with A, B or C
 XMNQ Z Q hq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XMNHA hq A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNHB hq B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNHC hq C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter
-XMPO Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMPO Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.74 l=0.15
 XMNO Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 .ends NCL2W111OF3X1

@@ -44,13 +44,13 @@ the reset pull-up XMPR.
 ======  ==========================  =============  ====  ====
 Device  Role                        Model          W     L
 ======  ==========================  =============  ====  ====
-XMPA    precharge, A, VPWR to pa    pfet_01v8      0.74  0.15
-XMPB    precharge, B, pa to Z       pfet_01v8      0.74  0.15
-XMPR    reset pull-up, RESET_B      pfet_01v8      0.42  0.15
-XMPK    keeper, Q                   pfet_01v8      0.42  0.5
-XMNA    evaluate, A, Z to sa        nfet_01v8_lvt  0.5   0.15
-XMNB    evaluate, B, sa to sf       nfet_01v8_lvt  0.5   0.15
-XMNF    foot, RESET_B, sf to VGND   nfet_01v8_lvt  0.5   0.15
+XMPA    precharge, A, VPWR to pa    pfet_01v8      1.12  0.15
+XMPB    precharge, B, pa to Z       pfet_01v8      1.12  0.15
+XMPR    reset pull-up, RESET_B      pfet_01v8      0.64  0.15
+XMPK    keeper, Q                   pfet_01v8      0.42  0.63
+XMNA    evaluate, A, Z to sa        nfet_01v8_lvt  0.64  0.15
+XMNB    evaluate, B, sa to sf       nfet_01v8_lvt  0.64  0.15
+XMNF    foot, RESET_B, sf to VGND   nfet_01v8_lvt  0.64  0.15
 XMNQ    hold low, Q, Z to hq        nfet_01v8      0.42  0.3
 XMNHA   hold low, A, hq to sf       nfet_01v8      0.42  0.15
 XMNHB   hold low, B, hq to sf       nfet_01v8      0.42  0.15
@@ -71,56 +71,105 @@ is 0.
 ======  ==========================  =============  ====  ====
 Device  Role                        Model          W     L
 ======  ==========================  =============  ====  ====
-XMPA    precharge, A, VPWR to pa    pfet_01v8      1.12  0.15
+XMPA    precharge, A, VPWR to pa    pfet_01v8      2.24  0.15
 XMPB    precharge, B, pa to pb      pfet_01v8      1.12  0.15
 XMPC    precharge, C, pb to Z       pfet_01v8      1.12  0.15
-XMPK    keeper, Q                   pfet_01v8      0.42  0.5
-XMNA    evaluate, A, Z to sa        nfet_01v8_lvt  0.5   0.15
-XMNAB   evaluate, B, sa to VGND     nfet_01v8_lvt  0.5   0.15
-XMNAC   evaluate, C, sa to VGND     nfet_01v8_lvt  0.5   0.15
-XMNB    evaluate, B, Z to sb        nfet_01v8_lvt  0.5   0.15
-XMNBC   evaluate, C, sb to VGND     nfet_01v8_lvt  0.5   0.15
+XMPK    keeper, Q                   pfet_01v8      0.42  0.63
+XMNA    evaluate, A, Z to sa        nfet_01v8_lvt  0.55  0.15
+XMNAB   evaluate, B, sa to VGND     nfet_01v8_lvt  0.55  0.15
+XMNAC   evaluate, C, sa to VGND     nfet_01v8_lvt  0.55  0.15
+XMNB    evaluate, B, Z to sb        nfet_01v8_lvt  0.55  0.15
+XMNBC   evaluate, C, sb to VGND     nfet_01v8_lvt  0.55  0.15
 XMNQ    hold low, Q, Z to hq        nfet_01v8      0.42  0.3
 XMNHA   hold low, A, hq to VGND     nfet_01v8      0.42  0.15
 XMNHB   hold low, B, hq to VGND     nfet_01v8      0.42  0.15
 XMNHC   hold low, C, hq to VGND     nfet_01v8      0.42  0.15
-XMPO    output inverter             pfet_01v8      1.12  0.15
+XMPO    output inverter             pfet_01v8      0.74  0.15
 XMNO    output inverter             nfet_01v8      0.74  0.15
 ======  ==========================  =============  ====  ====
 
 Sizing
 ------
 
-Keepers and hold-low nfets are 0.42 wide. The keepers are at L 0.5 and
-XMNQ at L 0.3, so that each long gate takes two gate columns. XMNQ is
-kept short within those columns, because a longer gate couples more of
-the fall of Q into Z and slows the release. The output inverters keep
-the drive of INVX1, skewed toward the rising output in DAND2X1.
+The sizes are set on the extracted netlist. Each delay (release and
+contention) must stay within 80 % of its limit, 320 ps and 160 ps, at
+every point that the decks run, and every other row must meet its limit
+in both modes of the decks. Among the sizes that do, the narrowest cell
+is taken.
 
-Evaluate widths from 0.42 to 0.64 and precharge widths from 0.64 to 1.12
-were tried. Each cell takes the narrowest that keeps every delay in the
-tables below within three quarters of its limit, which leaves a third of
-growth for the difference between the lumped estimate and the extracted
-layout. Every device fits in one finger.
+Keepers and hold-low nfets are 0.42 wide. A gate of length L takes
+ceil((L + 0.33) / 0.48) columns, so 0.63 is the longest gate that fits
+in two. The keepers of the NCL gates are at that length, which weakens
+them against the evaluate network at no cost in area. XMNQ stays at 0.3,
+the shortest allowed for it, because its channel is
+charged with Z during a release and a longer gate slows it. The output
+inverters of DAND2X1 and RNCL2W11OF2X1 keep the drive of INVX1, skewed
+toward the rising output in DAND2X1. DAND2X1 keeps every size, because
+its slowest contention on the extracted netlist is 135 ps.
+
+The release of NCL2W111OF3X1 with A falling last is the slowest row.
+XMPA first charges pa and pb, and XMPC then charges Z with its source at
+pb, which stays near 1.3 V at ss and -40 C. Until Q falls, XMNQ is on,
+so Z also carries hq and the channel of XMNQ. XMPA is therefore the
+device to widen, and it is drawn as two fingers of 1.12. From a total of
+1.7 on, the router needs two extra columns, so the cell is 17 sites wide
+instead of 15. A second finger on XMPB or XMPC does not pay. With XMPA
+folded as well, every combination tried fails routing in every attempt.
+On its own, a folded XMPB adds to pa and pb, and a folded XMPC adds its
+drain to Z. The output inverter loads Z, so XMPO is narrowed to 0.74, at
+the cost of drive on the rising Q. The evaluate nfets are at 0.55,
+because at 0.5 the contention with B last comes close to its 160 ps and
+wider ones add junction capacitance to Z.
+
+The trials below ran the release and contention vectors of the
+extracted decks with the keeper at 0.63, on 2026-12-20 and 2026-12-21 on
+the working tree over commit 50b4343. The release has A last at ss and
+-40 C, the contention B last at ss and 100 C, and both are in ps. The
+last line holds the sizes of this document.
+
+====  ====  ====  ========  ====  =====  =======  ==========
+XMPA  XMPB  XMPC  Evaluate  XMPO  Sites  Release  Contention
+====  ====  ====  ========  ====  =====  =======  ==========
+1.12  1.12  1.12  0.5       1.12  15     371      164
+1.6   1.12  1.12  0.5       1.12  15     341      152
+1.6   1.12  1.12  0.5       0.64  15     327      147
+1.12  2.24  1.12  0.55      0.74  17     380      162
+1.12  1.12  1.5   0.55      0.74  15     364      158
+2.24  1.12  1.12  0.55      1.12  17     327      147
+2.24  1.12  1.12  0.5       0.64  17     311      157
+2.24  1.12  1.12  0.55      0.74  17     317      144
+====  ====  ====  ========  ====  =====  =======  ==========
+
+In RNCL2W11OF2X1, XMPR alone charges Z in the reset release, so it is
+widened to 0.64. The precharge pair is at 1.12, the largest single pfet
+finger, and the evaluate stack, three in series with B in the middle, is
+at 0.64, the largest lvt finger. The cell stays 12 sites wide.
 
 Margins
 -------
 
-The figures are design runs on the schematic with a lumped capacitance,
-not the signoff benches. They come from ``make sizing`` run on 2026-12-20
-at commit 4da2269, which also writes them to
-``benches/sizing/results.txt``. Each cell has one deck for ss at 1.60 V
-and one for tt at 1.80 V, and each deck runs every vector at -40, 25 and
-100 C. Only hold_low and release are required at all three
-temperatures, and the other rows at ss 100 C and tt -40 C.
+The figures are design runs, not the signoff benches. Each cell has one
+deck for ss at 1.60 V and one for tt at 1.80 V, and each deck runs every
+vector at -40, 25 and 100 C. Only hold_low and release are required at
+all three temperatures, and the other rows at ss 100 C and tt -40 C.
 
-The schematic has no junction or wire capacitance. As an estimate of the
-layout, the benches add 1.5 fF from Z to ground, 0.3 fF on each internal
-node of the pfet, nfet and hold-low stacks, and a 5 fF load on the
-output. The extraction replaces this estimate in signoff. Inputs are
-straight ramps of 100 ps from 20 to 80 %. A delay runs from the 0.5 VDD
-point of the input that switches last to that of Z, and Z is probed on
-the cell's own net.
+The decks run in two modes and are shared between them. ``make sizing``
+runs them on the schematic netlists of ``cells/`` and writes
+``benches/sizing/results.txt``. ``make sizing-extracted`` runs them on
+``build/extracted/CELL.spice``, which ``signoff extract`` writes from the
+layout, and writes ``benches/sizing/results_extracted.txt``. Make writes
+a ``netlist.inc`` into each run folder, which names the netlist and sets
+the lumped estimate. The schematic has no junction or wire capacitance,
+so in that mode the benches add 1.5 fF from Z to ground and 0.3 fF on
+each internal node of the pfet, nfet and hold-low stacks. In the
+extracted mode the estimate is zero. Both modes put a 5 fF load on the
+output. Inputs are straight ramps of 100 ps from 20 to 80 %. A delay
+runs from the 0.5 VDD point of the input that switches last to that of
+Z, and Z is probed on the cell's own net.
+
+The figures below come from both targets, run on 2026-12-21 on the
+working tree over commit 50b4343 with the sizes of this document and the
+layouts built from them.
 
 Vectors
 ~~~~~~~
@@ -172,96 +221,169 @@ Figures
 ~~~~~~~
 
 Voltages are in V and delays in ps. VDD is 1.60 V at ss and 1.80 V at tt.
-Every figure meets its limit. The slowest are the release of
-NCL2W111OF3X1 with A last (294 ps) and the reset release of
-RNCL2W11OF2X1 (274 ps), both at ss and -40 C, and the contention of
-DAND2X1 and RNCL2W11OF2X1 with B last (137 ps at ss and 100 C).
+Every figure meets its limit in both modes, and every delay on the
+extracted netlist is within 80 % of its limit. On the extracted netlist
+the slowest are the release of NCL2W111OF3X1 with A last (317 ps) and
+the reset release of RNCL2W11OF2X1 (251 ps), both at ss and -40 C, and
+the contention with B last of RNCL2W11OF2X1 (145 ps) and NCL2W111OF3X1
+(144 ps) at ss and 100 C. The lumped estimate is optimistic. The same
+release of NCL2W111OF3X1 takes 236 ps on the schematic, so the schematic
+figures can rank sizes but not judge them.
 
-DAND2X1:
+DAND2X1, extracted:
 
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-Row                     Vector  ss -40  ss 25  ss 100  tt -40  tt 25  tt 100  Limit
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-``hold``                ab      1.600   1.600  1.600   1.800   1.800  1.800   >= 0.9 VDD
-``charge_sharing``      a       1.545   1.542  1.544   1.747   1.745  1.746   >= 0.7 VDD
-``charge_sharing_out``  a       0.001   0.001  0.001   0.001   0.001  0.001   <= 0.1 VDD
-``contention``          ab      103     117    137     73      81     92      <= 200 ps
-``contention``          ba      97      110    127     73      80     90      <= 200 ps
-``function``            steps   0       0      0       0       0      0       = 0
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                ab      1.600   1.600   1.600   1.800   1.800   1.800   >= 0.9 VDD
+``charge_sharing``      a       1.562   1.560   1.561   1.769   1.768   1.769   >= 0.7 VDD
+``charge_sharing_out``  a       0.002   0.003   0.003   0.002   0.002   0.003   <= 0.1 VDD
+``contention``          ab      102     116     135     71      80      91      <= 200 ps
+``contention``          ba      97      110     128     72      80      90      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
-RNCL2W11OF2X1:
+DAND2X1, schematic:
 
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-Row                     Vector  ss -40  ss 25  ss 100  tt -40  tt 25  tt 100  Limit
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-``hold``                a       1.599   1.599  1.598   1.799   1.799  1.798   >= 0.9 VDD
-``hold``                b       1.600   1.600  1.600   1.800   1.800  1.799   >= 0.9 VDD
-``hold_low``            a       0.000   0.001  0.001   0.000   0.001  0.001   <= 0.1 VDD
-``hold_low``            b       0.000   0.000  0.000   0.000   0.000  0.000   <= 0.1 VDD
-``release``             ab      229     197    170     149     136    122     <= 400 ps
-``release``             ba      263     228    197     170     154    139     <= 400 ps
-``release``             reset   274     244    216     184     169    154     <= 400 ps
-``charge_sharing``      a       1.586   1.587  1.588   1.783   1.785  1.789   >= 0.7 VDD
-``charge_sharing_out``  a       0.001   0.001  0.001   0.001   0.001  0.001   <= 0.1 VDD
-``contention``          ab      105     119    137     75      85     96      <= 200 ps
-``contention``          ba      95      105    119     71      78     86      <= 200 ps
-``function``            steps   0       0      0       0       0      0       = 0
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                ab      1.600   1.600   1.600   1.800   1.800   1.800   >= 0.9 VDD
+``charge_sharing``      a       1.545   1.542   1.544   1.747   1.745   1.746   >= 0.7 VDD
+``charge_sharing_out``  a       0.001   0.001   0.001   0.001   0.001   0.001   <= 0.1 VDD
+``contention``          ab      103     117     137     73      81      92      <= 200 ps
+``contention``          ba      97      110     127     73      80      90      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
-NCL2W111OF3X1:
+RNCL2W11OF2X1, extracted:
 
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-Row                     Vector  ss -40  ss 25  ss 100  tt -40  tt 25  tt 100  Limit
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
-``hold``                a       1.598   1.598  1.598   1.799   1.798  1.797   >= 0.9 VDD
-``hold``                b       1.599   1.599  1.599   1.799   1.799  1.797   >= 0.9 VDD
-``hold``                c       1.600   1.600  1.600   1.800   1.800  1.798   >= 0.9 VDD
-``hold_low``            a       0.001   0.001  0.002   0.001   0.001  0.002   <= 0.1 VDD
-``hold_low``            b       0.000   0.001  0.001   0.000   0.000  0.001   <= 0.1 VDD
-``hold_low``            c       0.000   0.000  0.000   0.000   0.000  0.000   <= 0.1 VDD
-``release``             a       294     258    226     193     177    160     <= 400 ps
-``release``             b       281     245    213     184     168    151     <= 400 ps
-``release``             c       226     193    164     147     132    118     <= 400 ps
-``charge_sharing``      a       1.583   1.583  1.588   1.781   1.785  1.789   >= 0.7 VDD
-``charge_sharing``      b       1.597   1.597  1.598   1.796   1.797  1.798   >= 0.7 VDD
-``charge_sharing_out``  a       0.001   0.001  0.001   0.001   0.001  0.001   <= 0.1 VDD
-``charge_sharing_out``  b       0.002   0.002  0.002   0.001   0.002  0.002   <= 0.1 VDD
-``contention``          ab      99      112    130     74      82     93      <= 200 ps
-``contention``          ba      93      104    118     72      79     88      <= 200 ps
-``contention``          ac      86      94     104     62      68     75      <= 200 ps
-``contention``          ca      81      87     95      60      65     70      <= 200 ps
-``contention``          bc      87      95     106     63      68     76      <= 200 ps
-``contention``          cb      81      87     95      60      65     70      <= 200 ps
-``function``            steps   0       0      0       0       0      0       = 0
-======================  ======  ======  =====  ======  ======  =====  ======  ==========
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                a       1.599   1.599   1.599   1.799   1.799   1.798   >= 0.9 VDD
+``hold``                b       1.600   1.600   1.600   1.800   1.800   1.798   >= 0.9 VDD
+``hold_low``            a       0.001   0.001   0.001   0.000   0.001   0.001   <= 0.1 VDD
+``hold_low``            b       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
+``release``             ab      224     195     169     147     134     121     <= 400 ps
+``release``             ba      248     218     190     163     149     134     <= 400 ps
+``release``             reset   251     219     190     164     151     138     <= 400 ps
+``charge_sharing``      a       1.599   1.598   1.598   1.799   1.799   1.799   >= 0.7 VDD
+``charge_sharing_out``  a       0.003   0.004   0.005   0.003   0.003   0.004   <= 0.1 VDD
+``contention``          ab      112     126     145     81      90      102     <= 200 ps
+``contention``          ba      98      109     122     73      80      88      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+
+RNCL2W11OF2X1, schematic:
+
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                a       1.599   1.598   1.598   1.799   1.799   1.798   >= 0.9 VDD
+``hold``                b       1.600   1.600   1.600   1.800   1.800   1.798   >= 0.9 VDD
+``hold_low``            a       0.001   0.001   0.001   0.000   0.001   0.001   <= 0.1 VDD
+``hold_low``            b       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
+``release``             ab      166     145     125     114     103     93      <= 400 ps
+``release``             ba      196     172     150     133     121     109     <= 400 ps
+``release``             reset   205     178     155     139     127     116     <= 400 ps
+``charge_sharing``      a       1.593   1.593   1.594   1.790   1.792   1.795   >= 0.7 VDD
+``charge_sharing_out``  a       0.001   0.002   0.002   0.001   0.001   0.002   <= 0.1 VDD
+``contention``          ab      90      100     114     66      73      83      <= 200 ps
+``contention``          ba      80      87      95      59      64      71      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+
+NCL2W111OF3X1, extracted:
+
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                a       1.600   1.599   1.599   1.800   1.799   1.797   >= 0.9 VDD
+``hold``                b       1.600   1.600   1.599   1.800   1.799   1.797   >= 0.9 VDD
+``hold``                c       1.600   1.600   1.600   1.800   1.800   1.797   >= 0.9 VDD
+``hold_low``            a       0.002   0.003   0.004   0.001   0.002   0.002   <= 0.1 VDD
+``hold_low``            b       0.001   0.001   0.001   0.000   0.001   0.001   <= 0.1 VDD
+``hold_low``            c       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
+``release``             a       317     278     243     202     185     168     <= 400 ps
+``release``             b       301     264     230     194     177     161     <= 400 ps
+``release``             c       240     206     176     154     139     124     <= 400 ps
+``charge_sharing``      a       1.599   1.599   1.599   1.799   1.799   1.799   >= 0.7 VDD
+``charge_sharing``      b       1.600   1.600   1.599   1.800   1.800   1.799   >= 0.7 VDD
+``charge_sharing_out``  a       0.004   0.005   0.005   0.003   0.004   0.005   <= 0.1 VDD
+``charge_sharing_out``  b       0.004   0.005   0.005   0.003   0.004   0.005   <= 0.1 VDD
+``contention``          ab      110     125     144     81      90      102     <= 200 ps
+``contention``          ba      104     116     132     79      87      97      <= 200 ps
+``contention``          ac      95      103     114     68      73      81      <= 200 ps
+``contention``          ca      90      97      105     66      71      77      <= 200 ps
+``contention``          bc      92      100     111     66      72      79      <= 200 ps
+``contention``          cb      89      96      104     65      70      76      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+
+NCL2W111OF3X1, schematic:
+
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                a       1.599   1.599   1.599   1.799   1.799   1.797   >= 0.9 VDD
+``hold``                b       1.599   1.599   1.598   1.799   1.799   1.796   >= 0.9 VDD
+``hold``                c       1.600   1.600   1.600   1.800   1.800   1.797   >= 0.9 VDD
+``hold_low``            a       0.001   0.001   0.002   0.001   0.001   0.001   <= 0.1 VDD
+``hold_low``            b       0.000   0.000   0.001   0.000   0.000   0.000   <= 0.1 VDD
+``hold_low``            c       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
+``release``             a       236     206     179     154     139     124     <= 400 ps
+``release``             b       227     198     172     151     137     124     <= 400 ps
+``release``             c       185     159     136     123     111     100     <= 400 ps
+``charge_sharing``      a       1.595   1.595   1.597   1.794   1.796   1.797   >= 0.7 VDD
+``charge_sharing``      b       1.594   1.595   1.597   1.793   1.796   1.797   >= 0.7 VDD
+``charge_sharing_out``  a       0.001   0.001   0.001   0.001   0.001   0.001   <= 0.1 VDD
+``charge_sharing_out``  b       0.002   0.002   0.002   0.001   0.002   0.002   <= 0.1 VDD
+``contention``          ab      90      100     114     67      74      83      <= 200 ps
+``contention``          ba      85      93      103     65      71      78      <= 200 ps
+``contention``          ac      79      85      93      56      61      67      <= 200 ps
+``contention``          ca      74      78      84      53      57      61      <= 200 ps
+``contention``          bc      79      86      94      57      61      68      <= 200 ps
+``contention``          cb      74      78      84      53      57      61      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
 hold_low without the hold-low path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The hold_low vector holds its low inputs at 0 V, the level they have in
-use. A study in the same run shows what a vector at 0.2 VDD would miss.
-``make sizing`` writes a copy of RNCL2W11OF2X1 without XMNQ, XMNHA and
-XMNHB under ``build/sizing/``, and ``benches/sizing/rncl2w11of2x1_study.spice``
-sets it with A and B at 1, lets B fall with A held at 1 and runs for
-1 ms at ss, 1.60 V and 100 C. The time of Q is taken at its 0.5 VDD
-point, from that of B.
+use. A study in the schematic run shows what a vector at 0.2 VDD would
+miss. ``make sizing`` writes a copy of RNCL2W11OF2X1 without XMNQ, XMNHA
+and XMNHB under ``build/sizing/``, and
+``benches/sizing/rncl2w11of2x1_study.spice`` sets it with A and B at 1,
+lets B fall with A held at 1 and runs for 1 ms at ss, 1.60 V and 100 C.
+The study runs on the schematic only. The time of Q is taken at its
+0.5 VDD point, from that of B.
 
 =======================  ================  ========  ========
 Cell                     B after the set   Z max     Q falls
 =======================  ================  ========  ========
-hold-low path removed    0.2 VDD           0.084 V   never
-hold-low path removed    0 V               1.612 V   6.13 us
+hold-low path removed    0.2 VDD           0.103 V   never
+hold-low path removed    0 V               1.607 V   3.55 us
 intact                   0 V               0.001 V   never
 =======================  ================  ========  ========
 
 With B at 0.2 VDD, the lvt nfet of B leaks enough to keep the unheld Z
-at 0.084 V, under the 0.16 V limit, so a hold_low vector at 0.2 VDD would
+at 0.103 V, under the 0.16 V limit, so a hold_low vector at 0.2 VDD would
 pass a cell without its hold-low path. With B at 0 V, the leakage of the off
-pfets pulls the same Z to VDD and Q falls 6.13 us after B, while the
+pfets pulls the same Z to VDD and Q falls 3.55 us after B, while the
 intact cell holds Z at 1 mV or less.
 
 Widths
 ------
 
-Given after layout.
+The widths are the SIZE of each LEF in ``lef/``, built from the same
+tree as the figures.
+
+=============  =====  =====
+Cell           Sites  Width
+=============  =====  =====
+DAND2X1        8      3.84
+RNCL2W11OF2X1  12     5.76
+NCL2W111OF3X1  17     8.16
+=============  =====  =====

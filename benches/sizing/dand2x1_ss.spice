@@ -1,6 +1,7 @@
 * DAND2X1 sizing runs, ss 1.60 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../../cells/DAND2X1.spice
+* make writes netlist.inc into the run folder, with the netlist and the estimate of its mode
+.include netlist.inc
 .param vdd=1.6
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * NCL2W111OF3X1 sizing runs, tt 1.80 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/NCL2W111OF3X1.spice
+* make writes netlist.inc into the run folder, with the netlist and the estimate of its mode
+.include netlist.inc
 .param vdd=1.8
 .control
 set num_threads=1
