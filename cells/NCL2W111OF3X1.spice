@@ -1,7 +1,7 @@
 * NCL2W111OF3X1: 2-of-3 NCL gate; Q = 1 when two or more inputs are 1, 0 when all are 0, else held
 .subckt NCL2W111OF3X1 A B C VGND VNB VPB VPWR Q
 * precharge stack (NULL wave) and keeper
-XMPA VPWR A pa VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+XMPA VPWR A pa VPB sky130_fd_pr__pfet_01v8 w=1.6 l=0.15
 XMPB pa B pb VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XMPC pb C Z VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XMPK Z Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.63
