@@ -42,7 +42,8 @@ SIZING_CELLS := $(SIZING_NAMES:%=cells/%.spice)
 SIZING_EXTRACTED := $(SIZING_NAMES:%=build/extracted/%.spice)
 SIZING_DECKS := $(sort $(basename $(notdir $(wildcard benches/sizing/*.spice))))
 SIZING_SHARED := $(filter-out %_study,$(SIZING_DECKS))
-SIZING_COMMIT = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo unknown)
+# the results files themselves do not make the tree count as changed
+SIZING_COMMIT = $$(git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- . ':!benches/sizing/results*.txt' 2>/dev/null || echo -dirty)
 
 sizing: $(SIZING_DECKS:%=build/sizing/%/ngspice.log)
 	$(PYTHON) benches/sizing/collect.py schematic $(SIZING_COMMIT) benches/sizing/results.txt $^
