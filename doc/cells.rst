@@ -71,7 +71,7 @@ is 0.
 ======  ==========================  =============  ====  ====
 Device  Role                        Model          W     L
 ======  ==========================  =============  ====  ====
-XMPA    precharge, A, VPWR to pa    pfet_01v8      2.24  0.15
+XMPA    precharge, A, VPWR to pa    pfet_01v8      1.6   0.15
 XMPB    precharge, B, pa to pb      pfet_01v8      1.12  0.15
 XMPC    precharge, C, pb to Z       pfet_01v8      1.12  0.15
 XMPK    keeper, Q                   pfet_01v8      0.42  0.63
@@ -92,10 +92,11 @@ Sizing
 ------
 
 The sizes are set on the extracted netlist. Each delay (release and
-contention) must stay within 80 % of its limit, 320 ps and 160 ps, at
+contention) is held within 80 % of its limit, 320 ps and 160 ps, at
 every point that the decks run, and every other row must meet its limit
 in both modes of the decks. Among the sizes that do, the narrowest cell
-is taken.
+is taken. The release of NCL2W111OF3X1 with A last is the exception: it
+takes 83 % of its limit, so that the cell stays 15 sites wide.
 
 Keepers and hold-low nfets are 0.42 wide. A gate of length L takes
 ceil((L + 0.33) / 0.48) columns, so 0.63 is the longest gate that fits
@@ -111,21 +112,23 @@ The release of NCL2W111OF3X1 with A falling last is the slowest row.
 XMPA first charges pa and pb, and XMPC then charges Z with its source at
 pb, which stays near 1.3 V at ss and -40 C. Until Q falls, XMNQ is on,
 so Z also carries hq and the channel of XMNQ. XMPA is therefore the
-device to widen, and it is drawn as two fingers of 1.12. From a total of
-1.7 on, the router needs two extra columns, so the cell is 17 sites wide
-instead of 15. A second finger on XMPB or XMPC does not pay. With XMPA
-folded as well, every combination tried fails routing in every attempt.
-On its own, a folded XMPB adds to pa and pb, and a folded XMPC adds its
-drain to Z. The output inverter loads Z, so XMPO is narrowed to 0.74, at
-the cost of drive on the rising Q. The evaluate nfets are at 0.55,
-because at 0.5 the contention with B last comes close to its 160 ps and
-wider ones add junction capacitance to Z.
+device to widen, and it is drawn as two fingers of 0.8. From a total of
+1.7 on, the router needs two extra columns, and 2.24 in 17 sites gains
+only 16 ps, so XMPA stays at 1.6 and the cell at 15 sites. A second
+finger on XMPB or XMPC does not pay. With XMPA folded as well, every
+combination tried fails routing in every attempt. On its own, a folded
+XMPB adds to pa and pb, and a folded XMPC adds its drain to Z. The
+output inverter loads Z, so XMPO is narrowed to 0.74, at the cost of
+drive on the rising Q. The evaluate nfets are at 0.55, because at 0.5
+the contention with B last comes close to its 160 ps and wider ones add
+junction capacitance to Z.
 
 The trials below ran the release and contention vectors of the
 extracted decks with the keeper at 0.63, on 2026-12-20 and 2026-12-21 on
-the working tree over commit 50b4343. The release has A last at ss and
--40 C, the contention B last at ss and 100 C, and both are in ps. The
-last line holds the sizes of this document.
+the working tree over commit 50b4343, except the last line, which is the
+run of the figures below. The release has A last at ss and -40 C, the
+contention B last at ss and 100 C, and both are in ps. The last line
+holds the sizes of this document.
 
 ====  ====  ====  ========  ====  =====  =======  ==========
 XMPA  XMPB  XMPC  Evaluate  XMPO  Sites  Release  Contention
@@ -138,6 +141,7 @@ XMPA  XMPB  XMPC  Evaluate  XMPO  Sites  Release  Contention
 2.24  1.12  1.12  0.55      1.12  17     327      147
 2.24  1.12  1.12  0.5       0.64  17     311      157
 2.24  1.12  1.12  0.55      0.74  17     317      144
+1.6   1.12  1.12  0.55      0.74  15     333      135
 ====  ====  ====  ========  ====  =====  =======  ==========
 
 In RNCL2W11OF2X1, XMPR alone charges Z in the reset release, so it is
@@ -167,9 +171,8 @@ output. Inputs are straight ramps of 100 ps from 20 to 80 %. A delay
 runs from the 0.5 VDD point of the input that switches last to that of
 Z, and Z is probed on the cell's own net.
 
-The figures below come from both targets, run on 2026-12-21 on the
-working tree over commit 50b4343 with the sizes of this document and the
-layouts built from them.
+The figures below come from both targets, run on 2026-12-21 at commit
+a68882c with the sizes of this document and the layouts built from them.
 
 Vectors
 ~~~~~~~
@@ -221,14 +224,12 @@ Figures
 ~~~~~~~
 
 Voltages are in V and delays in ps. VDD is 1.60 V at ss and 1.80 V at tt.
-Every figure meets its limit in both modes, and every delay on the
-extracted netlist is within 80 % of its limit. On the extracted netlist
-the slowest are the release of NCL2W111OF3X1 with A last (317 ps) and
-the reset release of RNCL2W11OF2X1 (251 ps), both at ss and -40 C, and
-the contention with B last of RNCL2W11OF2X1 (145 ps) and NCL2W111OF3X1
-(144 ps) at ss and 100 C. The lumped estimate is optimistic. The same
-release of NCL2W111OF3X1 takes 236 ps on the schematic, so the schematic
-figures can rank sizes but not judge them.
+Every figure meets its limit in both modes. On the extracted netlist the
+slowest are the release of NCL2W111OF3X1 with A last and the reset
+release of RNCL2W11OF2X1, both at ss and -40 C, and the contention with
+B last of both NCL gates at ss and 100 C. The lumped estimate of the
+schematic mode is optimistic by about a third on the release, so the
+schematic figures can rank sizes but not judge them.
 
 DAND2X1, extracted:
 
@@ -299,25 +300,25 @@ NCL2W111OF3X1, extracted:
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
-``hold``                a       1.600   1.599   1.599   1.800   1.799   1.797   >= 0.9 VDD
+``hold``                a       1.599   1.599   1.599   1.799   1.799   1.797   >= 0.9 VDD
 ``hold``                b       1.600   1.600   1.599   1.800   1.799   1.797   >= 0.9 VDD
 ``hold``                c       1.600   1.600   1.600   1.800   1.800   1.797   >= 0.9 VDD
-``hold_low``            a       0.002   0.003   0.004   0.001   0.002   0.002   <= 0.1 VDD
-``hold_low``            b       0.001   0.001   0.001   0.000   0.001   0.001   <= 0.1 VDD
+``hold_low``            a       0.002   0.003   0.004   0.001   0.001   0.002   <= 0.1 VDD
+``hold_low``            b       0.000   0.001   0.001   0.000   0.000   0.001   <= 0.1 VDD
 ``hold_low``            c       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
-``release``             a       317     278     243     202     185     168     <= 400 ps
-``release``             b       301     264     230     194     177     161     <= 400 ps
-``release``             c       240     206     176     154     139     124     <= 400 ps
-``charge_sharing``      a       1.599   1.599   1.599   1.799   1.799   1.799   >= 0.7 VDD
-``charge_sharing``      b       1.600   1.600   1.599   1.800   1.800   1.799   >= 0.7 VDD
-``charge_sharing_out``  a       0.004   0.005   0.005   0.003   0.004   0.005   <= 0.1 VDD
-``charge_sharing_out``  b       0.004   0.005   0.005   0.003   0.004   0.005   <= 0.1 VDD
-``contention``          ab      110     125     144     81      90      102     <= 200 ps
-``contention``          ba      104     116     132     79      87      97      <= 200 ps
-``contention``          ac      95      103     114     68      73      81      <= 200 ps
-``contention``          ca      90      97      105     66      71      77      <= 200 ps
-``contention``          bc      92      100     111     66      72      79      <= 200 ps
-``contention``          cb      89      96      104     65      70      76      <= 200 ps
+``release``             a       333     291     254     211     193     175     <= 400 ps
+``release``             b       312     271     234     198     180     162     <= 400 ps
+``release``             c       253     216     184     160     144     130     <= 400 ps
+``charge_sharing``      a       1.599   1.598   1.597   1.799   1.798   1.798   >= 0.7 VDD
+``charge_sharing``      b       1.600   1.599   1.599   1.800   1.799   1.799   >= 0.7 VDD
+``charge_sharing_out``  a       0.003   0.004   0.004   0.003   0.003   0.004   <= 0.1 VDD
+``charge_sharing_out``  b       0.003   0.003   0.004   0.003   0.003   0.004   <= 0.1 VDD
+``contention``          ab      106     119     135     78      86      97      <= 200 ps
+``contention``          ba      100     111     125     76      84      92      <= 200 ps
+``contention``          ac      93      101     112     67      72      80      <= 200 ps
+``contention``          ca      89      96      104     66      71      76      <= 200 ps
+``contention``          bc      91      99      110     65      71      78      <= 200 ps
+``contention``          cb      88      94      102     64      69      75      <= 200 ps
 ``function``            steps   0       0       0       0       0       0       = 0
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
@@ -326,19 +327,19 @@ NCL2W111OF3X1, schematic:
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
-``hold``                a       1.599   1.599   1.599   1.799   1.799   1.797   >= 0.9 VDD
+``hold``                a       1.598   1.598   1.598   1.799   1.798   1.796   >= 0.9 VDD
 ``hold``                b       1.599   1.599   1.598   1.799   1.799   1.796   >= 0.9 VDD
 ``hold``                c       1.600   1.600   1.600   1.800   1.800   1.797   >= 0.9 VDD
-``hold_low``            a       0.001   0.001   0.002   0.001   0.001   0.001   <= 0.1 VDD
-``hold_low``            b       0.000   0.000   0.001   0.000   0.000   0.000   <= 0.1 VDD
+``hold_low``            a       0.001   0.002   0.002   0.001   0.001   0.001   <= 0.1 VDD
+``hold_low``            b       0.000   0.001   0.001   0.000   0.000   0.000   <= 0.1 VDD
 ``hold_low``            c       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
-``release``             a       236     206     179     154     139     124     <= 400 ps
-``release``             b       227     198     172     151     137     124     <= 400 ps
-``release``             c       185     159     136     123     111     100     <= 400 ps
-``charge_sharing``      a       1.595   1.595   1.597   1.794   1.796   1.797   >= 0.7 VDD
-``charge_sharing``      b       1.594   1.595   1.597   1.793   1.796   1.797   >= 0.7 VDD
+``release``             a       255     223     194     167     152     137     <= 400 ps
+``release``             b       244     213     185     161     146     132     <= 400 ps
+``release``             c       196     168     143     129     116     104     <= 400 ps
+``charge_sharing``      a       1.588   1.588   1.591   1.786   1.789   1.793   >= 0.7 VDD
+``charge_sharing``      b       1.595   1.596   1.597   1.795   1.796   1.798   >= 0.7 VDD
 ``charge_sharing_out``  a       0.001   0.001   0.001   0.001   0.001   0.001   <= 0.1 VDD
-``charge_sharing_out``  b       0.002   0.002   0.002   0.001   0.002   0.002   <= 0.1 VDD
+``charge_sharing_out``  b       0.002   0.002   0.002   0.002   0.002   0.002   <= 0.1 VDD
 ``contention``          ab      90      100     114     67      74      83      <= 200 ps
 ``contention``          ba      85      93      103     65      71      78      <= 200 ps
 ``contention``          ac      79      85      93      56      61      67      <= 200 ps
@@ -377,13 +378,24 @@ intact cell holds Z at 1 mV or less.
 Widths
 ------
 
-The widths are the SIZE of each LEF in ``lef/``, built from the same
-tree as the figures.
+Widths are the SIZE of each LEF in ``lef/`` at commit a68882c, in sites
+of 0.48, beside the sky130_fd_sc_hs cell of the same function from the
+hs LEF of OpenROAD-flow-scripts' sky130hs platform. Both libraries have
+the 3.33 row and the 0.48 site. RNCL2W11OF2X1 has no hs cell of its
+function.
 
-=============  =====  =====
-Cell           Sites  Width
-=============  =====  =====
-DAND2X1        8      3.84
-RNCL2W11OF2X1  12     5.76
-NCL2W111OF3X1  17     8.16
-=============  =====  =====
+=============  =====  =====================  ========
+Cell           Sites  sky130_fd_sc_hs cell   Sites
+=============  =====  =====================  ========
+INVX1          3      inv_1                  3
+TAP            1      tapvpwrvgnd_1          1
+DAND2X1        8      and2_1                 5
+RNCL2W11OF2X1  12     none
+NCL2W111OF3X1  15     maj3_1                 8
+=============  =====  =====================  ========
+
+The dynamic cells are wider than their static twins by the keeper, which
+takes two columns at its length, the hold-low path of the NCL gates, the
+empty column between an lvt gate and a standard gate in one diffusion,
+and an empty site column at each cell edge that the 0.48 contact grid
+leaves.

@@ -17,8 +17,9 @@ support cells.
 | `make test` | runs the unit tests and `signoff run signoff/galder.toml` whole |
 
 `make views` copies the built LEF into `lef/` for committing,
-`galder synth cells/CELL.spice` lays out one cell, and `make sizing` runs
-the sizing decks of the dynamic cells (`benches/sizing/results.txt`).
+`galder synth cells/CELL.spice` lays out one cell, and `make sizing` and
+`make sizing-extracted` run the sizing decks of the dynamic cells on the
+schematic and on the extracted layout (`benches/sizing/results*.txt`).
 
 ## Sign-off
 
