@@ -6,27 +6,28 @@ builds the cells with ``make``, runs ``make test`` (the unit tests, then
 ``signoff run signoff/galder.toml`` whole) and prints ``signoff/pending``.
 It prints the time of each step.
 
-The times below come from one run on commit ``761078c``: a clean clone,
+The times below come from one run on commit ``fee1d05``: a clean clone,
 started as ``taskset -c 0,1 bash .ci/run`` with an empty HOME on an 8-core
-Intel Xeon at 2.0 GHz held to two cores, on 2026-12-20. The Debian
+AMD EPYC machine held to two cores, on 2026-12-21. The Debian
 packages were already installed, so that step only checked them, and pip
 downloaded every Python package afresh.
 
 ===================================  ==============  ===========================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===========================
-set-up: Debian packages              3 min with the  5 s
+set-up: Debian packages              3 min with the  3 s
                                      environment
-set-up: virtual environment                          35 s
-synthesis of INVX1 and TAP, .mag     5 min           8 s
-unit tests                           3 min           4 s (59 tests, as pytest
+set-up: virtual environment                          23 s
+synthesis of the five cells, .mag    5 min           11 s
+unit tests                           3 min           16 s (104 tests, as pytest
                                                      reports)
-signoff run galder                   20 min          17 s (the rest of the 21 s
+signoff run galder                   20 min          14 s (the rest of the 30 s
                                                      of ``make test``)
-whole run                            60 min          69 s
+whole run                            60 min          67 s
 ===================================  ==============  ===========================
 
 The steps of the plan that do not exist yet have no time: characterisation,
 the FO4 and margin benches, the block's place and route and testbench, and
 the run of ``signoff/cases.toml``. Each is measured on two cores in the
-change that first runs it.
+change that first runs it. ``make sizing`` and ``make sizing-extracted``
+are design runs and not part of CI.
