@@ -164,7 +164,12 @@ then the n row, each to a largest finger that folds every device of that
 row into fingers of at least 0.42. A shorter row has shorter straps, so
 fewer tracks lie over its diffusion and the middle channel widens. After
 the last height the cell is tried one column wider, from the tallest rows
-again. For INVX1 (n 0.74, p 1.12) the attempts are:
+again. The new empty column goes to the column edge nearest the middle
+of the trouble that the same height met one column narrower, never
+inside a long gate. Within an attempt, the order with the fewest columns
+is routed first. Where it fails, a second order is tried, the one whose
+nets side by side over each row least exceed the tracks over that row.
+For INVX1 (n 0.74, p 1.12) the attempts are:
 
 =======  ==============  ==============  ===============  =============
 Attempt  Largest n       Largest p       Channel tracks   Extra columns

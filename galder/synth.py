@@ -80,7 +80,7 @@ def layout_cell(circuit, options, backend="auto"):
         try:
             fingers = fold.fold(circuit.devices, attempt.largest_n, attempt.largest_p)
             if tuple(fingers) not in placements:
-                tracks = {row: len(place.tracks_over(row, height)) for row, height in zip("np", height)}
+                tracks = {row: len(place.tracks_over(row, size)) for row, size in zip("np", height)}
                 placements[tuple(fingers)] = order.orders(fingers, lambda slot: place.blocked_offsets(slot.finger),
                                                           tracks, POWER_PORTS)
             if not placements[tuple(fingers)]:
@@ -198,13 +198,18 @@ def synthesise(spice, build="build", backend="auto", command=None):
     circuit = netlist.read(spice, devices_expected=not options.tap)
     if circuit.name != name:
         raise SynthError(f"{spice}:{circuit.line}: the subcircuit is {circuit.name}, not {name}")
-    inner = {net for device in circuit.devices for net in (*device.terminals, device.gate)} - set(circuit.ports)
+    # the options name nets as SPICE does, blind to case
+    inner = {net.lower(): net for device in circuit.devices for net in (*device.terminals, device.gate)
+             if net not in circuit.ports}
     for net in options.probes:
-        if net not in inner:
+        if net.lower() not in inner:
             raise SynthError(f"{spice.with_suffix('.toml')}: the probed net {net} is no inner net of {name}")
-    for pin in options.pins:
-        if pin not in circuit.ports:
+    options.probes = [inner[net.lower()] for net in options.probes]
+    ports = {port.lower(): port for port in circuit.ports}
+    for pin in list(options.pins):
+        if pin.lower() not in ports:
             raise SynthError(f"{spice.with_suffix('.toml')}: the pin {pin} is no port of {name}")
+        options.pins[ports[pin.lower()]] = options.pins.pop(pin)
     try:
         result = layout_cell(circuit, options, backend)
     except SynthError as error:

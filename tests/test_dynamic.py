@@ -171,3 +171,13 @@ def test_extra_column_without_a_place_goes_to_the_middle():
     widened = place.widen(long_columns(), [None])
     assert widened[1] == order.Column()
 
+
+
+def test_probe_is_named_blind_to_case(tmp_path):
+    spice = cell(tmp_path, "DYNX1", [
+        f"XPC Z CLK VPWR VPB {PFET} w=0.42 l=0.15",
+        f"XNA Z A VGND VNB {LVT} w=0.42 l=0.15",
+        f"XNO X Z VGND VNB {NFET} w=0.42 l=0.15",
+        f"XPO X Z VPWR VPB {PFET} w=0.42 l=0.15"], "A CLK VGND VNB VPB VPWR X", probes=["z"])
+    result = synth.synthesise(spice, tmp_path / "build", backend="gdstk")
+    assert [label[0] for label in result.labels if label[1] == "li1_label" and label[0] not in ("A", "CLK", "X")] == ["Z"]
