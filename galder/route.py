@@ -299,10 +299,40 @@ def reserve_pins(grid, router, ports):
 
 
 def route(shapes, sites, ports):
+    """Route the nets first and find room for the pins after. A pin that finds none has its room kept from the
+    start of the next pass. Where the nets no longer route around the pins kept, every pin is kept from the
+    start, as the last pass."""
     grid = Grid(shapes, sites)
     nets = sorted({shape.net for shape in grid.fixed if shape.layer == "li1"})
-    router = Router(grid, nets)
-    pins = reserve_pins(grid, router, ports)
+    kept = []
+    while True:
+        router = Router(grid, nets)
+        pins = reserve_pins(grid, router, kept)
+        try:
+            rounds = router.run(connections(grid, router, nets)) or 0
+            pins.update(place_pins(grid, router, [port for port in ports if port not in kept]))
+            break
+        except PinRoom as error:
+            kept.append(error.net)
+        except Infeasible:
+            if not kept or set(kept) >= set(ports):
+                raise
+            kept = list(ports)
+    for net in nets:
+        router.used[net] = router.used.get(net, set()) | router.pinned[net]
+    return Routed(closed(grid, router), pins, rounds, router.used)
+
+
+class PinRoom(Infeasible):
+    """A routed net whose port finds no room for its pin."""
+
+    def __init__(self, net):
+        super().__init__(f"pin {net} has no two met1 tracks free to reach it")
+        self.net = net
+
+
+def connections(grid, router, nets):
+    """The groups of vertices that each net must join: its shapes, its rail and any pin kept for it."""
     groups_of = {}
     for net in nets:
         groups = grid.terminals(net)
@@ -312,10 +342,46 @@ def route(shapes, sites, ports):
             groups.append({key for key in router.pinned[net] if key[0] == "li"})
         if len(groups) > 1:
             groups_of[net] = groups
-    rounds = router.run(groups_of) if groups_of else 0
-    for net in nets:
-        router.used[net] = router.used.get(net, set()) | router.pinned[net]
-    return Routed(closed(grid, router), pins, rounds, router.used)
+    return groups_of
+
+
+def place_pins(grid, router, ports):
+    """Give each signal port two li1 vertices, one above the other and joined to its routed net, with an mcon
+    and a met1 landing free on each, beside the wiring already routed."""
+    pins = {}
+    for net in sorted(port for port in ports if port not in POWER and port not in BODIES):
+        mine = ({key for key, owner in grid.owner.items() if owner == net and key[0] == "li"}
+                | {key for key in router.used.get(net, ()) if key[0] == "li"})
+        if not mine:
+            raise Infeasible(f"port {net} has no shape to land a pin on")
+
+        own_cuts = {key for key in router.used.get(net, ()) if key[0] == "via"}
+
+        def free(key):
+            if key[0] == "via" and own_cuts & grid.near[key]:
+                return False
+            return grid.usable(key, net) and not router.hard(key, net) and not router.holders(key, net)
+
+        choices = []
+        for i in grid.columns:
+            for j in grid.rows:
+                if j + 1 not in grid.rows:
+                    continue
+                pair = [("li", i, j), ("li", i, j + 1)]
+                if not any(key in mine for key in pair):
+                    continue
+                landings = [(kind, i, row) for row in (j, j + 1) for kind in ("via", "m1")]
+                added = [key for key in pair if key not in mine]
+                if not all(free(key) for key in added + [("liv", i, j)] + landings):
+                    continue
+                choices.append(((len(added), len(lost(grid, net, added + landings)), i, j), pair, landings))
+        if not choices:
+            raise PinRoom(net)
+        _, pair, landings = min(choices)
+        router.pinned[net] |= {key for key in pair if key not in mine} | {("liv", pair[0][1], pair[0][2])}
+        router.reserved[net] |= set(landings)
+        pins[net] = [(key[1], key[2]) for key in pair]
+    return pins
 
 
 def too_close(first, second, space):
@@ -333,6 +399,16 @@ def cuts_clash(cuts, space):
 def _outline(rect):
     x0, y0, x1, y1 = rect
     return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def filled(outlines, space):
+    """The union of one net's outlines with every gap narrower than space filled. A gap of exactly the spacing
+    rule is legal and stays open, since filling it across a short overlap would leave a neck narrower than the
+    width rule."""
+    half = space // 2 - 1
+    union = gdstk.boolean([gdstk.Polygon(points) for points in outlines], [], "or", precision=1)
+    grown = gdstk.offset(union, half, join="miter", use_union=True, precision=1)
+    return gdstk.offset(grown, -half, join="miter", use_union=True, precision=1)
 
 
 def closed(grid, router):
@@ -354,12 +430,7 @@ def closed(grid, router):
     cuts += [rect for keys in router.reserved.values() for key in keys if key[0] == "via" for _, rect in grid.resources[key]]
     if cuts_clash(cuts, space["mcon"]):
         raise Infeasible(f"two mcons, or an mcon and a pin landing, lie closer than {space['mcon']} nm")
-    regions = {}
-    for (net, layer), outlines in sorted(pieces.items()):
-        half = space[layer] / 2
-        union = gdstk.boolean([gdstk.Polygon(points) for points in outlines], [], "or", precision=1)
-        grown = gdstk.offset(union, half, join="miter", use_union=True, precision=1)
-        regions[(net, layer)] = gdstk.offset(grown, -half, join="miter", use_union=True, precision=1)
+    regions = {(net, layer): filled(outlines, space[layer]) for (net, layer), outlines in sorted(pieces.items())}
     for layer in ("li1", "met1"):
         nets = sorted(net for net, kind in regions if kind == layer)
         for first, second in itertools.combinations(nets, 2):

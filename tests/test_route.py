@@ -5,7 +5,7 @@ import pytest
 
 from galder import netlist, synth
 from galder.fold import fold
-from galder.route import cuts_clash, too_close
+from galder.route import cuts_clash, filled, too_close
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -65,19 +65,56 @@ XPO X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 """
 
 
+AND3 = """.subckt AND3X2 A B C VGND VNB VPB VPWR X
+Xn3 Y A m2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+Xn4 m2 B m1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+Xn5 m1 C VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+Xp6 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+Xp7 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+Xp8 Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+XNO X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XPO X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends AND3X2
+"""
+
+
+def synthesised(tmp_path, name, text):
+    spice = tmp_path / f"{name}.spice"
+    spice.write_text(text)
+    (tmp_path / f"{name}.toml").write_text('[cell]\nclass = "core"\n')
+    return spice, synth.synthesise(spice, tmp_path / "build", backend="gdstk")
+
+
+def final_fingers(spice, result):
+    final = [attempt for attempt in synth.schedule(netlist.read(spice).devices, 2)
+             if result.attempts[-1].startswith(attempt.describe())][0]
+    return fold(netlist.read(spice).devices, final.largest_n, final.largest_p)
+
+
 def test_first_route_fails_and_a_later_attempt_is_legal(tmp_path):
-    spice = tmp_path / "OAIX1.spice"
-    spice.write_text(OAI)
-    (tmp_path / "OAIX1.toml").write_text('[cell]\nclass = "core"\n')
-    result = synth.synthesise(spice, tmp_path / "build", backend="gdstk")
+    spice, result = synthesised(tmp_path, "AND3X2", AND3)
     assert len(result.attempts) > 1
     assert "nets still cross" in result.attempts[0] and "p 1.12 um" in result.attempts[0]
     assert "routed" in result.attempts[-1]
-    log = (tmp_path / "build" / "synth" / "OAIX1.log").read_text().splitlines()
+    log = (tmp_path / "build" / "synth" / "AND3X2.log").read_text().splitlines()
     assert len(log) == len(result.attempts)
     # the 0.74 um nfet has no legal shorter finger, so it stays whole while the p row shrinks
-    final = [attempt for attempt in synth.schedule(netlist.read(spice).devices, 2)
-             if attempt.describe() == result.attempts[-1].split(":")[0]][0]
-    fingers = fold(netlist.read(spice).devices, final.largest_n, final.largest_p)
+    fingers = final_fingers(spice, result)
     assert all(finger.width >= 420 for finger in fingers)
     assert [finger.width for finger in fingers if finger.device == "XNO"] == [740]
+
+
+def test_oai_routes_in_its_first_attempt(tmp_path):
+    # this cell failed its first route before pins were placed after the nets
+    spice, result = synthesised(tmp_path, "OAIX1", OAI)
+    assert len(result.attempts) == 1 and "routed" in result.attempts[0]
+    assert all(finger.width >= 420 for finger in final_fingers(spice, result))
+
+
+@pytest.mark.parametrize("gap, pieces", [(140, 2), (135, 1)])
+def test_gap_filled_only_under_the_spacing(gap, pieces):
+    # two met1 landings on neighbouring tracks that overlap by 0.05 in x
+    upper = [(0, 0), (290, 0), (290, 230), (0, 230)]
+    lower = [(240, -230 - gap), (530, -230 - gap), (530, -gap), (240, -gap)]
+    for order in ([upper, lower], [lower, upper]):
+        assert len(filled(order, 140)) == pieces
