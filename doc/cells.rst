@@ -96,7 +96,7 @@ contention) is held within 80 % of its limit, 320 ps and 160 ps, at
 every point that the decks run, and every other row must meet its limit
 in both modes of the decks. Among the sizes that do, the narrowest cell
 is taken. The release of NCL2W111OF3X1 with A last is the exception: it
-takes 83 % of its limit, so that the cell stays 15 sites wide.
+takes 82 % of its limit, so that the cell stays 15 sites wide.
 
 Keepers and hold-low nfets are 0.42 wide. A gate of length L takes
 ceil((L + 0.33) / 0.48) columns, so 0.63 is the longest gate that fits
@@ -113,8 +113,9 @@ XMPA first charges pa and pb, and XMPC then charges Z with its source at
 pb, which stays near 1.3 V at ss and -40 C. Until Q falls, XMNQ is on,
 so Z also carries hq and the channel of XMNQ. XMPA is therefore the
 device to widen, and it is drawn as two fingers of 0.8. From a total of
-1.7 on, the router needs two extra columns, and 2.24 in 17 sites gains
-only 16 ps, so XMPA stays at 1.6 and the cell at 15 sites. A second
+1.7 on, the router needs two extra columns, and 2.24 in 17 sites is only
+a little faster in the trials below, so XMPA stays at 1.6 and the cell at
+15 sites. A second
 finger on XMPB or XMPC does not pay. With XMPA folded as well, every
 combination tried fails routing in every attempt. On its own, a folded
 XMPB adds to pa and pb, and a folded XMPC adds its drain to Z. The
@@ -141,7 +142,7 @@ XMPA  XMPB  XMPC  Evaluate  XMPO  Sites  Release  Contention
 2.24  1.12  1.12  0.55      1.12  17     327      147
 2.24  1.12  1.12  0.5       0.64  17     311      157
 2.24  1.12  1.12  0.55      0.74  17     317      144
-1.6   1.12  1.12  0.55      0.74  15     333      135
+1.6   1.12  1.12  0.55      0.74  15     327      135
 ====  ====  ====  ========  ====  =====  =======  ==========
 
 In RNCL2W11OF2X1, XMPR alone charges Z in the reset release, so it is
@@ -172,7 +173,7 @@ runs from the 0.5 VDD point of the input that switches last to that of
 Z, and Z is probed on the cell's own net.
 
 The figures below come from both targets, run on 2026-12-21 at commit
-a68882c with the sizes of this document and the layouts built from them.
+2ace15e with the sizes of this document and the layouts built from them.
 
 Vectors
 ~~~~~~~
@@ -266,12 +267,12 @@ Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  
 ``hold``                b       1.600   1.600   1.600   1.800   1.800   1.798   >= 0.9 VDD
 ``hold_low``            a       0.001   0.001   0.001   0.000   0.001   0.001   <= 0.1 VDD
 ``hold_low``            b       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
-``release``             ab      224     195     169     147     134     121     <= 400 ps
+``release``             ab      224     195     169     146     134     121     <= 400 ps
 ``release``             ba      248     218     190     163     149     134     <= 400 ps
 ``release``             reset   251     219     190     164     151     138     <= 400 ps
 ``charge_sharing``      a       1.599   1.598   1.598   1.799   1.799   1.799   >= 0.7 VDD
 ``charge_sharing_out``  a       0.003   0.004   0.005   0.003   0.003   0.004   <= 0.1 VDD
-``contention``          ab      112     126     145     81      90      102     <= 200 ps
+``contention``          ab      111     126     144     81      90      102     <= 200 ps
 ``contention``          ba      98      109     122     73      80      88      <= 200 ps
 ``function``            steps   0       0       0       0       0       0       = 0
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
@@ -301,24 +302,24 @@ NCL2W111OF3X1, extracted:
 Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 ``hold``                a       1.599   1.599   1.599   1.799   1.799   1.797   >= 0.9 VDD
-``hold``                b       1.600   1.600   1.599   1.800   1.799   1.797   >= 0.9 VDD
+``hold``                b       1.600   1.599   1.599   1.800   1.799   1.797   >= 0.9 VDD
 ``hold``                c       1.600   1.600   1.600   1.800   1.800   1.797   >= 0.9 VDD
-``hold_low``            a       0.002   0.003   0.004   0.001   0.001   0.002   <= 0.1 VDD
+``hold_low``            a       0.002   0.002   0.004   0.001   0.001   0.002   <= 0.1 VDD
 ``hold_low``            b       0.000   0.001   0.001   0.000   0.000   0.001   <= 0.1 VDD
 ``hold_low``            c       0.000   0.000   0.000   0.000   0.000   0.000   <= 0.1 VDD
-``release``             a       333     291     254     211     193     175     <= 400 ps
-``release``             b       312     271     234     198     180     162     <= 400 ps
-``release``             c       253     216     184     160     144     130     <= 400 ps
-``charge_sharing``      a       1.599   1.598   1.597   1.799   1.798   1.798   >= 0.7 VDD
-``charge_sharing``      b       1.600   1.599   1.599   1.800   1.799   1.799   >= 0.7 VDD
+``release``             a       327     286     249     208     190     173     <= 400 ps
+``release``             b       308     267     232     196     178     161     <= 400 ps
+``release``             c       258     221     189     163     147     132     <= 400 ps
+``charge_sharing``      a       1.598   1.596   1.595   1.797   1.796   1.796   >= 0.7 VDD
+``charge_sharing``      b       1.599   1.599   1.599   1.800   1.799   1.799   >= 0.7 VDD
 ``charge_sharing_out``  a       0.003   0.004   0.004   0.003   0.003   0.004   <= 0.1 VDD
-``charge_sharing_out``  b       0.003   0.003   0.004   0.003   0.003   0.004   <= 0.1 VDD
+``charge_sharing_out``  b       0.004   0.004   0.005   0.003   0.004   0.004   <= 0.1 VDD
 ``contention``          ab      106     119     135     78      86      97      <= 200 ps
-``contention``          ba      100     111     125     76      84      92      <= 200 ps
-``contention``          ac      93      101     112     67      72      80      <= 200 ps
-``contention``          ca      89      96      104     66      71      76      <= 200 ps
-``contention``          bc      91      99      110     65      71      78      <= 200 ps
-``contention``          cb      88      94      102     64      69      75      <= 200 ps
+``contention``          ba      99      110     123     75      82      91      <= 200 ps
+``contention``          ac      94      103     114     67      73      81      <= 200 ps
+``contention``          ca      88      94      102     65      69      75      <= 200 ps
+``contention``          bc      92      101     112     66      72      80      <= 200 ps
+``contention``          cb      87      94      102     64      69      75      <= 200 ps
 ``function``            steps   0       0       0       0       0       0       = 0
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
@@ -378,7 +379,7 @@ intact cell holds Z at 1 mV or less.
 Widths
 ------
 
-Widths are the SIZE of each LEF in ``lef/`` at commit a68882c, in sites
+Widths are the SIZE of each LEF in ``lef/`` at commit 2ace15e, in sites
 of 0.48, beside the sky130_fd_sc_hs cell of the same function from the
 hs LEF of OpenROAD-flow-scripts' sky130hs platform. Both libraries have
 the 3.33 row and the 0.48 site. RNCL2W11OF2X1 has no hs cell of its
