@@ -56,12 +56,15 @@ Pins
 ----
 
 Signal pins are on li1. Each signal port is given two li1 vertices, one
-above the other on two met1 tracks, where an mcon and a met1 landing fit
-beside every other net of the cell; the landings are kept free while the
-cell is routed. Of the places that fit, a pin takes the one that rules
-out the fewest vertices other nets could use, which in practice extends a
-gate pad up from track 3 to track 4. The LEF pin of a signal holds all
-li1 of its net. An inner net that benches probe, such as the dynamic
+above the other on two met1 tracks and joined to its net, where an mcon
+and a met1 landing fit beside every other net of the cell. The nets are
+routed first and the pins placed beside the wiring, each where it adds
+the fewest vertices and rules out the fewest that other nets could use.
+A port that finds no place has its place kept free from the start of the
+next routing pass, and where the nets no longer route around the places
+kept, a last pass keeps every pin's place first. A pin on an input often
+extends its gate pad up from track 3 to track 4. The LEF pin of a signal
+holds all li1 of its net. An inner net that benches probe, such as the dynamic
 node Z, is named in the cell's options and labelled on its li1. The
 power pins VPWR and VGND are the met1 rails, their li1 is listed as OBS,
 and VPB and VNB are given on nwell and pwell. Every other li1 and met1
