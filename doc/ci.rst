@@ -6,7 +6,7 @@ builds the cells with ``make``, runs ``make test`` (the unit tests, then
 ``signoff run signoff/galder.toml`` whole) and prints ``signoff/pending``.
 It prints the time of each step.
 
-The times below come from one run on commit ``fee1d05``: a clean clone,
+The times below come from one run on commit ``891801c``: a clean clone,
 started as ``taskset -c 0,1 bash .ci/run`` with an empty HOME on an 8-core
 AMD EPYC machine held to two cores, on 2026-12-21. The Debian
 packages were already installed, so that step only checked them, and pip
@@ -17,13 +17,13 @@ Step                                 Budget          Measured on two cores
 ===================================  ==============  ===========================
 set-up: Debian packages              3 min with the  3 s
                                      environment
-set-up: virtual environment                          23 s
+set-up: virtual environment                          24 s
 synthesis of the five cells, .mag    5 min           11 s
-unit tests                           3 min           16 s (104 tests, as pytest
+unit tests                           3 min           17 s (108 tests, as pytest
                                                      reports)
-signoff run galder                   20 min          14 s (the rest of the 30 s
+signoff run galder                   20 min          15 s (the rest of the 32 s
                                                      of ``make test``)
-whole run                            60 min          67 s
+whole run                            60 min          70 s
 ===================================  ==============  ===========================
 
 The steps of the plan that do not exist yet have no time: characterisation,
