@@ -116,13 +116,16 @@ def test_lvt_fingers_fold_under_a_lower_limit():
     assert legal_widths(devices[:1], "n", 740) == [740, 520]
 
 
-def test_dynamic_node_is_labelled(tmp_path):
-    spice = cell(tmp_path, "DYNX1", [
+def dynamic(tmp_path, probe):
+    return cell(tmp_path, "DYNX1", [
         f"XPC Z CLK VPWR VPB {PFET} w=0.42 l=0.15",
         f"XNA Z A VGND VNB {LVT} w=0.42 l=0.15",
         f"XNO X Z VGND VNB {NFET} w=0.42 l=0.15",
-        f"XPO X Z VPWR VPB {PFET} w=0.42 l=0.15"], "A CLK VGND VNB VPB VPWR X", probes=["Z"])
-    result = layout(spice)
+        f"XPO X Z VPWR VPB {PFET} w=0.42 l=0.15"], "A CLK VGND VNB VPB VPWR X", probes=[probe])
+
+
+def test_dynamic_node_is_labelled(tmp_path):
+    result = layout(dynamic(tmp_path, "Z"))
     labels = [label for label in result.labels if label[0] == "Z"]
     assert len(labels) == 1 and labels[0][1] == "li1_label"
     _, _, x, y = labels[0]
@@ -174,10 +177,5 @@ def test_extra_column_without_a_place_goes_to_the_middle():
 
 
 def test_probe_is_named_blind_to_case(tmp_path):
-    spice = cell(tmp_path, "DYNX1", [
-        f"XPC Z CLK VPWR VPB {PFET} w=0.42 l=0.15",
-        f"XNA Z A VGND VNB {LVT} w=0.42 l=0.15",
-        f"XNO X Z VGND VNB {NFET} w=0.42 l=0.15",
-        f"XPO X Z VPWR VPB {PFET} w=0.42 l=0.15"], "A CLK VGND VNB VPB VPWR X", probes=["z"])
-    result = synth.synthesise(spice, tmp_path / "build", backend="gdstk")
+    result = synth.synthesise(dynamic(tmp_path, "z"), tmp_path / "build", backend="gdstk")
     assert [label[0] for label in result.labels if label[1] == "li1_label" and label[0] not in ("A", "CLK", "X")] == ["Z"]
