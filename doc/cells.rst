@@ -106,12 +106,13 @@ the shortest allowed for it, because its channel is
 charged with Z during a release and a longer gate slows it. The output
 inverters of DAND2X1 and RNCL2W11OF2X1 keep the drive of INVX1, skewed
 toward the rising output in DAND2X1. DAND2X1 keeps every size, because
-its slowest contention on the extracted netlist is 135 ps.
+its slowest contention on the extracted netlist is already within 80 %
+of the limit.
 
 The release of NCL2W111OF3X1 with A falling last is the slowest row.
 XMPA first charges pa and pb, and XMPC then charges Z with its source at
-pb, which stays near 1.3 V at ss and -40 C. Until Q falls, XMNQ is on,
-so Z also carries hq and the channel of XMNQ. XMPA is therefore the
+pb, which stayed near 1.3 V at ss and -40 C in the trials below. Until Q
+falls, XMNQ is on, so Z also carries hq and the channel of XMNQ. XMPA is therefore the
 device to widen, and it is drawn as two fingers of 0.8. From a total of
 1.7 on, the router needs two extra columns, and 2.24 in 17 sites is only
 a little faster in the trials below, so XMPA stays at 1.6 and the cell at

@@ -286,7 +286,7 @@ def reserve_pins(grid, router, ports):
                 cost = added + 2 * reach + len(lost(grid, net, taken))
                 choices.append(((cost, -abs(2 * j + 1 - 8), i, j), pair, landings))
         if not choices:
-            raise Infeasible(f"pin {net} has no two met1 tracks free to reach it")
+            raise PinRoom(net)
         _, pair, landings = min(choices)
         router.pinned[net] |= {key for key in pair if key not in owned}
         if router.pinned[net]:
@@ -309,7 +309,8 @@ def route(shapes, sites, ports):
         router = Router(grid, nets)
         pins = reserve_pins(grid, router, kept)
         try:
-            rounds = router.run(connections(grid, router, nets)) or 0
+            groups_of = connections(grid, router, nets)
+            rounds = router.run(groups_of) if groups_of else 0
             pins.update(place_pins(grid, router, [port for port in ports if port not in kept]))
             break
         except PinRoom as error:
