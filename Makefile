@@ -4,10 +4,10 @@ BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 SOURCES := $(wildcard galder/*.py) tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells views platform block block-check unit signoff test clean sizing sizing-extracted
+.PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff test clean sizing sizing-extracted
 .DELETE_ON_ERROR:
 
-all: cells build/lef/galder_site.lef block
+all: cells build/lef/galder_site.lef characterise build/cdl/galder.cdl block
 
 venv: $(BIN)/galder
 
@@ -25,9 +25,34 @@ build/lef/galder_site.lef: tech/template.toml | $(BIN)/galder
 	mkdir -p $(@D)
 	$(BIN)/galder site $@
 
-# copy the built LEF into lef/ for committing
+# copy the built views into the committed folders
 views: all
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/cdl/galder.cdl cdl/
+
+# characterisation on the netlists that signoff extracts, one ngspice process per cell and corner
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=build/lib/galder_%.lib)
+JOBS ?= $(shell nproc)
+CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
+
+characterise: $(LIBS)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/galder.toml $*
+
+$(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=cells/%.toml) $(CHARACTERISER) | $(BIN)/galder
+	$(BIN)/galder characterise $(CORNERS:%=--corner %) -j $(JOBS) $(CELLS)
+
+# not a test: prints the time and peak memory of characterising every cell at both corners
+benchmark-characterise: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
+	$(BIN)/python benches/characterise/benchmark.py -j $(JOBS) $(CELLS)
+
+build/cdl/galder.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) galder/cdl.py | $(BIN)/galder
+	mkdir -p $(@D)
+	$(BIN)/galder cdl $(CELLS:%=cells/%.spice) --output $@
 
 unit: all
 	$(BIN)/python -m pytest -q tests
@@ -94,9 +119,6 @@ sizing: $(SIZING_DECKS:%=build/sizing/%/ngspice.log)
 
 sizing-extracted: $(SIZING_SHARED:%=build/sizing_extracted/%/ngspice.log)
 	$(PYTHON) benches/sizing/collect.py extracted $(SIZING_COMMIT) benches/sizing/results_extracted.txt $^
-
-$(SIZING_EXTRACTED) &: $(SIZING_NAMES:%=build/gds/%.gds)
-	signoff extract signoff/galder.toml $(SIZING_NAMES)
 
 build/sizing/RNCL2W11OF2X1_no_hold_low.spice: cells/RNCL2W11OF2X1.spice
 	mkdir -p $(@D)

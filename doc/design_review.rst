@@ -68,8 +68,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - serious
      - One process per cell and corner, sweeping its points in a
        ``.control`` loop
-     - Not built: the characteriser is pending (``galder:liberty:run``);
-       its time goes into ``doc/ci.rst`` when it lands.
+     - ``galder characterise`` runs one ngspice process for each cell and
+       corner (``doc/characterisation.rst``); its time on two cores is in
+       ``doc/ci.rst``.
    * - 7
      - NULL wave against an unconditional hold-low device: Q never falls
      - serious
@@ -154,7 +155,10 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - minor
      - The plan quotes 7 to 14 s and the measured time goes into
        ``doc/ci.rst``
-     - Not built: the characteriser is pending.
+     - Loading the combined models with one cell, as an operating point
+       and nothing else, took 4.7 s (tt) and 5.7 s (ss) here with the
+       other core busy, under the plan's range. The whole
+       characterisation's time is in ``doc/ci.rst``.
    * - 18
      - nf=2 or mult=2 would be read at the wrong size
      - minor
@@ -166,9 +170,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        a keeper that never lets Z fall fails contention
      - none
      - none
-     - The fault ``clk_a_swapped`` (pending until DAND2X1 has Liberty
-       and Verilog) and the contention rows (pending until their
-       benches).
+     - The fault ``dand2x1_clk_a_swapped`` must fail logic in the signoff
+       run, and ``rncl2w11of2x1_reset_a_swapped`` likewise; the
+       contention rows are pending until their benches.
    * - 20
      - hold_low with the hold-low path missing passes when the low
        inputs sit at 0.2 VDD

@@ -1,8 +1,9 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import blockcheck, platform, synth, write
+from . import blockcheck, cdl, characterise, platform, synth, write
 from .netlist import SynthError
 
 
@@ -20,7 +21,34 @@ def main(argv=None):
     block.add_argument("folder")
     check = commands.add_parser("blockcheck", help="compare a routed block's database with its hand netlist")
     check.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.blockcheck")
+    timing = commands.add_parser("characterise", help="write Liberty and Verilog from ngspice runs on the extracted cells")
+    timing.add_argument("cells", nargs="+")
+    timing.add_argument("--corner", action="append", dest="corners", required=True)
+    timing.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs())
+    timing.add_argument("--build", default="build")
+    library = commands.add_parser("cdl", help="write the library's CDL from the cells' netlists")
+    library.add_argument("netlists", nargs="+")
+    library.add_argument("--output", required=True)
     args = parser.parse_args(argv)
+
+    if args.command == "characterise":
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            print("galder: PDK_ROOT is not set", file=sys.stderr)
+            return 1
+        try:
+            characterise.characterise(args.cells, args.corners, args.build, args.jobs, pdk_root, "galder characterise")
+        except characterise.CharacteriseError as error:
+            print(f"galder: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.command == "cdl":
+        try:
+            cdl.write_cdl(args.netlists, args.output, "galder cdl")
+        except SynthError as error:
+            print(f"galder: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "site":
         write.site_lef(args.path, "galder site")

@@ -42,7 +42,7 @@ def options_for(spice):
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
     cell = values.get("cell", {})
-    unknown = (set(values) - {"cell", "pins"}) | (set(cell) - {"class", "tap", "extra_columns", "probes"})
+    unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
     pins = values.get("pins", {})

@@ -1,0 +1,206 @@
+Characterisation
+================
+
+``galder characterise`` writes the library's Liberty files and Verilog
+models from ngspice runs on the extracted cells. It reads the netlist that
+``signoff extract signoff/galder.toml CELL`` writes to
+``build/extracted/CELL.spice``, which is the netlist that ``signoff``
+simulates again, and the kit's combined device models
+(``libs.tech/combined/sky130.lib.spice``). It never extracts a cell itself.
+``make characterise`` runs it for every cell of ``cells/``, and ``make
+views`` copies the results into the committed folders.
+
+===============================  ============================================
+Output                           Contents
+===============================  ============================================
+``lib/galder_tt_025C_1v80.lib``  typical corner: tt, 1.80 V, 25 C
+``lib/galder_ss_100C_1v60.lib``  slow corner: ss, 1.60 V, 100 C
+``verilog/CELL.v``               a UDP for each output and ``specify``
+                                 delays from the typical Liberty file
+``cdl/galder.cdl``               every cell's netlist in the kit's CDL
+                                 conventions, written by ``galder cdl``
+===============================  ============================================
+
+Each file starts with a line that names the command that wrote it. The
+``[[rebuilt]]`` entries of ``signoff/galder.toml`` compare the committed
+copies with the ones that the build writes.
+
+Cell logic
+----------
+
+The ``[logic]`` table of ``cells/CELL.toml`` states what a cell does. A
+static cell gives each output as a Liberty function (INVX1: ``Y = "!A"``).
+A cell that holds state gives each output as a next-state table over its
+inputs, in the order of ``inputs``, with ``H``, ``L`` and ``-`` for the
+inputs and ``H``, ``L`` or ``N`` (no change) for the output. A dynamic cell
+whose inputs may only rise while it evaluates names its precharge
+condition, as ``signoff`` takes it.
+
+=================  ===================  ==========  ======  ====  ============
+Cell               Form                 Precharge   Arcs    Side  Leakage
+                                                            states states
+=================  ===================  ==========  ======  ====  ============
+INVX1              function ``!A``                  2       2     2
+DAND2X1            next-state table     ``!CLK``    4       4     8
+RNCL2W11OF2X1      next-state table                 6       8     10
+NCL2W111OF3X1      next-state table                 6       9     11
+TAP                no logic
+=================  ===================  ==========  ======  ====  ============
+
+From the table the characteriser starts at the first input vector that
+sets every output (all inputs low for these cells) and walks every legal
+single-input change. While the precharge condition is false, only the pins
+that it names may fall. The walk gives the reachable states, and every
+input edge that moves an output from a reachable state is an arc, once for
+each side state (the values of the other inputs). The shortest walk to
+each side state is the vector sequence that its deck applies before the
+edge.
+
+A cell whose outputs are functions of the inputs over the reachable states
+is written as a Liberty function. DAND2X1 is one: its keeper holds X while
+CLK is high, but A and B cannot fall then, so X is ``CLK & A & B`` on every
+legal sequence. The NCL gates hold in reachable states (Q with one input at
+1), so they are written as a ``statetable`` with the output's
+``state_function`` on the internal node ``IQ``.
+
+Arcs
+----
+
+Each timing group covers one input and one output. Where the rising and
+falling edges of the output have the same side states, one group carries
+both. Otherwise each edge has its own group, as for the NCL gates, whose
+output rises and falls in different side states. A group's ``when`` and
+``sdf_cond`` are the side states as a sum of products, left out where they
+are every state of the other inputs. Each table entry is the largest delay
+over the group's side states at that point, and each slew table entry the
+largest slew, so a delay is that of the slowest side state.
+
+===============  =================================================  ==============
+Cell             Group (related pin, output edge, ``when``)         Side states
+===============  =================================================  ==============
+INVX1            A, rise and fall                                   1
+DAND2X1          CLK, rise and fall, ``A & B``                      1
+                 A, rise, ``CLK & B``; B, rise, ``CLK & A``         1 each
+RNCL2W11OF2X1    A, rise, ``B & RESET_B``; fall, ``!B & RESET_B``   1 each
+                 B, as A                                            1 each
+                 RESET_B, rise, ``A & B``                           1
+                 RESET_B, fall, ``A | B``                           3
+NCL2W111OF3X1    A, rise, ``B & !C | !B & C``; fall, ``!B & !C``    2, 1
+                 B and C, as A                                      2, 1
+===============  =================================================  ==============
+
+Tables and measurements
+-----------------------
+
+Tables are NLDM, 7 input transitions by 7 loads, the kit's own grid.
+Loads are scaled by the drive in the cell's name (X2 doubles them), and
+the largest load is the output's ``max_capacitance``.
+
+==============================  ==============================================
+Index                           Values
+==============================  ==============================================
+input transition (ns)           0.01, 0.0230506, 0.0531329, 0.122474,
+                                0.282311, 0.650743, 1.5
+load at X1 (pF)                 0.0005, 0.00133516, 0.00356533, 0.00952061,
+                                0.0254232, 0.0678882, 0.181284
+==============================  ==============================================
+
+Delays are measured from 50% of the input to 50% of the output, and slews
+from 20 to 80% of the output, with ``slew_derate_from_library`` 1. The
+input is a straight ramp whose 20 to 80% time is the table's transition,
+so the full ramp lasts the transition over 0.6.
+
+=====================  ========================================================
+Figure                 Measurement
+=====================  ========================================================
+delay, slew            in the transient of each point, after the edge
+internal energy        charge from VPWR between the edge and the end of the
+(``rise_power``,       window, times VDD, less the leakage of the final state
+``fall_power``)        over the window, less the load's C V\ :sup:`2` where
+                       the output rises; the largest over the side states
+pin capacitance        charge from the input's source over the window, over
+                       the swing, averaged over every edge and point of the
+                       pin
+leakage                power from every source (VPWR, inputs and the output
+                       tie) at the operating point of each reachable state;
+                       ``cell_leakage_power`` is the mean over the states
+=====================  ========================================================
+
+The bodies VPB and VNB are tied to VPWR and ground. For a leakage state
+each output is tied to its state's rail through 1 ohm, so that the
+operating point is the held state and not the other solution of the
+keeper loop. At a held state the tie carries only leakage; a tie current
+over 1 uA means that the cell does not hold that state, and the run
+stops.
+
+Decks
+-----
+
+One ngspice process serves one cell at one corner, with ``set
+num_threads=1`` and its own run folder under
+``build/characterise/CORNER/CELL/``. Loading the models is paid once, and
+a ``.control`` script runs the leakage operating points and then, for each
+arc and side state, a loop over the loads and transitions that sets the
+sources' PWL vectors and the load with ``alter`` and runs one transient.
+A pool of worker threads (``-j``, by default the cores that the process
+may use) runs the processes, the cells with the most arcs first.
+
+=====================  ==========================================================
+Step                   Value
+=====================  ==========================================================
+vector change          one input at a time, 50 ps ramps, one settling time apart
+settling time          0.5 ns, plus 40 ps per fF of load over the drive
+window after the edge  the ramp, plus 0.5 ns, plus 80 ps per fF of load over the
+                       drive
+largest time step      the transition over 20, or 0.2 ps per fF of load over the
+                       drive where that is more, kept within 1 to 10 ps
+=====================  ==========================================================
+
+The largest time step follows the output's edge as well as the input's. A
+slow input into a small load still gives a fast output edge: with the step
+tied to the input alone (up to 20 ps), a 61 ps slew of DAND2X1 at 0.5 fF
+came out 5% long against a run with 0.2 ps steps.
+
+The characteriser refuses its own results where they cannot be right, and
+names the cell and corner:
+
+- a measurement that ngspice did not print, an output line it cannot
+  read, a missing table point, or ngspice exiting with an error;
+- an output that is not within 10% of its rail just before the edge or at
+  the end of the window;
+- a delay or slew of zero or less;
+- a leakage state that the cell does not hold;
+- a table transition outside 0.01 to 1.5 ns or a load outside the X1 range
+  times the drive.
+
+An extracted netlist that is missing, empty or without the cell's
+``.subckt`` stops the run before any simulation, and the Liberty files and
+Verilog models of the run are removed, so that no stale file is left.
+
+Verilog and CDL
+---------------
+
+Each output is a UDP. A held output is a sequential UDP from the
+next-state table, so DAND2X1's model keeps X while CLK is high, and the
+NCL gates keep Q. A static output is a combinational UDP from its truth
+table. The ``specify`` block has one path for each input and output. Its
+rise and fall delays are the typical Liberty file's entries at transition
+index 3 and load index 3 (0.122 ns, 9.5 fF at X1), the larger over the
+path's groups. A path with one output edge only (A to X of DAND2X1) has a
+single delay.
+
+``galder cdl`` writes ``cdl/galder.cdl`` from ``cells/CELL.spice`` as the
+kit's ``sky130_fd_sc_hd.cdl`` has its cells: ``.SUBCKT``, a ``*.PININFO``
+line with the supplies as inputs, and ``M`` cards with the kit's short
+model names, ``m`` and ``mult``. The kit's ``sa``, ``sb``, ``sd``,
+``area`` and ``perim`` come from the drawn layout and are left out. A
+unit test reads the file with netgen.
+
+What is not characterised
+-------------------------
+
+The cells have no setup, hold, recovery or removal constraints in
+Liberty. DAND2X1's rule that A and B only rise while CLK is high is given
+to ``signoff`` as the precharge condition, and the block's four-phase
+order keeps it; it is not a Liberty constraint. There is no CCS or noise
+data, and no ``max_transition`` on outputs.

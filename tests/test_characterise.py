@@ -1,0 +1,200 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from galder import characterise
+from galder.characterise import Cell, CharacteriseError, Corner, Measured, check_grid, grid, jobs_of, parse
+from galder.logic import Logic
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = Corner.parse("tt_025C_1v80")
+MAJORITY = ["H H - : H", "H - H : H", "- H H : H", "L L L : L", "H L L : N", "L H L : N", "L L H : N"]
+NETLIST = """* test cell
+.subckt INVX1 A VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+.ends INVX1
+"""
+
+
+def inverter(tmp_path):
+    netlist = tmp_path / "INVX1.spice"
+    netlist.write_text(NETLIST)
+    return characterise.load_cell("INVX1", ROOT / "cells" / "INVX1.toml", netlist)
+
+
+def lines(cell, jobs, states, vdd=1.8, skip_point=None, change=None):
+    """ngspice output as the deck prints it, with settled levels and plain figures."""
+    text = []
+    for job in jobs:
+        before, after = (0.0, vdd) if job.arc.output_edge == "rise" else (vdd, 0.0)
+        for row, transition in enumerate(cell.transitions):
+            for column, load in enumerate(cell.loads):
+                if (job.number, row, column) == skip_point:
+                    continue
+                figures = {"delay": 1e-10 + 1e-12 * column, "slew": 5e-11, "charge": -1e-14, "input": -5e-15,
+                           "before": before, "after": after, "window": 2e-9}
+                if change and change[0] == (job.number, row, column):
+                    figures.update(change[1])
+                pairs = " ".join(f"{key}={value}" for key, value in figures.items())
+                text.append(f"galder job={job.number} load={load * 1e-12:g} tin={transition * 1e-9:g} {pairs}")
+    for number, (vector, state) in enumerate(states):
+        held = " ".join(f"held_{output.lower()}=1e-13" for output in cell.logic.outputs)
+        text.append(f"galder state={number} power=3e-10 {held}")
+    return "\n".join(text)
+
+
+def test_corner_names():
+    assert Corner.parse("ss_100C_1v60") == Corner("ss_100C_1v60", "ss", 1.6, 100)
+    assert Corner.parse("ff_n40C_1v95").temperature == -40
+    with pytest.raises(CharacteriseError, match="not a corner name"):
+        Corner.parse("nokit_025C_1v80")
+
+
+def test_grid_limits():
+    transitions, loads = grid("INVX1")
+    check_grid("INVX1", transitions, loads)
+    assert transitions[0] == 0.01 and transitions[-1] == 1.5
+    assert grid("DAND2X2")[1][-1] == pytest.approx(2 * loads[-1])
+
+
+@pytest.mark.parametrize("cell, transitions, loads, message", [
+    ("INVX1", [0.0099] + grid("INVX1")[0][1:], grid("INVX1")[1], "transition 0.0099"),
+    ("INVX1", grid("INVX1")[0][:-1] + [1.5015], grid("INVX1")[1], "transition 1.5015"),
+    ("INVX1", grid("INVX1")[0], grid("INVX1")[1][:-1] + [0.1815], "load 0.1815"),
+    ("INVX1", grid("INVX1")[0], [0.00049] + grid("INVX1")[1][1:], "load 0.00049"),
+    ("INVX1", grid("INVX1")[0][:6], grid("INVX1")[1], "6 transition points"),
+    ("INVX1", list(reversed(grid("INVX1")[0])), grid("INVX1")[1], "do not rise"),
+])
+def test_grid_refused_just_past_its_limits(cell, transitions, loads, message):
+    with pytest.raises(CharacteriseError, match=message):
+        check_grid(cell, transitions, loads)
+
+
+def test_wider_drive_takes_the_larger_load():
+    transitions, loads = grid("DAND2X2")
+    check_grid("DAND2X2", transitions, loads)
+    assert loads[-1] > 0.1815
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("", "is empty"),
+    (".subckt OTHER A Y\n.ends OTHER\n", "has no .subckt INVX1"),
+])
+def test_bad_extracted_netlist(tmp_path, text, message):
+    path = tmp_path / "INVX1.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message) as caught:
+        characterise.load_cell("INVX1", ROOT / "cells" / "INVX1.toml", path)
+    assert "INVX1" in str(caught.value) and str(path) in str(caught.value)
+
+
+def test_bad_netlist_leaves_no_liberty(tmp_path):
+    build = tmp_path / "build"
+    (build / "lef").mkdir(parents=True)
+    shutil.copy(ROOT / "lef" / "INVX1.lef", build / "lef")
+    stale = build / "lib" / "galder_tt_025C_1v80.lib"
+    stale.parent.mkdir()
+    stale.write_text("stale")
+    with pytest.raises(CharacteriseError, match="INVX1: the extracted netlist .*INVX1.spice is missing"):
+        characterise.characterise(["INVX1"], ["tt_025C_1v80"], build, 1, "/nonexistent", "test",
+                                  cells_dir=ROOT / "cells")
+    assert not stale.exists()
+
+
+def test_parse_reads_every_point(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    measured = parse(lines(cell, jobs, states), cell, TYPICAL, jobs, states, 1.8)
+    assert len(measured.points[0]) == 49
+    assert measured.leakage[0] == pytest.approx(0.3)
+
+
+def test_missing_measurement(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    text = lines(cell, jobs, states, change=((1, 2, 3), {"delay": ""}))
+    with pytest.raises(CharacteriseError, match="INVX1 at tt_025C_1v80: job 1 has no delay measurement"):
+        parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
+def test_missing_point(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    with pytest.raises(CharacteriseError, match="INVX1 at tt_025C_1v80: job 0 .* 48 of 49 points"):
+        parse(lines(cell, jobs, states, skip_point=(0, 6, 6)), cell, TYPICAL, jobs, states, 1.8)
+
+
+@pytest.mark.parametrize("garbled", ["galder job=0 load", "galder job=0 load=5e-16 delay=1.2.3"])
+def test_garbled_line(tmp_path, garbled):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    text = lines(cell, jobs, states) + "\n" + garbled
+    with pytest.raises(CharacteriseError, match="INVX1 at tt_025C_1v80: cannot read"):
+        parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
+def test_output_not_settled(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    text = lines(cell, jobs, states, change=((0, 0, 0), {"before": 1.5}))
+    with pytest.raises(CharacteriseError, match="before the edge, not within 10%"):
+        parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
+def test_state_not_held(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    text = lines(cell, jobs, states).replace("galder state=1 power=3e-10 held_y=1e-13",
+                                             "galder state=1 power=3e-10 held_y=2e-06")
+    with pytest.raises(CharacteriseError, match="does not hold Y"):
+        parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
+def test_failed_ngspice_run(tmp_path, monkeypatch):
+    cell = inverter(tmp_path)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: a failed run' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(CharacteriseError, match="INVX1 at tt_025C_1v80: ngspice exited with 1"):
+        characterise.run(cell, TYPICAL, tmp_path / "run", "/nonexistent")
+
+
+def test_slowest_side_state_in_both_orders():
+    assert characterise.slowest([(2e-10, "a"), (3e-10, "b")]) == (3e-10, "b")
+    assert characterise.slowest([(3e-10, "b"), (2e-10, "a")]) == (3e-10, "b")
+
+
+def test_tables_take_the_slowest_side_state_at_each_point():
+    logic = Logic("MAJ", ["A", "B", "C"], tables={"Q": MAJORITY})
+    transitions, loads = grid("MAJ")
+    cell = Cell("MAJ", Path("unused"), ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Q"], logic, transitions, loads)
+    jobs = jobs_of(cell)
+    rising = [job for job in jobs if job.arc.pin == "A" and job.arc.output_edge == "rise"]
+    assert len(rising) == 2
+    measured = Measured("MAJ", TYPICAL, jobs, logic.states())
+    for job in jobs:
+        points = {}
+        for row in range(7):
+            for column in range(7):
+                delay = 1e-10
+                if job is rising[0]:
+                    delay = 3e-10 if column == 0 else 2e-10
+                elif job is rising[1]:
+                    delay = 2e-10 if column == 0 else 4e-10
+                points[(row, column)] = {"delay": delay, "slew": delay / 2, "charge": -1e-14, "input": -5e-15,
+                                         "window": 2e-9}
+        measured.points[job.number] = points
+    measured.leakage = {index: 0.0 for index in range(len(measured.states))}
+    reduced = characterise.tables(measured, cell, characterise.leakage_by_state(measured))
+    delay = reduced[("A", "Q", "rise")]["delay"]
+    assert delay[0][0] == pytest.approx(0.3)
+    assert delay[0][1] == pytest.approx(0.4)
+    assert reduced[("A", "Q", "rise")]["slew"][0][1] == pytest.approx(0.2)
