@@ -2,7 +2,10 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
-SOURCES := $(wildcard galder/*.py) tech/template.toml tech/gds2mag.tcl
+# the modules that lay out a cell; the view writers and block tools do not change a layout
+VIEW_MODULES := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py galder/cdl.py \
+    galder/blockcheck.py galder/platform.py
+SOURCES := $(filter-out $(VIEW_MODULES),$(wildcard galder/*.py)) tech/template.toml tech/gds2mag.tcl
 
 .PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff test clean sizing sizing-extracted
 .DELETE_ON_ERROR:

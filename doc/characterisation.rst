@@ -156,10 +156,12 @@ largest time step      the transition over 20, or 0.2 ps per fF of load over the
                        drive where that is more, kept within 1 to 10 ps
 =====================  ==========================================================
 
-The largest time step follows the output's edge as well as the input's. A
-slow input into a small load still gives a fast output edge: with the step
-tied to the input alone (up to 20 ps), a 61 ps slew of DAND2X1 at 0.5 fF
-came out 5% long against a run with 0.2 ps steps.
+The largest time step follows the output's edge as well as the input's,
+because a slow input into a small load still gives a fast output edge. In
+a study on DAND2X1's CLK-rise deck at tt, not kept in the repository, the
+61.0 ps slew at 1.5 ns and 0.5 fF came out 64.3 ps with steps of up to
+20 ps and 61.5 ps with steps of up to 10 ps, against a run with 0.2 ps
+steps.
 
 The characteriser refuses its own results where they cannot be right, and
 names the cell and corner:
@@ -176,6 +178,30 @@ names the cell and corner:
 An extracted netlist that is missing, empty or without the cell's
 ``.subckt`` stops the run before any simulation, and the Liberty files and
 Verilog models of the run are removed, so that no stale file is left.
+
+Results
+-------
+
+The figures below are read from the Liberty files of commit ``11c36c2``,
+written by ``make characterise``. Capacitances are at the typical corner
+(the slow corner's are 1 to 3% lower). The delay is the slowest table
+entry of the cell's arcs at the ``specify`` point, 0.122 ns and 9.5 fF.
+
+===============  ===========================  ===============  ===============
+Cell             Input capacitance, tt (fF)   Mean leakage,    Slowest delay,
+                                              tt / ss (nW)     tt / ss (ps)
+===============  ===========================  ===============  ===============
+INVX1            A 2.78                       0.265 / 1.42     108 / 128
+DAND2X1          CLK 1.53, A 0.84, B 0.85     0.471 / 2.51     238 / 343
+RNCL2W11OF2X1    A 3.57, B 4.19, RESET_B 2.05 0.516 / 2.91     255 / 349
+NCL2W111OF3X1    A 4.84, B 5.10, C 5.10       0.218 / 1.44     303 / 425
+===============  ===========================  ===============  ===============
+
+In ``signoff run signoff/galder.toml --only liberty,logic,arcs`` on the
+same files, liberty, logic and arcs passed every item of the five cells
+at both corners; each arc was simulated again at one table point, with
+three leakage states, the pin capacitances and one energy sum per
+output.
 
 Verilog and CDL
 ---------------
