@@ -2,10 +2,10 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
+CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
 # the modules that lay out a cell; the view writers and block tools do not change a layout
-VIEW_MODULES := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py galder/cdl.py \
-    galder/blockcheck.py galder/platform.py
-SOURCES := $(filter-out $(VIEW_MODULES),$(wildcard galder/*.py)) tech/template.toml tech/gds2mag.tcl
+SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py,$(wildcard galder/*.py)) \
+    tech/template.toml tech/gds2mag.tcl
 
 .PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff test clean sizing sizing-extracted
 .DELETE_ON_ERROR:
@@ -39,7 +39,6 @@ views: all
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=build/lib/galder_%.lib)
 JOBS ?= $(shell nproc)
-CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
 
 characterise: $(LIBS)
 

@@ -73,7 +73,10 @@ output rises and falls in different side states. A group's ``when`` and
 ``sdf_cond`` are the side states as a sum of products, left out where they
 are every state of the other inputs. Each table entry is the largest delay
 over the group's side states at that point, and each slew table entry the
-largest slew, so a delay is that of the slowest side state.
+largest slew, so a delay is that of the slowest side state. Each group has
+an ``internal_power`` group with the same ``when`` and the energy of each
+of its output edges, so a group with one output edge (A to X of DAND2X1)
+carries that edge's energy alone.
 
 ===============  =================================================  ==============
 Cell             Group (related pin, output edge, ``when``)         Side states
@@ -206,9 +209,10 @@ output.
 Verilog and CDL
 ---------------
 
-Each output is a UDP. A held output is a sequential UDP from the
-next-state table, so DAND2X1's model keeps X while CLK is high, and the
-NCL gates keep Q. A static output is a combinational UDP from its truth
+Each output is a UDP. An output whose next-state table has rows that
+hold is a sequential UDP from that table, even where its Liberty entry is
+a function, so DAND2X1's model keeps X while CLK is high and the NCL
+gates keep Q. Any other output is a combinational UDP from its truth
 table. The ``specify`` block has one path for each input and output. Its
 rise and fall delays are the typical Liberty file's entries at transition
 index 3 and load index 3 (0.122 ns, 9.5 fF at X1), the larger over the
@@ -228,5 +232,7 @@ What is not characterised
 The cells have no setup, hold, recovery or removal constraints in
 Liberty. DAND2X1's rule that A and B only rise while CLK is high is given
 to ``signoff`` as the precharge condition, and the block's four-phase
-order keeps it; it is not a Liberty constraint. There is no CCS or noise
-data, and no ``max_transition`` on outputs.
+order keeps it; it is not a Liberty constraint. Input edges that move no
+output (A falling while CLK is low, or an NCL input that the gate holds
+against) have no energy table. There is no CCS or noise data, and no
+``max_transition`` on outputs.

@@ -155,10 +155,11 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - minor
      - The plan quotes 7 to 14 s and the measured time goes into
        ``doc/ci.rst``
-     - Loading the combined models with one cell, as an operating point
-       and nothing else, took 4.7 s (tt) and 5.7 s (ss) here with the
-       other core busy, under the plan's range. The whole
-       characterisation's time is in ``doc/ci.rst``.
+     - A deck that loads the combined models and the extracted
+       NCL2W111OF3X1 and runs one operating point, timed with
+       ``/usr/bin/time`` on 2026-12-21 while the other core was busy,
+       took 4.7 s at tt and 5.7 s at ss, under the plan's range. The
+       whole characterisation's time is in ``doc/ci.rst``.
    * - 18
      - nf=2 or mult=2 would be read at the wrong size
      - minor

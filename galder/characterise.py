@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import liberty, verilog
+from .liberty import CellView, Group
 from .logic import Logic, LogicError, cover
 
 CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
@@ -96,7 +98,7 @@ class Cell:
 class Job:
     number: int
     arc: object
-    preset: list          # (pin, time in settles, value) of each change before the edge
+    preset: list          # (pin, step, value) of each change before the edge, one settling time per step
 
 
 @dataclass
@@ -158,7 +160,7 @@ def jobs_of(cell):
 
 
 def _pwl(pin, start, changes, vdd, edge):
-    """PWL breakpoints as control-language expressions; changes are (settle count, value)."""
+    """PWL breakpoints as control-language expressions; changes are (step, value), one settling time a step."""
     points = [("0", start * vdd)]
     level = start
     for step, value in changes:
@@ -222,7 +224,7 @@ def deck(cell, corner, pdk_root, jobs, states):
                   "let tr = $tin / 0.6",
                   f"let tm = {len(arc.path)} * settle",
                   f"let tend = tm + tr + {WINDOW:g} + {WINDOW_PER_FARAD / drive:g} * $load",
-                  f"let tmax = $tin / 20",
+                  "let tmax = $tin / 20",
                   f"if tmax < {STEP_PER_FARAD / drive / 20:g} * $load",
                   f"let tmax = {STEP_PER_FARAD / drive / 20:g} * $load", "end",
                   f"if tmax < {STEP_FLOOR:g}", f"let tmax = {STEP_FLOOR:g}", "end",
@@ -393,7 +395,9 @@ def _energy(figure, job, cell, logic, leakage, vdd, column):
     index = logic.inputs.index(arc.pin)
     after_vector = final[:index] + (1 - final[index],) + final[index + 1:]
     after_state = logic.settle(after_vector, _state_at(logic, arc))
-    leak_nw = leakage.get((after_vector, after_state), 0.0)
+    if (after_vector, after_state) not in leakage:
+        raise CharacteriseError(f"{cell.name}: the state after {arc.pin} {arc.input_edge} has no leakage figure")
+    leak_nw = leakage[(after_vector, after_state)]
     drawn = -figure["charge"] * vdd
     internal = drawn - leak_nw * 1e-9 * figure["window"]
     if arc.output_edge == "rise":
@@ -433,8 +437,6 @@ def default_jobs():
 
 
 def views(measured, cell, area):
-    from .liberty import CellView, Group
-
     logic = cell.logic
     leakage = leakage_by_state(measured)
     reduced = tables(measured, cell, leakage)
@@ -486,8 +488,6 @@ def schematic_ports(cell, path):
 
 def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells"):
     """Runs every cell with logic at every corner, then writes one Liberty file per corner and the Verilog."""
-    from . import liberty, verilog
-
     build = Path(build)
     names = sorted(names)
     corners = [Corner.parse(name) for name in corners]
@@ -498,7 +498,10 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
 
     plain, timed = {}, {}
     for name in names:
-        options = tomllib.loads((Path(cells_dir) / f"{name}.toml").read_text())
+        try:
+            options = tomllib.loads((Path(cells_dir) / f"{name}.toml").read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharacteriseError(f"{name}: {error}") from None
         area = lef_area(name, build / "lef" / f"{name}.lef")
         if "logic" in options:
             timed[name] = (load_cell(name, Path(cells_dir) / f"{name}.toml", build / "extracted" / f"{name}.spice"), area)
@@ -522,7 +525,7 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
                 cell_views.append(views(results[(name, corner)], cell, area))
             else:
                 ports, area = plain[name]
-                cell_views.append(liberty.CellView(name, area, ports))
+                cell_views.append(CellView(name, area, ports))
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(".partial")
         liberty.write(partial, f"galder_{corner.name}", corner, cell_views, command)

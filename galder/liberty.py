@@ -125,7 +125,7 @@ def cell_text(view):
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {number(view.capacitance[pin])};",
                   f"      max_transition : {MAX_TRANSITION_NS:g};", *related, "    }"]
-    held = [output for output in logic.outputs if not logic.combinational()]
+    held = [] if logic.combinational() else [output for output in logic.outputs if output in logic.tables]
     if held:
         lines.append(f'    statetable ("{" ".join(logic.inputs)}", "{" ".join("I" + output for output in held)}") {{')
         rows = []

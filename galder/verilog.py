@@ -8,16 +8,16 @@ SPECIFY_POINT = (3, 3)
 def _udp(name, logic, output):
     ports = ", ".join([output, *logic.inputs])
     lines = [f"primitive {name} ({ports});", f"  output {output};", f"  input {', '.join(logic.inputs)};"]
-    if output in logic.tables and not logic.combinational():
+    # a table that holds stays sequential even where Liberty has a function (DAND2X1 under its precharge rule)
+    if output in logic.tables and any(result is None for _, result, _ in logic.tables[output]):
         lines += [f"  reg {output};", "  table", f"  // {' '.join(logic.inputs)} : {output} : {output}+"]
         for pattern, result, _ in logic.tables[output]:
             after = "-" if result is None else str(result)
             lines.append(f"     {' '.join(BITS[bit] for bit in pattern)} : ? : {after};")
     else:
         lines += ["  table", f"  // {' '.join(logic.inputs)} : {output}"]
-        ones = set(logic.truth(output))
         for vector in logic.vectors():
-            lines.append(f"     {' '.join(map(str, vector))} : {1 if vector in ones else 0};")
+            lines.append(f"     {' '.join(map(str, vector))} : {logic.next_value(output, vector, 0)};")
     return lines + ["  endtable", "endprimitive", ""]
 
 

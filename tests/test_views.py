@@ -71,3 +71,13 @@ def test_verilog_of_a_combinational_cell():
     text = verilog.text(view, "galder characterise", "lib")
     assert "reg Y;" not in text and "0 : 1;" in text and "1 : 0;" in text
     assert "module INVX1 (A, Y);" in text and "specify" not in text
+
+
+def test_domino_model_holds_while_its_liberty_is_a_function():
+    logic = Logic("DAND2X1", ["CLK", "A", "B"], tables={"X": ["L - - : L", "H H H : H", "H L - : N", "H - L : N"]},
+                  precharge="!CLK")
+    view = CellView("DAND2X1", 12.787, ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "X"], logic, *grid("DAND2X1"),
+                    capacitance={"CLK": 0.0015, "A": 0.0008, "B": 0.0008})
+    assert 'function : "CLK & A & B";' in liberty.cell_text(view)
+    text = verilog.text(view, "galder characterise", "lib")
+    assert "reg X;" in text and "1 0 ? : ? : -;" in text and "0 ? ? : ? : 0;" in text

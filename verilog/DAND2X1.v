@@ -6,16 +6,13 @@
 primitive DAND2X1_X (X, CLK, A, B);
   output X;
   input CLK, A, B;
+  reg X;
   table
-  // CLK A B : X
-     0 0 0 : 0;
-     0 0 1 : 0;
-     0 1 0 : 0;
-     0 1 1 : 0;
-     1 0 0 : 0;
-     1 0 1 : 0;
-     1 1 0 : 0;
-     1 1 1 : 1;
+  // CLK A B : X : X+
+     0 ? ? : ? : 0;
+     1 1 1 : ? : 1;
+     1 0 ? : ? : -;
+     1 ? 0 : ? : -;
   endtable
 endprimitive
 
