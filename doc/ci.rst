@@ -33,6 +33,13 @@ signoff run galder                   20 min          45 s (the rest of the 64 s
 whole run                            60 min          214 s
 ===================================  ==============  ===========================
 
+A second clean-clone run, on commit ``09987df`` (which changes only
+DAND2X1's Verilog model and the docs), took 345 s in all and 237 s for
+characterisation, with every other step also slower than in the table
+(the virtual environment 27 s, synthesis 13 s). The machine's load from
+outside the run was not measured, so the table keeps the first run and
+this run is the spread to expect.
+
 Characterisation is also measured on its own, outside CI, by ``make
 benchmark-characterise``, which characterises every cell at both corners
 in a scratch build folder and samples the memory of its processes. On the
