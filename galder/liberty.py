@@ -76,7 +76,6 @@ library ({name}) {{
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_max_transition : {MAX_TRANSITION_NS:g};
-  in_place_swap_mode : match_footprint;
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;

@@ -138,21 +138,34 @@ def test_garbled_line(tmp_path, garbled):
         parse(text, cell, TYPICAL, jobs, states, 1.8)
 
 
-def test_output_not_settled(tmp_path):
+@pytest.mark.parametrize("moment", ["before", "after"])
+def test_output_just_off_its_rail(tmp_path, moment):
     cell = inverter(tmp_path)
     jobs, states = jobs_of(cell), cell.logic.states()
-    text = lines(cell, jobs, states, change=((0, 0, 0), {"before": 1.5}))
-    with pytest.raises(CharacteriseError, match="before the edge, not within 10%"):
-        parse(text, cell, TYPICAL, jobs, states, 1.8)
+    # job 0 is A rising, so Y starts at 1.8 V and ends at 0 V; 10% of 1.8 V is 0.18 V
+    inside, outside = (1.621, 1.619) if moment == "before" else (0.179, 0.181)
+    parse(lines(cell, jobs, states, change=((0, 0, 0), {moment: inside})), cell, TYPICAL, jobs, states, 1.8)
+    with pytest.raises(CharacteriseError, match=f"{moment} the edge, not within 10%"):
+        parse(lines(cell, jobs, states, change=((0, 0, 0), {moment: outside})), cell, TYPICAL, jobs, states, 1.8)
 
 
-def test_state_not_held(tmp_path):
+def test_state_just_not_held(tmp_path):
     cell = inverter(tmp_path)
     jobs, states = jobs_of(cell), cell.logic.states()
-    text = lines(cell, jobs, states).replace("galder state=1 power=3e-10 held_y=1e-13",
-                                             "galder state=1 power=3e-10 held_y=2e-06")
+    held = lines(cell, jobs, states)
+    parse(held.replace("galder state=1 power=3e-10 held_y=1e-13", "galder state=1 power=3e-10 held_y=-0.99e-06"),
+          cell, TYPICAL, jobs, states, 1.8)
+    text = held.replace("galder state=1 power=3e-10 held_y=1e-13", "galder state=1 power=3e-10 held_y=-1.01e-06")
     with pytest.raises(CharacteriseError, match="does not hold Y"):
         parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+def test_delay_or_slew_of_zero(tmp_path, figure):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    with pytest.raises(CharacteriseError, match=f"a {figure} of 0 s"):
+        parse(lines(cell, jobs, states, change=((1, 0, 0), {figure: 0.0})), cell, TYPICAL, jobs, states, 1.8)
 
 
 def test_failed_ngspice_run(tmp_path, monkeypatch):
