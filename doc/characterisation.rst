@@ -176,7 +176,9 @@ names the cell and corner:
 - a delay or slew of zero or less;
 - a leakage state that the cell does not hold;
 - a table transition outside 0.01 to 1.5 ns or a load outside the X1 range
-  times the drive.
+  times the drive;
+- a cell with more than one output that holds, because the statetable
+  writer takes one internal node.
 
 An extracted netlist that is missing, empty or without the cell's
 ``.subckt`` stops the run before any simulation, and the Liberty files and

@@ -131,6 +131,9 @@ def load_cell(name, options_path, netlist_path):
         logic = Logic.from_options(name, options)
     except (OSError, tomllib.TOMLDecodeError, LogicError) as error:
         raise CharacteriseError(f"{name}: {error}") from None
+    holding = [output for output in logic.tables if any(result is None for _, result, _ in logic.tables[output])]
+    if len(holding) > 1:
+        raise CharacteriseError(f"{name}: {', '.join(holding)} all hold; the Liberty writer takes one held output a cell")
     ports = subckt_ports(name, netlist_path)
     missing = [pin for pin in [*logic.inputs, *logic.outputs] if pin not in ports]
     if missing:

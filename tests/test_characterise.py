@@ -211,3 +211,12 @@ def test_tables_take_the_slowest_side_state_at_each_point():
     assert delay[0][0] == pytest.approx(0.3)
     assert delay[0][1] == pytest.approx(0.4)
     assert reduced[("A", "Q", "rise")]["slew"][0][1] == pytest.approx(0.2)
+
+
+def test_two_held_outputs_are_refused(tmp_path):
+    options = tmp_path / "PAIR.toml"
+    options.write_text('[pins]\nA = "input"\nB = "input"\nQ = "output"\nR = "output"\n'
+                       '[logic]\ntable = { Q = ["H H : H", "L L : L", "H L : N", "L H : N"], '
+                       'R = ["H H : L", "L L : H", "H L : N", "L H : N"] }\n')
+    with pytest.raises(CharacteriseError, match="PAIR: Q, R all hold"):
+        characterise.load_cell("PAIR", options, tmp_path / "PAIR.spice")
