@@ -111,18 +111,19 @@ class Measured:
     leakage: dict = field(default_factory=dict)    # state index -> nW
 
 
-def subckt_ports(cell, path):
+def subckt_ports(cell, path, kind="extracted netlist"):
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"{cell}: the extracted netlist {path} is missing; run signoff extract first")
+        hint = "; run signoff extract first" if kind == "extracted netlist" else ""
+        raise CharacteriseError(f"{cell}: the {kind} {path} is missing{hint}")
     text = path.read_text()
     if not text.strip():
-        raise CharacteriseError(f"{cell}: the extracted netlist {path} is empty")
+        raise CharacteriseError(f"{cell}: the {kind} {path} is empty")
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
-    raise CharacteriseError(f"{cell}: the extracted netlist {path} has no .subckt {cell}")
+    raise CharacteriseError(f"{cell}: the {kind} {path} has no .subckt {cell}")
 
 
 def load_cell(name, options_path, netlist_path):
@@ -133,7 +134,7 @@ def load_cell(name, options_path, netlist_path):
         raise CharacteriseError(f"{name}: {error}") from None
     holding = [output for output in logic.tables if any(result is None for _, result, _ in logic.tables[output])]
     if len(holding) > 1:
-        raise CharacteriseError(f"{name}: {', '.join(holding)} all hold; the Liberty writer takes one held output a cell")
+        raise CharacteriseError(f"{name}: {', '.join(holding)} all hold; the Liberty writer takes one held output per cell")
     ports = subckt_ports(name, netlist_path)
     missing = [pin for pin in [*logic.inputs, *logic.outputs] if pin not in ports]
     if missing:
@@ -480,15 +481,6 @@ def lef_area(cell, path):
     return float(match[1]) * float(match[2])
 
 
-def schematic_ports(cell, path):
-    path = Path(path)
-    for line in path.read_text().splitlines() if path.is_file() else []:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharacteriseError(f"{cell}: {path} has no .subckt {cell}")
-
-
 def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells"):
     """Runs every cell with logic at every corner, then writes one Liberty file per corner and the Verilog."""
     build = Path(build)
@@ -509,7 +501,7 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
         if "logic" in options:
             timed[name] = (load_cell(name, Path(cells_dir) / f"{name}.toml", build / "extracted" / f"{name}.spice"), area)
         else:
-            plain[name] = (schematic_ports(name, Path(cells_dir) / f"{name}.spice"), area)
+            plain[name] = (subckt_ports(name, Path(cells_dir) / f"{name}.spice", "schematic"), area)
 
     # the largest cells first, so that the pool ends together
     work = sorted(((name, corner) for name in timed for corner in corners),
