@@ -7,7 +7,7 @@ CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py gald
 SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff test clean sizing sizing-extracted
+.PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff margin-check test clean sizing sizing-extracted
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef characterise build/cdl/galder.cdl block
@@ -62,7 +62,11 @@ unit: all
 signoff: all
 	signoff run signoff/galder.toml
 
-test: unit block-check signoff
+# reads the figures of the last signoff run, so that it never starts one
+margin-check:
+	$(BIN)/python -m galder.margins
+
+test: unit block-check signoff margin-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
