@@ -154,7 +154,8 @@ at 0.64, the largest lvt finger. The cell stays 12 sites wide.
 Margins
 -------
 
-The figures are design runs, not the signoff benches. Each cell has one
+The figures are design runs, not the signoff benches, whose figures are
+in ``doc/margins.rst``. Each cell has one
 deck for ss at 1.60 V and one for tt at 1.80 V, and each deck runs every
 vector at -40, 25 and 100 C. Only hold_low and release are required at
 all three temperatures, and the other rows at ss 100 C and tt -40 C.

@@ -22,10 +22,13 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - serious
      - Low inputs of the hold vector sit at 0.2 VDD; NCL gates hold with
        one input at 1
-     - Sizing decks in ``benches/sizing/`` (hold at 0.2 VDD, figures
-       in ``doc/cells.rst``). The spec rows ``hold_*``, their benches
-       and the fault ``keeper_removed`` are pending, and DAND2X2 is not
-       built.
+     - Spec rows ``hold_*`` in signoff run, benches
+       ``benches/hold_CELL.sp`` (``doc/margins.rst``), the mismatch row
+       ``hold_mismatch_DAND2X1`` and the fault ``dand2x1_keeper_removed``,
+       which must fail ``spec:hold_DAND2X1``. ``make margin-check`` sets
+       the DAND2X1 figure beside the keeper and stack currents of
+       operating-point runs. DAND2X2 is not built, and its rows are
+       pending.
    * - 2
      - Folding to fingers under 0.42 um, which have no model
      - serious
@@ -75,9 +78,11 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - NULL wave against an unconditional hold-low device: Q never falls
      - serious
      - Spec row release
-     - Sizing decks (release of each input falling last, and of
-       RESET_B, at -40, 25 and 100 C). The spec rows ``release_*`` and
-       their benches are pending.
+     - Spec rows ``release_*`` and ``release_reset_RNCL2W11OF2X1`` at
+       -40, 25 and 100 C in signoff run, benches
+       ``benches/release_CELL.sp`` with each input falling last.
+       ``make margin-check`` sets the RNCL2W11OF2X1 figure beside the
+       charge of Z over the precharge stack's current.
    * - 8
      - A failed synthesis keeps the last good layout, which a planted
        fault's rebuild then judges
@@ -108,9 +113,14 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        limit
      - minor
      - Keeper L >= 0.3 um
-     - Keepers of the three cells are 0.42 by 0.5; contention in the
-       sizing decks. The spec rows ``contention_*`` and their benches are
-       pending.
+     - The DAND2X1 keeper is 0.42 by 0.5 and the NCL keepers 0.42 by
+       0.63. Spec rows ``contention_*`` in signoff run, benches
+       ``benches/contention_CELL.sp`` with every order of the inputs, the
+       mismatch row ``contention_mismatch_DAND2X1`` and the fault
+       ``dand2x1_keeper_widened`` (1.0 by 0.15), which must fail
+       ``spec:contention_DAND2X1``. ``make margin-check`` sets the DAND2X1
+       figure beside a second deck, ``benches/margins/``
+       ``second_contention_DAND2X1.sp``. DAND2X2 is pending.
    * - 12
      - Dynamic cells are wider than the hs cells of the same function
      - minor
@@ -125,9 +135,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - The hold-low path is conditional on the inputs (and RESET_B);
        release and hold_low run at -40, 25 and 100 C
      - Hold-low paths of ``cells/RNCL2W11OF2X1.spice`` and
-       ``cells/NCL2W111OF3X1.spice``; release and hold_low at -40, 25
-       and 100 C in the sizing decks. The spec rows and their benches are
-       pending.
+       ``cells/NCL2W111OF3X1.spice``; spec rows ``release_*`` and
+       ``hold_low_*`` at -40, 25 and 100 C in signoff run
+       (``doc/margins.rst``).
    * - 14
      - Retry shortens a 0.74 um nfet into illegal fingers, and the wider
        attempt inherits the short diffusion
@@ -142,14 +152,15 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - RNCL2W11OF2X1 had no charge-sharing row
      - serious
      - RNCL2W11OF2X1 joins the charge_sharing row
-     - The RNCL2W11OF2X1 vector of the sizing deck. The spec rows
-       ``charge_sharing_*_RNCL2W11OF2X1`` and their bench are pending.
+     - Spec rows ``charge_sharing_z_RNCL2W11OF2X1`` and
+       ``charge_sharing_out_RNCL2W11OF2X1`` in signoff run, bench
+       ``benches/charge_sharing_RNCL2W11OF2X1.sp``.
    * - 16
      - The hold_low vector asserted reset on RNCL2W11OF2X1
      - minor
      - RESET_B = 1 in hold_low
-     - The sizing deck holds RESET_B at 1 in hold_low. The spec row
-       ``hold_low_RNCL2W11OF2X1`` and its bench are pending.
+     - ``benches/hold_low_RNCL2W11OF2X1.sp`` holds RESET_B at 1; spec
+       row ``hold_low_RNCL2W11OF2X1`` in signoff run.
    * - 17
      - Model loading takes 8 to 14 s for each ngspice process
      - minor
@@ -172,8 +183,10 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - none
      - none
      - The fault ``dand2x1_clk_a_swapped`` must fail logic in the signoff
-       run, and ``rncl2w11of2x1_reset_a_swapped`` likewise; the
-       contention rows are pending until their benches.
+       run, and ``rncl2w11of2x1_reset_a_swapped`` likewise. The fault
+       ``dand2x1_keeper_widened`` leaves Z high at both corners, so the
+       contention measure finds no crossing and the row fails as not
+       measured.
    * - 20
      - hold_low with the hold-low path missing passes when the low
        inputs sit at 0.2 VDD
@@ -182,8 +195,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        planted fault removes the hold-low path from RNCL2W11OF2X1
      - The study in the sizing decks (``doc/cells.rst``) shows the case
        at the sizes chosen: with B at 0.2 VDD the cell without its path
-       keeps Z under the limit, with B at 0 V it fails. The spec row and
-       the fault are pending (``plan:fault:hold_low_removed``).
+       keeps Z under the limit, with B at 0 V it fails. Spec row
+       ``hold_low_RNCL2W11OF2X1`` with the other input at 0 V, and the
+       fault ``rncl2w11of2x1_hold_low_removed``, which must fail it.
    * - 21
      - Domino outputs report NULL before their inputs do, so the next
        evaluate can take an old operand

@@ -29,7 +29,7 @@ CONTENTION_TOLERANCE = 0.05
 # of the input ramp, which pull opposite ways; 30% is left for them and still fails a factor of 2 either way
 RELEASE_TOLERANCE = 0.3
 
-# Z above VDD - DEFICITS[k] VDD, finest near the rail where the keeper holds it
+# Z is forced to VDD (1 - deficit), finest near the rail where the keeper holds it
 DEFICITS = [0, 1e-6, 2e-6, 5e-6, 1e-5, 2e-5, 5e-5, 1e-4, 2e-4, 5e-4, 1e-3, 2e-3, 5e-3, 0.01, 0.02, 0.05] \
     + [k / 20 for k in range(2, 21)]
 

@@ -182,3 +182,14 @@ def test_hold_deck_refuses_a_cell_without_a_keeper():
     with pytest.raises(MarginError, match="not a device line"):
         margins.devices(NETLIST.replace("X4 sa B sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15", "X4 sa B sb"),
                         "DAND2X1")
+
+
+def test_run_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert margins.main(["--values", str(tmp_path / "values.csv")]) == 1
+    assert "values.csv is missing" in capsys.readouterr().err
+    monkeypatch.delenv("PDK_ROOT")
+    assert margins.main(["--values", str(values_file(tmp_path, VALUES))]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    with pytest.raises(MarginError, match="DAND2X1.spice is missing"):
+        margins.extracted(tmp_path, "DAND2X1")

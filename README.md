@@ -54,5 +54,6 @@ the virtual environment that the build uses.
 | `tests/` | unit tests, and under `tests/faults/` the planted faults |
 
 The reference manual starts at `doc/template.rst`; `doc/cells.rst`
-describes the cells, `doc/characterisation.rst` the Liberty, Verilog and
-CDL views, and `doc/block.rst` the routed block.
+describes the cells, `doc/margins.rst` their margin benches and the
+faults that these catch, `doc/characterisation.rst` the Liberty, Verilog
+and CDL views, and `doc/block.rst` the routed block.
