@@ -3,8 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
-# the modules that lay out a cell; the view writers and block tools do not change a layout
-SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py,$(wildcard galder/*.py)) \
+# the modules that lay out a cell; the view writers, block tools and margin comparison do not change a layout
+SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
 .PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff margin-check test clean sizing sizing-extracted

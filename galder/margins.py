@@ -324,13 +324,12 @@ def check_release(values, pdk_root, netlists, folder, deck):
     point = Point.parse(where)
     netlist = extracted(netlists, "RNCL2W11OF2X1")
     text = run_deck(Path(folder) / "release", deck, setup_lines(pdk_root, netlist, point, point.corner.vdd))
-    rows = joined(points(text, "current", 2), points(text, "capacitance", 2))
+    rows = sorted(joined(points(text, "current", 2), points(text, "capacitance", 2)))
     half = point.corner.vdd / 2
-    if not math.isclose(max(row[0] for row in rows), half, rel_tol=1e-3) or min(row[0] for row in rows) != 0:
-        raise MarginError(f"the release deck swept Z over {min(r[0] for r in rows):g} to "
-                          f"{max(r[0] for r in rows):g} V, not 0 to {half:g} V")
+    if rows[0][0] != 0 or not math.isclose(rows[-1][0], half, rel_tol=1e-3):
+        raise MarginError(f"the release deck swept Z over {rows[0][0]:g} to {rows[-1][0]:g} V, not 0 to {half:g} V")
     charging = charge_time(rows)
-    charge = sum((high[0] - low[0]) * (low[2] + high[2]) / 2 for low, high in zip(sorted(rows), sorted(rows)[1:]))
+    charge = sum((high[0] - low[0]) * (low[2] + high[2]) / 2 for low, high in zip(rows, rows[1:]))
     hand = (RAMP / 2 + charging) * 1e12
     return Comparison(row, where, bench_figure(values, row, where), hand, "ps", RELEASE_TOLERANCE, True,
                       f"half the input ramp {RAMP / 2 * 1e12:.1f} ps + Z's {charge * 1e15:.2f} fC to 0.5 VDD over "
