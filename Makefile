@@ -7,10 +7,10 @@ CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py gald
 SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells views characterise benchmark-characterise platform block block-check unit signoff margin-check test clean sizing sizing-extracted
+.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check test clean sizing sizing-extracted
 .DELETE_ON_ERROR:
 
-all: cells build/lef/galder_site.lef characterise build/cdl/galder.cdl block
+all: cells build/lef/galder_site.lef cases characterise build/cdl/galder.cdl block
 
 venv: $(BIN)/galder
 
@@ -23,6 +23,16 @@ cells: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice cells/%.toml $(SOURCES) | $(BIN)/galder
 	$(BIN)/galder synth $<
+
+# the synthesiser's test cases, each in a process of its own; one that fails is graded as a miss, so the step
+# goes on past it
+CASE_NETLISTS := $(sort $(wildcard tests/cases/*.spice))
+
+cases: build/cases/synth/summary.csv
+
+build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) $(SOURCES) | $(BIN)/galder
+	rm -rf build/cases
+	$(BIN)/python -m galder.cases synth -j $(JOBS) $(CASE_NETLISTS)
 
 build/lef/galder_site.lef: tech/template.toml | $(BIN)/galder
 	mkdir -p $(@D)
@@ -66,7 +76,15 @@ signoff: all
 margin-check:
 	$(BIN)/python -m galder.margins
 
-test: unit block-check signoff margin-check
+# a run that cannot read its configuration exits 2 and leaves no report to grade; one that fails exits 1
+cases-check: cases build/gds/TAP.gds
+	signoff run signoff/cases.toml --only drc,lvs,pex,lef,original; status=$$?; [ $$status -le 1 ] || exit $$status
+	$(BIN)/python -m galder.cases grade
+
+euler-check: | $(BIN)/galder
+	$(BIN)/python -m galder.brute
+
+test: unit block-check signoff margin-check cases-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef

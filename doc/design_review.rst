@@ -55,8 +55,12 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - serious
      - ``signoff/cases.toml`` runs with ``--only drc,lvs,pex,lef,original``
        and a project grader fails CI below 20 clean cells
-     - Not built: the cases, their configuration and the grader are
-       pending (``plan:case:01`` to ``24``).
+     - ``make cases-check`` in CI: ``signoff run signoff/cases.toml``
+       with those five checks, graded by ``python -m galder.cases grade``
+       (``doc/synthesiser.rst``), with unit tests in
+       ``tests/test_cases.py`` (19 and 20 clean cases with and without
+       the pending row, a report without its drc or lvs section, a
+       garbled report, a case that did not synthesise).
    * - 5
      - Euler break count: INVX1's n graph given one break where brute
        force finds none
@@ -65,7 +69,11 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        components add one each
      - ``test_order.py`` (one transistor and a series pair give 0, stars
        with 4 and 6 odd vertices give 1 and 2, two components give 1).
-       The brute-force comparison is pending (``plan:euler:brute_force``).
+       ``make euler-check`` in CI sets the Euler ordering beside brute
+       force on the 107 series-parallel networks of up to six
+       transistors and on every such row of ``cells/`` and
+       ``tests/cases/`` (``doc/synthesiser.rst``), with unit tests in
+       ``tests/test_brute.py``.
    * - 6
      - One ngspice process per table point breaks the CI budget
      - serious
@@ -147,7 +155,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - ``test_route.py`` (the INVX1 schedule, and a cell with a 0.74
        nfet whose first route fails and whose later attempt routes with
        every finger legal), ``test_fold.py`` and ``test_dynamic.py``
-       (``legal_widths``, with lvt devices too)
+       (``legal_widths``, with lvt devices too). In the cases' run,
+       AOI21X2, OAI21X2 and BRIDGE5X1 route only at their second attempt,
+       with the p row shortened (``build/cases/synth/CASE.log``).
    * - 15
      - RNCL2W11OF2X1 had no charge-sharing row
      - serious

@@ -158,38 +158,6 @@ Other columns          free for the other row's gates, except where the
                        0.52
 =====================  ==================================================
 
-Attempts
---------
-
-The synthesiser starts from the tallest rows, whose straps cover the
-most tracks. If a cell does not route, the p row is shortened first and
-then the n row, each to a largest finger that folds every device of that
-row into fingers of at least 0.42. A shorter row has shorter straps, so
-fewer tracks lie over its diffusion and the middle channel widens. After
-the last height the cell is tried one column wider, from the tallest rows
-again. The new empty column goes to the column edge nearest the middle
-of the trouble that the same height met one column narrower, never
-inside a long gate. Within an attempt, the order with the fewest columns
-is routed first. Where it fails, a second order is tried, the one whose
-nets side by side over each row least exceed the tracks over that row.
-For INVX1 (n 0.74, p 1.12) the attempts are:
-
-=======  ==============  ==============  ===============  =============
-Attempt  Largest n       Largest p       Channel tracks   Extra columns
-=======  ==============  ==============  ===============  =============
-1        0.74            1.12            3 and 4          0
-2        0.74            0.56            3 to 6           0
-3        0.74            1.12            3 and 4          1
-4        0.74            0.56            3 to 6           1
-5        0.74            1.12            3 and 4          2
-6        0.74            0.56            3 to 6           2
-=======  ==============  ==============  ===============  =============
-
-A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
-0.42. Each attempt and the reason it failed go to
-``build/synth/CELL.log``, and a cell whose every attempt fails ends with
-that list and writes nothing.
-
 Threshold implants
 ------------------
 

@@ -354,7 +354,7 @@ def density(columns, row, skip=()):
 
 
 def order(fingers, blocked=None, tracks=None, skip=()):
-    """The placement with the fewest columns, then the most columns that share a gate."""
+    """The placement with the fewest columns, then the most columns that share a gate, then the fewest breaks."""
     found = orders(fingers, blocked, tracks, skip)
     return found[0] if found else None
 
@@ -384,7 +384,8 @@ def orders(fingers, blocked=None, tracks=None, skip=()):
             every = crowding(spans(columns, "n", skip) + spans(columns, "p", skip) + gate_spans(columns), len(columns))
             over = sum(max(0, crowd[row] - tracks[row]) for row in tracks)
             over += max(0, every - sum(tracks.values())) if tracks else 0
-            key = (len(columns), -shared(columns))
+            # between placements of equal width and sharing, fewer breaks and implant changes in the rows
+            key = (len(columns), -shared(columns), n_width + p_width)
             if narrowest is None or key < narrowest[0]:
                 narrowest = (key, columns)
             if roomiest is None or (over,) + key + (every,) < roomiest[0]:

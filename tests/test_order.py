@@ -130,3 +130,20 @@ def test_roomier_order_follows_the_narrowest():
     narrowest, roomier = found
     assert len(narrowest) <= len(roomier)
     assert density(roomier, "n", ("VGND", "VPWR")) <= 2 < density(narrowest, "n", ("VGND", "VPWR"))
+
+
+def test_tie_goes_to_the_order_without_a_break():
+    # DOR2X1: the lvt evaluate network and the standard inverter nfet can meet at VGND, which costs an implant
+    # column instead of a break, and the p row is as wide either way
+    lvt, standard = "sky130_fd_pr__nfet_01v8_lvt", NFET
+    devices = [Device("XMPC", "p", PFET, "Z", "CLK", "VPWR", "VPB", 420, 150, 1),
+               Device("XMPK", "p", PFET, "Z", "X", "VPWR", "VPB", 420, 500, 2),
+               Device("XMNA", "n", lvt, "Z", "A", "sf", "VNB", 420, 150, 3),
+               Device("XMNB", "n", lvt, "Z", "B", "sf", "VNB", 420, 150, 4),
+               Device("XMNF", "n", lvt, "sf", "CLK", "VGND", "VNB", 640, 150, 5),
+               Device("XMPO", "p", PFET, "X", "Z", "VPWR", "VPB", 1120, 150, 6),
+               Device("XMNO", "n", standard, "X", "Z", "VGND", "VNB", 420, 150, 7)]
+    columns = order(fold(devices, 740, 1120), skip=("VGND", "VPWR"))
+    row = [column.n for column in columns if column.n and column.n_offset == 0]
+    assert len(row) == 4
+    assert all(before.right == after.left for before, after in zip(row, row[1:]))

@@ -1,0 +1,223 @@
+Synthesiser
+===========
+
+``galder synth CELL.spice`` turns one hand-written transistor netlist and
+its options file (``CELL.toml``) into a layout on the row template of
+``doc/template.rst``. Each stage is a plain function over plain data in
+its own module, and the stages run in the order below. An attempt fixes
+the largest finger of each row and the number of extra columns; the
+stages from fold to route run once per attempt until one routes.
+
+=======  ======================  ==============================================
+Stage    Module                  Work
+=======  ======================  ==============================================
+Read     ``galder/netlist.py``   One ``.subckt`` with its ports and its
+                                 sky130_fd_pr devices (w, l, m, SPICE unit
+                                 suffixes). A floating gate, an unknown
+                                 device, a size under the floor, nf or mult
+                                 other than 1, a port with no device and a
+                                 malformed line are refused with the file and
+                                 line.
+Fold     ``galder/fold.py``      A device wider than the attempt's largest
+                                 finger is split into n equal fingers of at
+                                 least 0.42, snapped to 5 nm within 1% of its
+                                 width. An attempt in which some device has no
+                                 legal n is infeasible.
+Order    ``galder/order.py``     Each row's fingers, one implant at a time,
+                                 form a multigraph with nets as vertices. Its
+                                 Euler trail covers are opened at virtual
+                                 edges (k - 1 breaks for 2k odd vertices, one
+                                 more per component), and the two rows are
+                                 aligned together, fewest columns first, then
+                                 most gates that share a poly contact.
+Place    ``galder/place.py``     The columns become nmos, pmos, contact and
+                                 implant instances, drawn through laygo2
+                                 placement grids or plain gdstk with the same
+                                 shapes.
+Route    ``galder/route.py``     A maze router on li1 and met1 tracks joins
+                                 each net, with up to 40 rounds of rip-up
+                                 whose history cost grows where nets cross.
+                                 Each signal port then takes two li1 vertices
+                                 that two met1 tracks can reach.
+Write    ``galder/write.py``     GDS with a label on every port, a Magic
+                                 ``.mag`` written by ``tech/gds2mag.tcl``, and
+                                 the LEF abstract.
+=======  ======================  ==============================================
+
+A cell that fails every attempt exits 1 with the list of attempts, writes
+nothing and removes its stale GDS, LEF and ``.mag``.
+
+Attempts
+--------
+
+The synthesiser starts from the tallest rows, whose straps cover the
+most tracks. If a cell does not route, the p row is shortened first and
+then the n row, each to a largest finger that folds every device of that
+row into fingers of at least 0.42. A shorter row has shorter straps, so
+fewer tracks lie over its diffusion and the middle channel widens. After
+the last height the cell is tried one column wider, from the tallest rows
+again, up to the ``extra_columns`` of its options file (2 by default).
+The new empty column goes to the column edge nearest the middle of the
+trouble that the same height met one column narrower, never
+inside a long gate. Within an attempt, the order with the fewest columns
+is routed first. Where it fails, a second order is tried, the one whose
+nets side by side over each row least exceed the tracks over that row.
+For INVX1 (n 0.74, p 1.12) the attempts are:
+
+=======  ==============  ==============  ===============  =============
+Attempt  Largest n       Largest p       Channel tracks   Extra columns
+=======  ==============  ==============  ===============  =============
+1        0.74            1.12            3 and 4          0
+2        0.74            0.56            3 to 6           0
+3        0.74            1.12            3 and 4          1
+4        0.74            0.56            3 to 6           1
+5        0.74            1.12            3 and 4          2
+6        0.74            0.56            3 to 6           2
+=======  ==============  ==============  ===============  =============
+
+A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
+0.42. Each attempt and the reason it failed go to
+``build/synth/CELL.log``, and a cell whose every attempt fails ends with
+that list and writes nothing.
+
+
+Euler ordering against brute force
+----------------------------------
+
+``python -m galder.brute`` (``make euler-check``) sets the Euler ordering
+beside a brute force that tries every order and both orientations of the
+transistors of a network, n! 2^n sequences, and counts the diffusion
+breaks (neighbours that share no net) of each. The Euler side is the row
+that the synthesiser lays out first, ``order.orders()`` at the cell's
+first attempt. The networks are every two-terminal series-parallel
+network of 1 to 6 transistors, enumerated as canonical trees of series
+and parallel compositions (1, 2, 4, 10, 24 and 66 of them, 107 in all),
+and every row of 1 to 6 fingers of the cells in ``cells/`` and
+``tests/cases/``. Every mismatch is printed with both sequences. The
+check fails below a match rate of 90% unless ``signoff/pending`` holds
+``plan:euler:brute_force`` stating the rate reached, and it fails while
+that row stands once the rate is met. A netlist that cannot be read,
+folded or ordered fails the check with its file.
+
+The first run matched 154 of 155 rows. The n row of DOR2X1 came out with
+a break where brute force found none, because two placements of six
+columns tied on shared gates and the first found, with the break, was
+kept. Placements that tie on width and shared gates are now ranked by the
+summed width of their rows laid out alone, which counts a break as two
+columns and an implant change as one. That moved only DOR2X1, whose lvt
+network and standard inverter nfet now meet at VGND, and every row
+matches (155 of 155, in the run below). ``tests/test_brute.py`` works out
+the breaks of a lone transistor (0), three transistors meeting at one net
+(1), two transistors with no common net (1) and the bridge of BRIDGE5X1
+(0), and checks the brute force and the Euler side against them.
+
+Test cases
+----------
+
+The 24 netlists of ``tests/cases/`` were written for this project to
+measure the synthesiser beyond the library. Each has its options file,
+and none is a kit cell. Static gates are sized with 0.74 nfets and 1.12
+pfets where one finger serves, and the X2 and X4 gates fold every
+device into two or four fingers. The dynamic cases follow the library's
+cells: lvt evaluate networks, 0.42 precharge and keeper pfets and the
+conditional hold-low path of the NCL gates.
+
+=================  ==========================================================
+Case               What it brings
+=================  ==========================================================
+NAND3X1            static NAND of three inputs
+NOR3X1             static NOR of three inputs, a p stack of three
+AOI21X1            and-or-invert of three inputs
+OAI21X1            or-and-invert of three inputs
+AOI22X1            and-or-invert of four inputs, 8 devices
+OAI22X1            or-and-invert of four inputs, 8 devices
+NAND4X1            a stack of four nfets in series
+NAND2X2            NAND2 at X2, every device folded in two
+NOR2X2             NOR2 at X2, every device folded in two
+AOI21X2            AOI21 at X2, every device folded in two
+OAI21X2            OAI21 at X2, every device folded in two
+NAND2X4            NAND2 at X4, every device folded in four
+NOR2X4             NOR2 at X4, every device folded in four
+XOR2X1             exclusive OR with both inputs inverted inside, 12 devices
+MUX2X1             2-to-1 multiplexer with its select and output inverted
+                   inside, 12 devices
+BRIDGE5X1          a bridge pull-down and its dual pull-up, neither
+                   series-parallel
+DOR2X1             footed domino OR of two inputs
+DAND3X1            footed domino AND of three inputs, a stack of four
+NCL2W211OF3X1      NCL threshold 2 with weights 2, 1, 1
+NCL3W211OF3X1      NCL threshold 3 with weights 2, 1, 1
+RNCL2W211OF3X1     NCL threshold 2 with weights 2, 1, 1 and an active-low reset
+SNCL3W211OF3X1     NCL threshold 3 with weights 2, 1, 1 and an active-high set
+                   that cuts off the precharge stack
+DOR3KX1            domino OR of three inputs with a 0.42 by 1.0 keeper
+AND2MVX1           lvt NAND2 (lvt pfets at 0.35 long) and a standard output
+                   inverter, so that both rows mix lvt and standard devices
+=================  ==========================================================
+
+``make cases`` lays out every case with ``python -m galder.cases synth``,
+each in a process of its own, so that one that fails or crashes costs only
+itself. It writes ``build/cases/`` and ``build/cases/synth/summary.csv``
+with the status, width, attempts, time and largest resident memory of each
+case. ``make cases-check`` runs ``signoff run signoff/cases.toml --only
+drc,lvs,pex,lef,original`` and ``python -m galder.cases grade``, which
+reads ``build/signoff/cases/report.json``. A case is clean when it has
+items in drc and lvs and all of them pass. Every failing item of a case,
+in any of the five checks, is printed under it, and a case that did not
+synthesise is printed with the last line that ``galder synth`` wrote. The
+grade fails below 20 clean cases unless ``signoff/pending`` holds the row
+``plan:cases:clean`` stating the count reached (for example ``19 of
+24``), and it fails while that row stands once 20 are clean. A report
+that is missing, is not JSON or lacks the drc or lvs section fails the
+grade.
+
+Mutants
+-------
+
+A seeded draw of 30 mutants of ``galder/*.py`` (comparisons, bounds,
+and/or, min/max) left six alive that the unit tests did not catch. Four
+now have a test in ``tests/test_mutants.py`` that kills them. Each mutant
+is a patch under ``tests/mutants/``, and ``test_mutant_is_killed`` copies
+the package, runs the killing test on the copy, applies the patch and
+runs the test again, which must then fail.
+
+======================  =====================================  ==============================================
+Mutant                  Change                                 Killed by
+======================  =====================================  ==============================================
+route_conflict_buckets  ``Grid._conflicts`` files each          ``test_vertex_holds_the_resources_within_``
+                        resource in one bucket fewer on its    ``spacing``: every resource closer than the
+                        right                                  spacing rule to a used vertex is held
+subckt_no_ports         ``netlist.read`` refuses a             ``test_subckt_without_ports_names_the_``
+                        ``.subckt`` line with a name and no    ``floating_gate``
+                        ports as one without a name
+ripup_rounds            ``Router.run`` stops one rip-up round  ``test_rip_up_gives_up_after_its_rounds``
+                        early
+threshold_suffix        ``fold.threshold`` gives hvtp only to  ``test_hvt_pfet_lies_under_hvtp``
+                        a model ending in both ``_hvt`` and
+                        ``_lvt``
+======================  =====================================  ==============================================
+
+The other two are equivalent, because no layout that the synthesiser
+draws can tell them apart:
+
+- ``pin_shapes_rail_edge`` takes the rail-edge comparisons of
+  ``synth.pin_shapes`` as ``<=`` and ``>=``. They differ only for a VGND
+  or VPWR met1 shape that ends exactly on the row edge. The met1 rails
+  run from -0.24 to 0.24 and from 3.09 to 3.57, routed met1 lies
+  between 0.44 and 2.89, and the 0.20 gap between a rail and track 1 or
+  7 is wider than the 0.14 that ``route.closed`` fills, so no such shape
+  is drawn.
+- ``rail_ownership_edge`` takes the comparisons of ``Grid.terminals``
+  that join an li1 shape to its rail as ``<=`` and ``>=``. They differ
+  only for an li1 shape that ends exactly at y = 0 or 3.33. The router
+  sees the li1 rails (each 0.17 across the row edge), contact straps that
+  stay at or above 0.255 in the n row and at or below 3.075 in the p row,
+  and gate pads in the middle of the row. TAP, whose straps do end on the
+  row edges, is never routed.
+
+In both cases all 29 layouts of ``cells/`` and ``tests/cases/`` came out
+the same with the mutant as without it. The other variant of the first
+mutant, the search loop's range one short, is equivalent too. It only
+loses the entry from a vertex to the li1 or met1 run that starts at the
+next column, and such a run is only ever used together with both of its
+end vertices, which the search still finds.

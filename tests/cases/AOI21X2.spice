@@ -1,0 +1,9 @@
+* AOI21X2: static and-or-invert at twice the X1 drive, every device folded, Y = !(A1 & A2 | B1)
+.subckt AOI21X2 A1 A2 B1 VGND VNB VPB VPWR Y
+XMNA1 Y A1 na VNB sky130_fd_pr__nfet_01v8 w=1.48 l=0.15
+XMNA2 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=1.48 l=0.15
+XMNB1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMPA1 pm A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+XMPA2 pm A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+XMPB1 Y B1 pm VPB sky130_fd_pr__pfet_01v8 w=2.24 l=0.15
+.ends AOI21X2

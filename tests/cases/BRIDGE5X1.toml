@@ -1,0 +1,10 @@
+[cell]
+class = "core"
+
+[pins]
+A = "input"
+B = "input"
+C = "input"
+D = "input"
+E = "input"
+Y = "output"

@@ -1,0 +1,14 @@
+* DAND3X1: footed domino AND3, X = CLK & A & B & C, keeper holding Z while CLK is high
+.subckt DAND3X1 A B C CLK VGND VNB VPB VPWR X
+* precharge and keeper
+XMPC Z CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPK Z X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* evaluate stack of four, A at the top, foot at the bottom
+XMNA Z A sa VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XMNB sa B sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XMNC sb C sc VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XMNF sc CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+* output inverter, skewed for X rising
+XMPO X Z VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMNO X Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends DAND3X1

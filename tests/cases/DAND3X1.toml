@@ -1,0 +1,10 @@
+[cell]
+class = "core"
+probes = ["Z"]
+
+[pins]
+A = "input"
+B = "input"
+C = "input"
+CLK = "input"
+X = "output"

@@ -1,0 +1,14 @@
+* DOR3KX1: footed domino OR3 with a long-L keeper (0.42/1.0), X = CLK & (A | B | C)
+.subckt DOR3KX1 A B C CLK VGND VNB VPB VPWR X
+* precharge and the long keeper
+XMPC Z CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPK Z X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+* evaluate network: A, B and C in parallel over the foot
+XMNA Z A sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMNB Z B sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMNC Z C sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMNF sf CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+* output inverter, skewed for X rising
+XMPO X Z VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMNO X Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends DOR3KX1

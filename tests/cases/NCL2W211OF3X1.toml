@@ -1,0 +1,9 @@
+[cell]
+class = "core"
+probes = ["Z"]
+
+[pins]
+A = "input"
+B = "input"
+C = "input"
+Q = "output"

@@ -1,0 +1,7 @@
+[cell]
+class = "core"
+
+[pins]
+A = "input"
+B = "input"
+Y = "output"

@@ -1,0 +1,8 @@
+[cell]
+class = "core"
+
+[pins]
+A = "input"
+B = "input"
+C = "input"
+Y = "output"

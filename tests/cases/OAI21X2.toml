@@ -1,0 +1,8 @@
+[cell]
+class = "core"
+
+[pins]
+A1 = "input"
+A2 = "input"
+B1 = "input"
+Y = "output"
