@@ -78,7 +78,8 @@ margin-check:
 
 # a run that cannot read its configuration exits 2 and leaves no report to grade; one that fails exits 1
 cases-check: cases build/gds/TAP.gds
-	signoff run signoff/cases.toml --only drc,lvs,pex,lef,original; status=$$?; [ $$status -le 1 ] || exit $$status
+	began=$$(date +%s); signoff run signoff/cases.toml --only drc,lvs,pex,lef,original; status=$$?; \
+	    echo "signoff run of the cases: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
 	$(BIN)/python -m galder.cases grade
 
 euler-check: | $(BIN)/galder
