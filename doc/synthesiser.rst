@@ -106,7 +106,7 @@ kept. Placements that tie on width and shared gates are now ranked by the
 summed width of their rows laid out alone, which counts a break as two
 columns and an implant change as one. That moved only DOR2X1, whose lvt
 network and standard inverter nfet now meet at VGND, and every row
-matches (155 of 155, in the run below). ``tests/test_brute.py`` works out
+matches (155 of 155 in the CI run of commit ``b0c656a``). ``tests/test_brute.py`` works out
 the breaks of a lone transistor (0), three transistors meeting at one net
 (1), two transistors with no common net (1) and the bridge of BRIDGE5X1
 (0), and checks the brute force and the Euler side against them.
@@ -170,6 +170,45 @@ grade fails below 20 clean cases unless ``signoff/pending`` holds the row
 24``), and it fails while that row stands once 20 are clean. A report
 that is missing, is not JSON or lacks the drc or lvs section fails the
 grade.
+
+Results
+-------
+
+The table comes from the clean-clone CI run on commit ``b0c656a``, held
+to two cores, in which ``make cases-check`` found all 24 cases clean in
+drc and lvs, and in pex, lef and original too. Three cases routed only at
+their second attempt, with the p row shortened, and each case's attempts
+are in ``build/cases/synth/CASE.log``. Times are wall-clock
+seconds of each case's own process, two running at a time.
+
+=================  =======  =====  ========  =======
+Case               drc+lvs  Sites  Attempts  Seconds
+=================  =======  =====  ========  =======
+NAND3X1            clean        5         1      1.8
+NOR3X1             clean        5         1      1.7
+AOI21X1            clean        5         1      1.9
+OAI21X1            clean        5         1      1.7
+AOI22X1            clean        6         1      1.9
+OAI22X1            clean        6         1      2.7
+NAND4X1            clean        6         1      2.0
+NAND2X2            clean        6         1      1.9
+NOR2X2             clean        6         1      1.9
+AOI21X2            clean       11         2      6.7
+OAI21X2            clean       10         2      5.8
+NAND2X4            clean       10         1      3.2
+NOR2X4             clean       10         1      2.3
+XOR2X1             clean        9         1      2.1
+MUX2X1             clean        9         1      2.0
+BRIDGE5X1          clean       12         2      9.2
+DOR2X1             clean        8         1      2.1
+DAND3X1            clean        9         1      2.1
+NCL2W211OF3X1      clean       12         1      2.4
+NCL3W211OF3X1      clean       12         1      2.2
+RNCL2W211OF3X1     clean       14         1      7.5
+SNCL3W211OF3X1     clean       14         1      2.6
+DOR3KX1            clean        9         1      2.1
+AND2MVX1           clean        8         1      1.9
+=================  =======  =====  ========  =======
 
 Mutants
 -------
