@@ -99,8 +99,9 @@ check fails below a match rate of 90% unless ``signoff/pending`` holds
 that row stands once the rate is met. A netlist that cannot be read,
 folded or ordered fails the check with its file.
 
-The first run matched 154 of 155 rows. The n row of DOR2X1 came out with
-a break where brute force found none, because two placements of six
+The first run, on the uncommitted tree before commit ``1e4694e``, which
+holds the change below, matched 154 of 155 rows. The n row of DOR2X1
+came out with a break where brute force found none, because two placements of six
 columns tied on shared gates and the first found, with the break, was
 kept. Placements that tie on width and shared gates are now ranked by the
 summed width of their rows laid out alone, which counts a break as two
@@ -213,7 +214,7 @@ AND2MVX1           clean        8         1      1.9
 Mutants
 -------
 
-A seeded draw of 30 mutants of ``galder/*.py`` (comparisons, bounds,
+The review's seeded draw of 30 mutants of ``galder/*.py`` (comparisons, bounds,
 and/or, min/max) left six alive that the unit tests did not catch. Four
 now have a test in ``tests/test_mutants.py`` that kills them. Each mutant
 is a patch under ``tests/mutants/``, and ``test_mutant_is_killed`` copies
@@ -254,8 +255,9 @@ draws can tell them apart:
   and gate pads in the middle of the row. TAP, whose straps do end on the
   row edges, is never routed.
 
-In both cases all 29 layouts of ``cells/`` and ``tests/cases/`` came out
-the same with the mutant as without it. The other variant of the first
+In both cases, with each mutant applied to a scratch copy of the
+uncommitted tree before commit ``1e4694e``, all 29 layouts of
+``cells/`` and ``tests/cases/`` came out the same as without it. The other variant of the first
 mutant, the search loop's range one short, is equivalent too. It only
 loses the entry from a vertex to the li1 or met1 run that starts at the
 next column, and such a run is only ever used together with both of its

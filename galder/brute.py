@@ -7,7 +7,7 @@ from fractions import Fraction
 from functools import cache
 from pathlib import Path
 
-from . import fold, netlist, order, pending, place, synth
+from . import fold, netlist, pending, synth
 from .fold import Infeasible
 from .netlist import Device, SynthError
 from .order import Slot
@@ -148,8 +148,7 @@ def laid_out(devices):
     attempt = synth.schedule(devices, 0)[0]
     height = (attempt.largest_n, attempt.largest_p)
     fingers = fold.fold(devices, *height)
-    tracks = {row: len(place.tracks_over(row, width)) for row, width in zip("np", height)}
-    found = order.orders(fingers, lambda slot: place.blocked_offsets(slot.finger), tracks, synth.POWER_PORTS)
+    found = synth.column_orders(fingers, height)
     if not found:
         raise Infeasible("no column order aligns the two rows")
     return fingers, found[0]

@@ -80,9 +80,7 @@ def layout_cell(circuit, options, backend="auto"):
         try:
             fingers = fold.fold(circuit.devices, attempt.largest_n, attempt.largest_p)
             if tuple(fingers) not in placements:
-                tracks = {row: len(place.tracks_over(row, size)) for row, size in zip("np", height)}
-                placements[tuple(fingers)] = order.orders(fingers, lambda slot: place.blocked_offsets(slot.finger),
-                                                          tracks, POWER_PORTS)
+                placements[tuple(fingers)] = column_orders(fingers, height)
             if not placements[tuple(fingers)]:
                 raise Infeasible("no column order aligns the two rows")
             placement, shapes, routed = arrange(circuit, placements[tuple(fingers)], inserted[:attempt.extra],
@@ -99,6 +97,12 @@ def layout_cell(circuit, options, backend="auto"):
                 for port in ports if any(f.gate == port for f in fingers)}
         return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
     raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts))
+
+
+def column_orders(fingers, height):
+    """The column orders to try for fingers folded to height, the largest (n, p) finger of an attempt."""
+    tracks = {row: len(place.tracks_over(row, size)) for row, size in zip("np", height)}
+    return order.orders(fingers, lambda slot: place.blocked_offsets(slot.finger), tracks, POWER_PORTS)
 
 
 def arrange(circuit, candidates, spots, backend):
