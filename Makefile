@@ -7,7 +7,7 @@ CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py gald
 SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check test clean sizing sizing-extracted
+.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases characterise build/cdl/galder.cdl block
@@ -131,10 +131,13 @@ block-check:
 	    $(PYTHON) -m galder.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
 	done
 
-SIZING_NAMES := DAND2X1 RNCL2W11OF2X1 NCL2W111OF3X1
+SIZING_NAMES := DAND2X1 DAND2X2 RNCL2W11OF2X1 NCL2W111OF3X1
 SIZING_CELLS := $(SIZING_NAMES:%=cells/%.spice)
 SIZING_EXTRACTED := $(SIZING_NAMES:%=build/extracted/%.spice)
-SIZING_DECKS := $(sort $(basename $(notdir $(wildcard benches/sizing/*.spice))))
+# the static cells' decks and the DAND2X2 study have collectors of their own
+SIZING_STATIC := invx4_ss bufx2_ss incl1w11of2x2_ss tiehilo_ss
+SIZING_OWN := $(SIZING_STATIC) dand2x2_study
+SIZING_DECKS := $(filter-out $(SIZING_OWN),$(sort $(basename $(notdir $(wildcard benches/sizing/*.spice)))))
 SIZING_SHARED := $(filter-out %_study,$(SIZING_DECKS))
 # the results files themselves do not make the tree count as changed
 SIZING_COMMIT = $$(git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- . ':!benches/sizing/results*.txt' 2>/dev/null || echo -dirty)
@@ -144,6 +147,25 @@ sizing: $(SIZING_DECKS:%=build/sizing/%/ngspice.log)
 
 sizing-extracted: $(SIZING_SHARED:%=build/sizing_extracted/%/ngspice.log)
 	$(PYTHON) benches/sizing/collect.py extracted $(SIZING_COMMIT) benches/sizing/results_extracted.txt $^
+
+sizing-study: build/sizing/dand2x2_study/ngspice.log
+	$(PYTHON) benches/sizing/dand2x2_study.py $< benches/sizing/results_dand2x2_study.txt
+
+sizing-static: $(SIZING_STATIC:%=build/sizing_static/%/ngspice.log)
+	$(PYTHON) benches/sizing/static.py $(SIZING_COMMIT) benches/sizing/results_static.txt $^
+
+build/sizing_static/invx4_ss/ngspice.log: cells/INVX4.spice
+build/sizing_static/bufx2_ss/ngspice.log: cells/INVX1.spice cells/BUFX2.spice
+build/sizing_static/incl1w11of2x2_ss/ngspice.log: cells/INCL1W11OF2X2.spice
+build/sizing_static/tiehilo_ss/ngspice.log: cells/INVX1.spice cells/TIEHILO.spice
+
+# the static decks include their netlists from cells/ themselves, so the run folder holds only the .spiceinit
+build/sizing_static/%/ngspice.log: benches/sizing/%.spice
+	test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > $(@D)/.spiceinit
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/$< > ngspice.log 2>&1 || { tail -n 20 ngspice.log; exit 1; }
 
 build/sizing/RNCL2W11OF2X1_no_hold_low.spice: cells/RNCL2W11OF2X1.spice
 	mkdir -p $(@D)

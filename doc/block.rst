@@ -96,8 +96,9 @@ cell's own GDS in place of its LEF view, and writes ``6_final.gds``. Ports
 are drawn on their metal, on the pin datatype and with a label.
 
 The flow contains no repair, resizing, buffering, pin swapping or timing
-step. FILL1 is not drawn yet, so TAP also fills the gaps between cells,
-which keeps the wells and implants of each row whole.
+step. TAP also fills the gaps between cells, which keeps the wells and
+implants of each row whole. FILL1 is drawn now, but the smoke flow does
+not place it.
 
 OpenROAD-flow-scripts was tried on the same netlist and platform and is
 not used. With no Liberty, its synthesis step stops when it writes the

@@ -1,15 +1,110 @@
-Dynamic cells
-=============
+Cells
+=====
 
-DAND2X1, RNCL2W11OF2X1 and NCL2W111OF3X1 are keeper-based dynamic cells.
-Each has one dynamic node, Z, from which an output inverter drives the
-output. A pfet network pulls Z high, a network of lvt nfets pulls it low,
-and a keeper pfet gated by the output holds it high while both networks
-are off. The netlists are in ``cells/``. Models are the kit's
-``sky130_fd_pr__`` devices, and widths and lengths are in um.
+The library holds eleven cells on the 3.33 um row of ``doc/template.rst``.
+The netlists are in ``cells/``, and each cell's options file beside its
+netlist gives its pin directions and its logic. Models are the kit's
+``sky130_fd_pr__`` devices, and widths and lengths are in um. A device
+wider than the largest finger of its row (0.74 for an nfet, 0.64 for an
+lvt nfet, 1.12 for a pfet) is drawn as equal fingers, given in the tables
+as the count times the finger width.
+
+=============  ==================  ==============================================  =======
+Cell           Pins                Function                                        Style
+=============  ==================  ==============================================  =======
+INVX1          A, Y                Y = !A                                          static
+INVX4          A, Y                Y = !A                                          static
+BUFX2          A, X                X = A                                           static
+TIEHILO        HI, LO              HI = 1, LO = 0                                  static
+TAP                                ntap to VPWR, ptap to VGND
+FILL1                              rails and nwell, one site
+DAND2X1        A, B, CLK, X        X = CLK & A & B, held while CLK is high         dynamic
+DAND2X2        A, B, CLK, X        as DAND2X1, twice the drive                     dynamic
+RNCL2W11OF2X1  A, B, RESET_B, Q    2-of-2 NCL with reset                           dynamic
+NCL2W111OF3X1  A, B, C, Q          2-of-3 NCL                                      dynamic
+INCL1W11OF2X2  A, B, Q             Q = !(A | B), lvt pull-down                     static
+=============  ==================  ==============================================  =======
+
+Every cell also has the supply pins VPWR and VGND, and every cell with
+devices the body pins VPB and VNB, which TAP ties in a block.
+
+Static cells
+------------
+
+INVX1 and INVX4 are inverters, INVX4 with four fingers of each of INVX1's
+devices. BUFX2 is an input inverter driving an output inverter of twice
+INVX1's drive, through the inner net AN.
+
+=====  ======  ===================  =========  ==========  ====
+Cell   Device  Role                 Model      W           L
+=====  ======  ===================  =========  ==========  ====
+INVX1  XMN     pull-down            nfet_01v8  0.74        0.15
+INVX1  XMP     pull-up              pfet_01v8  1.12        0.15
+INVX4  XMN     pull-down            nfet_01v8  4 x 0.74    0.15
+INVX4  XMP     pull-up              pfet_01v8  4 x 1.12    0.15
+BUFX2  XMN1    input inverter, AN   nfet_01v8  0.64        0.15
+BUFX2  XMP1    input inverter, AN   pfet_01v8  0.97        0.15
+BUFX2  XMN2    output inverter, X   nfet_01v8  2 x 0.74    0.15
+BUFX2  XMP2    output inverter, X   pfet_01v8  2 x 1.12    0.15
+=====  ======  ===================  =========  ==========  ====
+
+TIEHILO ties HI to 1 and LO to 0 through its two devices, so that no gate
+that it feeds is wired to a rail. XMP, gated by LO, pulls HI up, and XMN,
+gated by HI, pulls LO down. The pair settles to that state from power-up,
+because no other state is held: nothing pulls LO up and nothing pulls HI
+down. The kit's conb_1 does the same with two poly resistors, which the
+synthesiser does not draw.
+
+=======  ======  ============  =========  ====  ====
+Cell     Device  Role          Model      W     L
+=======  ======  ============  =========  ====  ====
+TIEHILO  XMP     HI, gate LO   pfet_01v8  0.42  0.15
+TIEHILO  XMN     LO, gate HI   nfet_01v8  0.42  0.15
+=======  ======  ============  =========  ====  ====
+
+INCL1W11OF2X2 is the inverted 1-of-2 NCL gate, a NOR2 of twice INVX1's
+drive. Q falls when A or B rises, and rises when both are 0. The pull-down
+pair is lvt, as the evaluate networks of the dynamic gates are, so that
+the DATA edge (Q falling) is the fast one. The two networks are
+complementary, so Q is driven in every state and the gate needs no
+keeper.
+
+=============  ======  ===============  =============  ========  ====
+Cell           Device  Role             Model          W         L
+=============  ======  ===============  =============  ========  ====
+INCL1W11OF2X2  XMPA    pull-up, A       pfet_01v8      3 x 1.12  0.15
+INCL1W11OF2X2  XMPB    pull-up, B       pfet_01v8      3 x 1.12  0.15
+INCL1W11OF2X2  XMNA    pull-down, A     nfet_01v8_lvt  2 x 0.64  0.15
+INCL1W11OF2X2  XMNB    pull-down, B     nfet_01v8_lvt  2 x 0.64  0.15
+=============  ======  ===============  =============  ========  ====
+
+XMPA lies between VPWR and pa and XMPB between pa and Q.
+
+Tap and filler
+--------------
+
+TAP is one site with an ntap tied to VPWR and a ptap tied to VGND, and its
+place in a row is set by the tap distance of ``doc/template.rst``. FILL1
+is one site of rails and nwell with no device, diffusion or implant, and
+fills the gaps that placement leaves. Its LEF class is CORE SPACER. The
+implants of the cells on either side end at their own edges, so a gap of
+one site leaves 0.48 between them, above the 0.38 spacing of nsdm and
+psdm. Neither cell has logic or timing. Both stand in the Liberty files with area and
+supply pins only, and their Verilog modules have no ports, so that a
+netlist with physical cells still reads. The signoff configuration gives
+each a reason in place of the logic and arcs checks.
+
+Dynamic cells
+-------------
+
+DAND2X1, DAND2X2, RNCL2W11OF2X1 and NCL2W111OF3X1 are keeper-based dynamic
+cells. Each has one dynamic node, Z, from which an output inverter drives
+the output. A pfet network pulls Z high, a network of lvt nfets pulls it
+low, and a keeper pfet gated by the output holds it high while both
+networks are off.
 
 DAND2X1
--------
+~~~~~~~
 
 DAND2X1 is a footed domino AND2, X = CLK & A & B. While CLK is low, XMPC
 precharges Z and the foot is off. While CLK is high, Z discharges through
@@ -29,8 +124,27 @@ XMPO    output inverter             pfet_01v8      1.12  0.15
 XMNO    output inverter             nfet_01v8      0.42  0.15
 ======  ==========================  =============  ====  ====
 
+DAND2X2
+~~~~~~~
+
+DAND2X2 is DAND2X1 with twice the output drive. The larger output
+inverter loads Z, so the evaluate stack, the precharge pfet and the
+keeper length are sized for it (see Sizing).
+
+======  ==========================  =============  ========  ====
+Device  Role                        Model          W         L
+======  ==========================  =============  ========  ====
+XMPC    precharge, CLK              pfet_01v8      1.12      0.15
+XMPK    keeper, X                   pfet_01v8      0.42      0.63
+XMNA    evaluate, A, Z to sa        nfet_01v8_lvt  0.64      0.15
+XMNB    evaluate, B, sa to sb       nfet_01v8_lvt  0.64      0.15
+XMNF    foot, CLK, sb to VGND       nfet_01v8_lvt  0.64      0.15
+XMPO    output inverter             pfet_01v8      2 x 1.12  0.15
+XMNO    output inverter             nfet_01v8      2 x 0.42  0.15
+======  ==========================  =============  ========  ====
+
 RNCL2W11OF2X1
--------------
+~~~~~~~~~~~~~
 
 RNCL2W11OF2X1 is a 2-of-2 NCL gate with an active-low reset. Q is 0 while
 RESET_B is 0, becomes 1 when A and B are both 1, becomes 0 when both are
@@ -59,7 +173,7 @@ XMNO    output inverter             nfet_01v8      0.74  0.15
 ======  ==========================  =============  ====  ====
 
 NCL2W111OF3X1
--------------
+~~~~~~~~~~~~~
 
 NCL2W111OF3X1 is a 2-of-3 NCL gate. Q becomes 1 when two or more inputs
 are 1, becomes 0 when all three are 0, and holds otherwise. The series
@@ -90,6 +204,107 @@ XMNO    output inverter             nfet_01v8      0.74  0.15
 
 Sizing
 ------
+
+Every cell is sized by SPICE at the slow corner, ss at 1.60 V, with the
+decks under ``benches/sizing/``. Each deck holds the candidate sizes as
+parametrised copies of the cell beside the netlist of ``cells/``, and its
+collector applies the choice rule and marks the candidate that the cell
+carries.
+
+Static cells
+~~~~~~~~~~~~
+
+``make sizing-static`` runs ``benches/sizing/CELL_ss.spice`` for INVX4,
+BUFX2, INCL1W11OF2X2 and TIEHILO on the schematic netlists at 100 and
+-40 C, and ``benches/sizing/static.py`` writes
+``benches/sizing/results_static.txt``. In the FO4 chain the cell is driven
+by a copy of itself and drives four copies on A, with B at 0 V for
+INCL1W11OF2X2. BUFX2 is timed instead from the input of an INVX1 that
+drives A to X, which drives four BUFX2 of the same size, so that a larger
+input inverter pays for its own load. Every net between cells carries
+3 fF of wire and each inner net (AN, pa) 0.3 fF. The input at the head
+of the chain is a 100 ps ramp from 20 to 80 %, and delays run from 50 %
+to 50 %. A candidate's slower edge is the slower of rise and fall at both
+temperatures, which at 1.60 V is the pfet edge at -40 C. The rule takes
+the narrowest candidate, in sites and then in fingers, whose slower edge
+is within 10 % of the fastest candidate's, and the faster of two that tie
+on both.
+
+=============  =========================  =======  =====  ===========  ============
+Cell           Candidate                  Fingers  Sites  Slower edge  Over fastest
+=============  =========================  =======  =====  ===========  ============
+INVX4          p 3 x 0.985 (2.96)         7        6      107.9 ps     19.1 %
+INVX4          p 3 x 1.12 (3.36)          7        6      101.7 ps     12.2 %
+INVX4          p 4 x 0.94                 8        6      96.9 ps      7.0 %
+INVX4          p 4 x 1.00                 8        6      94.5 ps      4.3 %
+INVX4          p 4 x 1.12, chosen         8        6      90.6 ps      0
+BUFX2          AN 0.42 / 0.64             6        5      238.3 ps     3.9 %
+BUFX2          AN 0.52 / 0.79             6        5      231.2 ps     0.8 %
+BUFX2          AN 0.64 / 0.97, chosen     6        5      229.4 ps     0
+BUFX2          AN 0.74 / 1.12             6        5      230.6 ps     0.6 %
+INCL1W11OF2X2  p 2 x 1.12 each            8        6      220.9 ps     26.0 %
+INCL1W11OF2X2  p 3 x 1.12 each, chosen    10       8      190.6 ps     8.7 %
+INCL1W11OF2X2  p 4 x 1.12 each            12       10     175.3 ps     0
+=============  =========================  =======  =====  ===========  ============
+
+The nfets of INVX4 stay at 4 x 0.74 and those of INCL1W11OF2X2 at
+2 x 0.64 lvt each, the largest fingers of their rows. Their falling edges
+are well under the rising ones (59.0 against 81.5 ps for INVX4 and 94.8
+against 157.5 ps for INCL1W11OF2X2, both at 100 C), so the candidates
+vary the pfets. The rise of INCL1W11OF2X2 goes through two pfets in series, which
+is why its pfets have three fingers where its nfets have two. Three of
+the BUFX2 candidates lie within 1 % of each other, so its input inverter
+is chosen by the rule rather than by a clear optimum.
+
+TIEHILO keeps the smallest devices, 0.42 by 0.15. Its deck loads HI and
+LO with ten INVX1 inputs and 3 fF each and ramps VPWR from 0 to 1.60 V in
+1 us. HI and LO settle within 1 % of their rails 0.99 us and 0.61 us
+after the ramp starts at 100 C, and 0.99 us and 0.94 us at -40 C, and
+then stay within 1 uV of them. While VPWR rises, both outputs sit near
+half of it, held there by their equal loads. They part once VPWR reaches
+0.98 V at 100 C and 1.50 V at -40 C, so a slower or lower supply ramp
+keeps them near mid-rail for longer.
+
+DAND2X2
+~~~~~~~
+
+``make sizing-study`` runs ``benches/sizing/dand2x2_study.spice`` at 100
+and -40 C on a parametrised copy of DAND2X2 with the diffusion areas of
+its layout and 1.5 fF on Z, and ``benches/sizing/dand2x2_study.py``
+writes ``benches/sizing/results_dand2x2_study.txt``. The cell is loaded
+by four A inputs of the same sizes and 3 fF of wire. The evaluate delay
+runs from CLK rising to X rising and the precharge delay from CLK falling
+to X falling, with A and B at 1, and the slower of the two at both
+temperatures is the figure to minimise. Contention and hold run as in the
+margin decks. The rule keeps the points whose contention is within 80 %
+of its 200 ps limit and whose hold meets 0.9 VDD, takes those within 5 %
+of the fastest, and of these the narrowest (precharge width plus the
+three evaluate widths, then the keeper's columns), then the fastest.
+
+=========  ========  ======  ===========  ==========  ==========================
+Precharge  Evaluate  Keeper  Slower edge  Contention  Verdict
+=========  ========  ======  ===========  ==========  ==========================
+any        0.42      any     273 to 329   160 to 188  contention over 160 ps
+0.42       0.64      0.63    363          112         pass
+0.64       0.64      0.63    273          113         pass
+0.84       0.64      0.63    226          114         pass
+1.12       0.64      0.50    206          118         pass, within 5 %
+1.12       0.64      0.63    205          116         chosen
+1.12       0.64      1.00    208          115         pass, within 5 %
+=========  ========  ======  ===========  ==========  ==========================
+
+Delays are in ps. Up to a precharge of 0.84 the precharge edge is the
+slower one, because Z carries the doubled output inverter. At 1.12, the
+largest single pfet finger, evaluate is the slower edge (205 ps at 100 C
+against 193 ps for precharge at -40 C). A 0.42 stack misses the contention bound with every
+precharge and keeper. The keeper length barely moves either edge, and
+0.63 is the longest that fits in two columns. Hold reads 1.600 V on
+every point where it ran, which includes the weakest keeper with the
+widest stack. The wider precharge pfet adds to the CLK pin's load, which
+the rule does not weigh.
+
+DAND2X1 and the NCL gates
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sizes are set on the extracted netlist. Each delay (release and
 contention) is held within 80 % of its limit, 320 ps and 160 ps, at
@@ -381,24 +596,39 @@ intact cell holds Z at 1 mV or less.
 Widths
 ------
 
-Widths are the SIZE of each LEF in ``lef/`` at commit 2ace15e, in sites
-of 0.48, beside the sky130_fd_sc_hs cell of the same function from the
-hs LEF of OpenROAD-flow-scripts' sky130hs platform. Both libraries have
-the 3.33 row and the 0.48 site. RNCL2W11OF2X1 has no hs cell of its
-function.
+Widths are the SIZE of each LEF in ``lef/`` at commit COMMIT, in sites
+of 0.48, beside the sky130_fd_sc_hs cell of the same function and drive
+from the hs LEF of OpenROAD-flow-scripts' sky130hs platform. Both
+libraries have the 3.33 row and the 0.48 site. RNCL2W11OF2X1 has no hs
+cell of its function. ``tests/test_widths.py`` reads this table and
+compares it with both LEFs.
 
-=============  =====  =====================  ========
-Cell           Sites  sky130_fd_sc_hs cell   Sites
-=============  =====  =====================  ========
-INVX1          3      inv_1                  3
-TAP            1      tapvpwrvgnd_1          1
-DAND2X1        8      and2_1                 5
+=============  =====  ====================  =====  =====
+Cell           Sites  sky130_fd_sc_hs cell  Sites  Ratio
+=============  =====  ====================  =====  =====
+INVX1          3      inv_1                 3      1.00
+INVX4          6      inv_4                 5      1.20
+BUFX2          5      buf_2                 5      1.00
+TIEHILO        4      conb_1                3      1.33
+TAP            1      tapvpwrvgnd_1         1      1.00
+FILL1          1      fill_1                1      1.00
+DAND2X1        8      and2_1                5      1.60
+DAND2X2        9      and2_2                5      1.80
 RNCL2W11OF2X1  12     none
-NCL2W111OF3X1  15     maj3_1                 8
-=============  =====  =====================  ========
+NCL2W111OF3X1  15     maj3_1                8      1.88
+INCL1W11OF2X2  8      nor2_2                5      1.60
+=============  =====  ====================  =====  =====
+
+Summed over the ten cells with an hs twin, the cells take 60 sites
+against 41, a ratio of 1.46.
 
 The dynamic cells are wider than their static twins by the keeper, which
 takes two columns at its length, the hold-low path of the NCL gates, the
 empty column between an lvt gate and a standard gate in one diffusion,
 and an empty site column at each cell edge that the 0.48 contact grid
-leaves.
+leaves. INVX4 takes one site more than inv_4 for the same four gate
+columns. INCL1W11OF2X2 takes three more than nor2_2, because its series
+pfets have three fingers each where nor2_2 has two, which the sizing deck
+chose for the rising edge. TIEHILO draws its two devices in separate
+columns, because their gates differ, where conb_1 uses two poly
+resistors.

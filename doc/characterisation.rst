@@ -36,16 +36,22 @@ inputs and ``H``, ``L`` or ``N`` (no change) for the output. A dynamic cell
 whose inputs may only rise while it evaluates names its precharge
 condition, as ``signoff`` takes it.
 
-=================  ===================  ==========  ======  ====  ============
-Cell               Form                 Precharge   Arcs    Side  Leakage
-                                                            states states
-=================  ===================  ==========  ======  ====  ============
-INVX1              function ``!A``                  2       2     2
-DAND2X1            next-state table     ``!CLK``    4       4     8
-RNCL2W11OF2X1      next-state table                 6       8     10
-NCL2W111OF3X1      next-state table                 6       9     11
+=================  =========================  ==========  ======  ====  ============
+Cell               Form                       Precharge   Arcs    Side  Leakage
+                                                                  states states
+=================  =========================  ==========  ======  ====  ============
+INVX1              function ``!A``                        2       2     2
+INVX4              function ``!A``                        2       2     2
+BUFX2              function ``A``                         2       2     2
+TIEHILO            functions ``1``, ``0``                 0       0     1
+DAND2X1            next-state table           ``!CLK``    4       4     8
+DAND2X2            next-state table           ``!CLK``    4       4     8
+RNCL2W11OF2X1      next-state table                       6       8     10
+NCL2W111OF3X1      next-state table                       6       9     11
+INCL1W11OF2X2      function ``!(A | B)``                  4       4     4
 TAP                no logic
-=================  ===================  ==========  ======  ====  ============
+FILL1              no logic
+=================  =========================  ==========  ======  ====  ============
 
 From the table the characteriser starts at the first input vector that
 sets every output (all inputs low for these cells) and walks every legal
@@ -173,7 +179,9 @@ names the cell and corner:
   read, a missing table point, or ngspice exiting with an error;
 - an output that is not within 10% of its rail just before the edge or at
   the end of the window;
-- a delay or slew of zero or less;
+- a slew of zero or less, or a delay at which the output would have
+  crossed before the input began to move (more negative than half the
+  input's full ramp, which is the 20 to 80 % transition over 0.6);
 - a leakage state that the cell does not hold;
 - a table transition outside 0.01 to 1.5 ns or a load outside the X1 range
   times the drive;
@@ -187,26 +195,33 @@ Verilog models of the run are removed, so that no stale file is left.
 Results
 -------
 
-The figures below are read from the Liberty files of commit ``11c36c2``,
+The figures below are read from the Liberty files of commit ``COMMIT``,
 written by ``make characterise``. Capacitances are at the typical corner
 (the slow corner's are 1 to 3% lower). The delay is the slowest table
-entry of the cell's arcs at the ``specify`` point, 0.122 ns and 9.5 fF.
+entry of the cell's arcs at the ``specify`` point, 0.122 ns and 9.5 fF
+times the drive (19 fF for the X2 cells, 38 fF for INVX4).
 
-===============  ===========================  ===============  ===============
-Cell             Input capacitance, tt (fF)   Mean leakage,    Slowest delay,
-                                              tt / ss (nW)     tt / ss (ps)
-===============  ===========================  ===============  ===============
-INVX1            A 2.78                       0.265 / 1.42     108 / 128
-DAND2X1          CLK 1.53, A 0.84, B 0.85     0.471 / 2.51     238 / 343
-RNCL2W11OF2X1    A 3.57, B 4.19, RESET_B 2.05 0.516 / 2.91     255 / 349
-NCL2W111OF3X1    A 4.84, B 5.10, C 5.10       0.218 / 1.44     303 / 425
-===============  ===========================  ===============  ===============
+===============  =============================  ===============  ===============
+Cell             Input capacitance, tt (fF)      Mean leakage,    Slowest delay,
+                                                 tt / ss (nW)     tt / ss (ps)
+===============  =============================  ===============  ===============
+INVX1            A 2.78                         0.265 / 1.42     108 / 128
+INVX4            A 10.91                        1.06 / 5.68      106 / 124
+BUFX2            A 2.65                         0.775 / 4.16     153 / 199
+TIEHILO                                         under 0.001
+DAND2X1          CLK 1.53, A 0.84, B 0.85       0.471 / 2.51     238 / 343
+DAND2X2          CLK 2.55, A 1.15, B 1.14       0.996 / 5.32     189 / 280
+RNCL2W11OF2X1    A 3.57, B 4.19, RESET_B 2.05   0.516 / 2.91     255 / 349
+NCL2W111OF3X1    A 4.84, B 5.10, C 5.10         0.218 / 1.44     303 / 425
+INCL1W11OF2X2    A 6.96, B 7.32                 0.580 / 3.60     140 / 174
+===============  =============================  ===============  ===============
 
+Both devices of TIEHILO are on, so no channel leaks between its rails.
 In ``signoff run signoff/galder.toml --only liberty,logic,arcs`` on the
-same files, liberty, logic and arcs passed every item of the five cells
-at both corners; each arc was simulated again at one table point, with
-three leakage states, the pin capacitances and one energy sum per
-output.
+same files, liberty, logic and arcs passed every item of the nine cells
+with logic at both corners; each arc was simulated again at one table
+point, with three leakage states, the pin capacitances and one energy sum
+per output.
 
 Verilog and CDL
 ---------------
@@ -215,7 +230,8 @@ Each output is a UDP. An output whose next-state table has rows that
 hold is a sequential UDP from that table, even where its Liberty entry is
 a function, so DAND2X1's model keeps X while CLK is high and the NCL
 gates keep Q. Any other output is a combinational UDP from its truth
-table. The ``specify`` block has one path for each input and output. Its
+table. TIEHILO has no inputs, so its module assigns the constants
+instead, and the modules of TAP and FILL1 have no ports. The ``specify`` block has one path for each input and output. Its
 rise and fall delays are the typical Liberty file's entries at transition
 index 3 and load index 3 (0.122 ns, 9.5 fF at X1), the larger over the
 path's groups. A path with one output edge only (A to X of DAND2X1) has a

@@ -27,8 +27,8 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        ``hold_mismatch_DAND2X1`` and the fault ``dand2x1_keeper_removed``,
        which must fail ``spec:hold_DAND2X1``. ``make margin-check`` sets
        the DAND2X1 figure beside the keeper and stack currents of
-       operating-point runs. DAND2X2 is not built, and its rows are
-       pending.
+       operating-point runs. DAND2X2 has the same rows and benches
+       (``benches/hold_DAND2X2.sp``).
    * - 2
      - Folding to fingers under 0.42 um, which have no model
      - serious
@@ -115,7 +115,9 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - The trails of both rows are searched together and scored by
        columns, then by shared gates
      - ``test_order.py`` (the two-finger NOR2: 5 columns apart, 4
-       together, every column shared)
+       together, every column shared). INCL1W11OF2X2 as built has three
+       pfet and two lvt nfet fingers on each input, and drc, lvs and
+       abutment pass on it in signoff run.
    * - 11
      - A 0.42/0.15 DAND2X1 keeper switches past the 200 ps contention
        limit
@@ -128,13 +130,17 @@ until it lands. Tests are under ``tests/``; "signoff run" means
        ``dand2x1_keeper_widened`` (1.0 by 0.15), which must fail
        ``spec:contention_DAND2X1``. ``make margin-check`` sets the DAND2X1
        figure beside a second deck, ``benches/margins/``
-       ``second_contention_DAND2X1.sp``. DAND2X2 is pending.
+       ``second_contention_DAND2X1.sp``. The DAND2X2 keeper is 0.42 by
+       0.63, chosen by its sizing study with contention within 80 % of
+       the limit (``doc/cells.rst``), and ``contention_DAND2X2`` runs in
+       signoff run.
    * - 12
      - Dynamic cells are wider than the hs cells of the same function
      - minor
      - No area limit; widths are measured and set beside the hs cells
-     - Widths from the committed LEF beside the hs cells in
-       ``doc/cells.rst``. The datasheets are pending
+     - Widths of all eleven cells from the committed LEF beside the hs
+       cells, with the summed ratio, in ``doc/cells.rst``, held to both
+       LEFs by ``test_widths.py``. The datasheets are pending
        (``plan:datasheet:*``).
    * - 13
      - Release against an unconditional hold-low is slow at tt and never

@@ -195,14 +195,14 @@ def folder_comparisons(folder):
         # the reader's own errors name the file and line
         try:
             options = synth.options_for(spice)
-            circuit = netlist.read(spice, devices_expected=not options.tap)
+            circuit = netlist.read(spice, devices_expected=not options.empty)
         except SynthError as error:
             failures.append(str(error))
             continue
         except UnicodeDecodeError as error:
             failures.append(f"{spice}: {error}")
             continue
-        if options.tap:
+        if options.empty:
             continue
         try:
             fingers, columns = laid_out(circuit.devices)

@@ -11,7 +11,8 @@ WIDTH = 70
 
 
 def options(spice):
-    """Whether the cell is a tap, and its signal pins' directions, from cells/CELL.toml."""
+    """The cell's kind (tap, filler or None for a cell with devices) and its signal pins' directions, from
+    cells/CELL.toml."""
     path = spice.with_suffix(".toml")
     if not path.is_file():
         raise SynthError(f"{path}: the options file of {spice.stem} is missing")
@@ -22,7 +23,9 @@ def options(spice):
     cell, pins = values.get("cell", {}), values.get("pins", {})
     if not isinstance(cell, dict) or not isinstance(pins, dict):
         raise SynthError(f"{path}: [cell] and [pins] must be tables")
-    return bool(cell.get("tap", False)), pins
+    if cell.get("tap", False):
+        return "tap", pins
+    return ("filler" if cell.get("class") == "spacer" else None), pins
 
 
 def pin_info(circuit, pins, path):
@@ -79,16 +82,18 @@ def cards(circuit):
 def subcircuit(spice):
     if not spice.is_file():
         raise SynthError(f"{spice}: no such netlist")
-    tap, pins = options(spice)
+    kind, pins = options(spice)
     try:
-        circuit = netlist.read(spice, devices_expected=not tap)
+        circuit = netlist.read(spice, devices_expected=kind is None)
     except (OSError, UnicodeDecodeError) as error:
         raise SynthError(f"{spice}: {error}") from None
     lines = folded(f".SUBCKT {circuit.name}", circuit.ports, "+")
     if circuit.ports:
         lines += folded("*.PININFO", pin_info(circuit, pins, spice.with_suffix(".toml")), "*.PININFO")
-    if tap:
+    if kind == "tap":
         lines.append("* Notes: the cell ties its wells to VPWR and VGND.")
+    elif kind == "filler":
+        lines.append("* Notes: the cell holds rails and an nwell, and no device.")
     lines += cards(circuit)
     lines.append(f".ENDS {circuit.name}")
     return circuit.name, "\n".join(lines) + "\n"

@@ -324,9 +324,14 @@ def _check_job(where, job, figures, vdd, number):
             raise CharacteriseError(f"{where}: job {job.number} ({job.arc.pin} to {job.arc.output}) is at "
                                     f"{figures[moment]:.3g} V {moment} the edge, not within {RAIL_SHARE:.0%} of "
                                     f"{target:g} V (line {number})")
-    for key in ("delay", "slew"):
-        if figures[key] <= 0:
-            raise CharacteriseError(f"{where}: job {job.number} has a {key} of {figures[key]:g} s (line {number})")
+    # a slow input edge can turn an lvt stack on well before its 0.5 VDD point, so a delay may be negative, but
+    # the output never moves before the input ramp starts, half a full ramp (tin / 0.6) before that point
+    earliest = -figures["tin"] / 0.6 / 2
+    if figures["delay"] <= earliest:
+        raise CharacteriseError(f"{where}: job {job.number} has a delay of {figures['delay']:g} s, before its input "
+                                f"began to move at {earliest:g} s (line {number})")
+    if figures["slew"] <= 0:
+        raise CharacteriseError(f"{where}: job {job.number} has a slew of {figures['slew']:g} s (line {number})")
 
 
 def _check_state(where, logic, state, figures, number):

@@ -108,7 +108,8 @@ def cell_text(view):
     if view.leakage:
         lines.append(f"    cell_leakage_power : {sum(value for _, value in view.leakage) / len(view.leakage):.6g};")
         for when, value in view.leakage:
-            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value:.6g};", "    }"]
+            condition = [f'      when : "{when}";'] if when else []
+            lines += ["    leakage_power () {", *condition, f"      value : {value:.6g};", "    }"]
     for pin, kind, connection in SUPPLY_PINS:
         if pin not in view.ports:
             continue

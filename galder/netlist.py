@@ -181,7 +181,7 @@ def _check_connections(circuit, devices_expected):
         seen.add(device.name.lower())
     if not devices_expected:
         if flat:
-            raise SynthError(f"{circuit.path}:{flat[0].line}: a tap cell holds no device")
+            raise SynthError(f"{circuit.path}:{flat[0].line}: a tap or filler cell holds no device")
         return
     if not flat:
         raise SynthError(f"{circuit.path}:{circuit.line}: .subckt {circuit.name} holds no device")

@@ -244,7 +244,7 @@ def gate_contact_shapes(net):
             Shape("li1", (-half, low, half, high), net)]
 
 
-def frame_shapes(width, tap=False):
+def frame_shapes(width, implants=True):
     template, rules = load(), load().rule
     height, edge = template.height, template["wells.edge"]
     well, implant = template["wells.nwell_overhang"], template["wells.implant_overhang"]
@@ -255,7 +255,7 @@ def frame_shapes(width, tap=False):
               Shape("li1", (0, height - li_rail, width, height + li_rail), "VPWR"),
               Shape("met1", (0, -rail, width, rail), "VGND"),
               Shape("met1", (0, height - rail, width, height + rail), "VPWR")]
-    if not tap:
+    if implants:
         shapes += [Shape("nsdm", (0, -implant, width, edge)), Shape("psdm", (0, edge, width, height + implant))]
     half = rules["mcon"] // 2
     for x in range(template["rails.mcon_pitch"] // 2, width, template["rails.mcon_pitch"]):
@@ -276,7 +276,7 @@ def tap_shapes():
     width, height, edge = template["tap.width"], template.height, template["wells.edge"]
     implant, half = template["wells.implant_overhang"], rules["licon"] // 2
     x = width // 2
-    shapes = frame_shapes(width, tap=True)
+    shapes = frame_shapes(width, implants=False)
     psdm_low, psdm_high = template["tap.psdm"]
     nsdm_low, nsdm_high = template["tap.nsdm"]
     shapes += [Shape("nsdm", (0, -implant, width, psdm_low)), Shape("psdm", (0, psdm_low, width, psdm_high)),
@@ -407,6 +407,12 @@ def plan(name, columns, ports):
 
 def plan_tap(name):
     return Placement(name, load()["tap.width"] // load().site_width, [Instance("tap", 0, tap_shapes())])
+
+
+def plan_filler(name):
+    """One site of rails and wells; the neighbours' implants end at their own edges."""
+    width = load().site_width
+    return Placement(name, 1, [Instance("filler", 0, frame_shapes(width, implants=False))])
 
 
 # backends

@@ -9,7 +9,7 @@ from .template import ROOT, load
 
 POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 OUTPUTS = (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag"))
-CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP"}
+CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 
 
 @dataclass
@@ -19,6 +19,15 @@ class Options:
     extra_columns: int = 2
     pins: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
+
+    @property
+    def filler(self):
+        return self.cell_class == CLASSES["spacer"]
+
+    @property
+    def empty(self):
+        """A tap or a filler: a cell of rails and wells that holds no device."""
+        return self.tap or self.filler
 
 
 @dataclass
@@ -52,6 +61,8 @@ def options_for(spice):
     kind = cell.get("class", "core")
     if kind not in CLASSES:
         raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
+    if kind == "spacer" and cell.get("tap", False):
+        raise SynthError(f"{path}: a spacer holds no tap; a tap cell is class welltap")
     probes = cell.get("probes", [])
     if not isinstance(probes, list) or not all(isinstance(net, str) for net in probes):
         raise SynthError(f"{path}: probes must be a list of net names")
@@ -73,6 +84,11 @@ def layout_cell(circuit, options, backend="auto"):
         placement = place.plan_tap(circuit.name)
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
+    if options.filler:
+        placement = place.plan_filler(circuit.name)
+        shapes = place.draw(placement, backend)
+        return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {},
+                      ["filler"])
     attempts, placements, spots = [], {}, {}
     for attempt in schedule(circuit.devices, options.extra_columns):
         height = (attempt.largest_n, attempt.largest_p)
@@ -199,7 +215,7 @@ def synthesise(spice, build="build", backend="auto", command=None):
     log.parent.mkdir(parents=True, exist_ok=True)
     log.unlink(missing_ok=True)
     options = options_for(spice)
-    circuit = netlist.read(spice, devices_expected=not options.tap)
+    circuit = netlist.read(spice, devices_expected=not options.empty)
     if circuit.name != name:
         raise SynthError(f"{spice}:{circuit.line}: the subcircuit is {circuit.name}, not {name}")
     # the options name nets as SPICE does, blind to case

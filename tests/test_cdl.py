@@ -1,11 +1,10 @@
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from galder.cdl import write_cdl
+from galder.cdl import options, write_cdl
 from galder.netlist import SynthError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,8 +27,8 @@ def cell(folder, name, netlist, options):
 
 
 def circuit_of(spice):
-    options = tomllib.loads(spice.with_suffix(".toml").read_text())
-    return read(spice, devices_expected=not options.get("cell", {}).get("tap", False))
+    kind, _ = options(spice)
+    return read(spice, devices_expected=kind is None)
 
 
 def test_cards_follow_the_kit(tmp_path):
@@ -70,6 +69,21 @@ def test_tap_has_ports_and_no_devices(tmp_path):
     assert not any(line.startswith("M") for line in block)
 
 
+def test_filler_has_ports_and_no_devices(tmp_path):
+    filler = cell(tmp_path, "FILLX", ".subckt FILLX VGND VPWR\n.ends\n", "[cell]\nclass = \"spacer\"\n")
+    write_cdl([filler], tmp_path / "cells.cdl", "galder views")
+    block = (tmp_path / "cells.cdl").read_text().split(".SUBCKT FILLX")[1].splitlines()
+    assert block[1:] == ["*.PININFO VGND:I VPWR:I", "* Notes: the cell holds rails and an nwell, and no device.",
+                         ".ENDS FILLX"]
+
+
+def test_filler_with_a_device_is_refused(tmp_path):
+    filler = cell(tmp_path, "FILLX", ".subckt FILLX VGND VPWR\nXM VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 "
+                  "w=0.42 l=0.15\n.ends\n", "[cell]\nclass = \"spacer\"\n")
+    with pytest.raises(SynthError, match="FILLX.spice:2: a tap or filler cell holds no device"):
+        write_cdl([filler], tmp_path / "cells.cdl", "galder views")
+
+
 @pytest.mark.parametrize("name, netlist, options, blamed", [
     ("BUFX2", BUFFER, '[pins]\nLONG_INPUT_NAME = "input"\n', "BUFX2.toml"),
     ("BROKENX1", ".subckt BROKENX1 A Y\n%% not a card\n.ends\n", '[pins]\nA = "input"\nY = "output"\n',
@@ -99,9 +113,10 @@ def test_netgen_reads_every_cell(tmp_path):
     assert listed, result.stdout + result.stderr
     assert set(listed[1].split()) == {"cells.cdl", *circuits}
 
-    # describe reports the tap's unconnected ports on stderr, where netgen also reports read errors
+    # describe reports the unconnected ports of the tap and the filler on stderr, where netgen also reports read
+    # errors
     complaints = [line for line in result.stderr.splitlines()
-                  if line and not re.fullmatch(r"Cell TAP \(\d+\) disconnected node: (VGND|VPWR)", line)]
+                  if line and not re.fullmatch(r"Cell (TAP|FILL1) \(\d+\) disconnected node: (VGND|VPWR)", line)]
     assert complaints == []
     counts = dict(re.findall(r"^Circuit (\S+) contains (\d+) device instances", result.stdout, re.M))
     for name, circuit in circuits.items():

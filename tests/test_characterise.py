@@ -160,12 +160,20 @@ def test_state_just_not_held(tmp_path):
         parse(text, cell, TYPICAL, jobs, states, 1.8)
 
 
-@pytest.mark.parametrize("figure", ["delay", "slew"])
-def test_delay_or_slew_of_zero(tmp_path, figure):
+def test_slew_of_zero(tmp_path):
     cell = inverter(tmp_path)
     jobs, states = jobs_of(cell), cell.logic.states()
-    with pytest.raises(CharacteriseError, match=f"a {figure} of 0 s"):
-        parse(lines(cell, jobs, states, change=((1, 0, 0), {figure: 0.0})), cell, TYPICAL, jobs, states, 1.8)
+    with pytest.raises(CharacteriseError, match="a slew of 0 s"):
+        parse(lines(cell, jobs, states, change=((1, 0, 0), {"slew": 0.0})), cell, TYPICAL, jobs, states, 1.8)
+
+
+def test_negative_delay_only_after_the_input_began(tmp_path):
+    cell = inverter(tmp_path)
+    jobs, states = jobs_of(cell), cell.logic.states()
+    # the first transition is 0.01 ns from 20 to 80 %, so the ramp starts 8.33 ps before its 0.5 VDD point
+    parse(lines(cell, jobs, states, change=((1, 0, 0), {"delay": -8.3e-12})), cell, TYPICAL, jobs, states, 1.8)
+    with pytest.raises(CharacteriseError, match="a delay of -8.4e-12 s, before its input began to move"):
+        parse(lines(cell, jobs, states, change=((1, 0, 0), {"delay": -8.4e-12})), cell, TYPICAL, jobs, states, 1.8)
 
 
 def test_failed_ngspice_run(tmp_path, monkeypatch):

@@ -34,3 +34,21 @@ def test_backends_draw_the_same_tap():
     plain = polygons(synth.layout_cell(circuit, options, backend="gdstk").shapes)
     for layer in set(laygo2) | set(plain):
         assert not gdstk.boolean(laygo2[layer], plain[layer], "xor"), layer
+
+
+def test_filler_is_one_site_of_rails_and_wells():
+    spice = ROOT / "cells" / "FILL1.spice"
+    options = synth.options_for(spice)
+    assert (options.cell_class, options.filler, options.empty) == ("CORE SPACER", True, True)
+    result = synth.layout_cell(netlist.read(spice, devices_expected=False), options)
+    assert result.sites == 1
+    assert {shape.layer for shape in result.shapes} == {"nwell", "boundary", "li1", "met1", "mcon"}
+    assert {shape.net for shape in result.shapes if shape.layer in ("li1", "met1", "mcon")} == {"VGND", "VPWR"}
+
+
+def test_spacer_with_a_tap_is_refused(tmp_path):
+    spice = tmp_path / "FILLX.spice"
+    spice.write_text(".subckt FILLX VGND VPWR\n.ends\n")
+    spice.with_suffix(".toml").write_text('[cell]\nclass = "spacer"\ntap = true\n')
+    with pytest.raises(netlist.SynthError, match="FILLX.toml: a spacer holds no tap"):
+        synth.options_for(spice)

@@ -101,3 +101,15 @@ def test_logs_to_file(tmp_path):
     output = tmp_path / "results.txt"
     assert collect.main(["extracted", "abc1234", str(output), str(tmp_path / "deck" / "ngspice.log")]) == 0
     assert "# run on " in output.read_text() and " at commit abc1234" in output.read_text()
+
+
+def test_dand2x2_rows():
+    text, failed = collect.table(figures(log()), "abc1234", "2026-01-01")
+    assert failed == 0
+    assert "DAND2X2        contention          ba      120 ps" in text
+    assert "(10 fF on X2 cells)" in text
+
+
+def test_missing_dand2x2_figure():
+    with pytest.raises(collect.FigureError, match="1 figures missing, first DAND2X2.hold.ab.ss.100"):
+        collect.table(figures(log(skip="DAND2X2.hold.ab.ss.100")), "abc1234", "2026-01-01")

@@ -81,3 +81,16 @@ def test_domino_model_holds_while_its_liberty_is_a_function():
     assert 'function : "CLK & A & B";' in liberty.cell_text(view)
     text = verilog.text(view, "galder characterise", "lib")
     assert "reg X;" in text and "1 0 ? : ? : -;" in text and "0 ? ? : ? : 0;" in text
+
+
+def test_tie_cell_drives_constants():
+    logic = Logic("TIEHILO", [], functions={"HI": "1", "LO": "0"})
+    view = CellView("TIEHILO", 6.3936, ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"], logic, *grid("TIEHILO"),
+                    leakage=[("", 0.46)])
+    text = verilog.text(view, "galder characterise", "lib")
+    assert "primitive" not in text and "input" not in text
+    assert "module TIEHILO (HI, LO);" in text and "  output HI, LO;" in text
+    assert "  assign HI = 1'b1;" in text and "  assign LO = 1'b0;" in text
+    cell = liberty.cell_text(view)
+    assert 'function : "1";' in cell and 'function : "0";' in cell
+    assert "when" not in cell and "value : 0.46;" in cell

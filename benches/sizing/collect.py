@@ -21,6 +21,9 @@ VECTORS = {
     "DAND2X1": {
         "hold": "ab", "charge_sharing": "a", "charge_sharing_out": "a", "contention": "ab ba", "function": "steps",
     },
+    "DAND2X2": {
+        "hold": "ab", "charge_sharing": "a", "charge_sharing_out": "a", "contention": "ab ba", "function": "steps",
+    },
     "RNCL2W11OF2X1": {
         "hold": "a b", "hold_low": "a b", "release": "ab ba reset", "charge_sharing": "a", "charge_sharing_out": "a",
         "contention": "ab ba", "function": "steps",
@@ -43,9 +46,9 @@ class FigureError(Exception):
 
 MODES = {
     "schematic": ("sizing", "schematic netlists from cells/ with 1.5 fF on Z, 0.3 fF on each internal stack node "
-                            "and 5 fF on the output"),
+                            "and 5 fF on the output (10 fF on X2 cells)"),
     "extracted": ("sizing_extracted", "extracted netlists from build/extracted/ with their own junction and wire "
-                                      "capacitance and 5 fF on the output"),
+                                      "capacitance and 5 fF on the output (10 fF on X2 cells)"),
 }
 
 
@@ -59,12 +62,17 @@ def expected(mode="schematic"):
 
 def read(text, source="log"):
     """{(cell, row, vector, corner, temperature): value} from every line that names a cell; None stands for never."""
-    cells = {key[0] for key in expected()}
+    return scan(text, {key[0] for key in expected()}, FIGURE, parse, source)
+
+
+def scan(text, cells, pattern, parse, source):
+    """Every line that names one of the cells must match pattern, whose groups are the name, then cell, row,
+    vector, corner and temperature, then the value."""
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not any(f"{cell}." in line for cell in cells):
             continue
-        match = FIGURE.fullmatch(line.strip())
+        match = pattern.fullmatch(line.strip())
         if not match:
             raise FigureError(f"{source}:{number}: garbled figure line: {line.strip()[:120]}")
         key = match[2], match[3], match[4], match[5], int(match[6])
