@@ -89,10 +89,10 @@ is one site of rails and nwell with no device, diffusion or implant, and
 fills the gaps that placement leaves. Its LEF class is CORE SPACER. The
 implants of the cells on either side end at their own edges, so a gap of
 one site leaves 0.48 between them, above the 0.38 spacing of nsdm and
-psdm. Neither cell has logic or timing. Both stand in the Liberty files with area and
-supply pins only, and their Verilog modules have no ports, so that a
-netlist with physical cells still reads. The signoff configuration gives
-each a reason in place of the logic and arcs checks.
+psdm. Neither cell has logic or timing. Both stand in the Liberty files
+with area and supply pins only, and their Verilog modules have no ports,
+so that a netlist with physical cells still reads. The signoff
+configuration gives each a reason in place of the logic and arcs checks.
 
 Dynamic cells
 -------------
@@ -385,12 +385,12 @@ the lumped estimate. The schematic has no junction or wire capacitance,
 so in that mode the benches add 1.5 fF from Z to ground and 0.3 fF on
 each internal node of the pfet, nfet and hold-low stacks. In the
 extracted mode the estimate is zero. Both modes put a 5 fF load on the
-output. Inputs are straight ramps of 100 ps from 20 to 80 %. A delay
+output, and 10 fF on that of DAND2X2. Inputs are straight ramps of 100 ps from 20 to 80 %. A delay
 runs from the 0.5 VDD point of the input that switches last to that of
 Z, and Z is probed on the cell's own net.
 
-The figures below come from both targets, run on 2026-12-21 at commit
-2ace15e with the sizes of this document and the layouts built from them.
+The figures below come from both targets, run on 2026-12-21 on the
+netlists and layouts of commit 65f0c71, with the sizes of this document.
 
 Vectors
 ~~~~~~~
@@ -399,6 +399,7 @@ The vector of a row is named by its inputs. In hold and hold_low the
 named input is the one at 1, in release it is the one that falls last,
 and in contention the first letter rises 1 ns before the second.
 charge_sharing_out is the largest output over the charge_sharing window.
+DAND2X2 runs the vectors of DAND2X1.
 
 =============  ==================  ========  ==============================================
 Cell           Row                 Vectors   Sequence
@@ -472,6 +473,32 @@ Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  
 ``charge_sharing_out``  a       0.001   0.001   0.001   0.001   0.001   0.001   <= 0.1 VDD
 ``contention``          ab      103     117     137     73      81      92      <= 200 ps
 ``contention``          ba      97      110     127     73      80      90      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+
+DAND2X2, extracted:
+
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                ab      1.600   1.600   1.600   1.800   1.800   1.800   >= 0.9 VDD
+``charge_sharing``      a       1.557   1.555   1.556   1.762   1.761   1.763   >= 0.7 VDD
+``charge_sharing_out``  a       0.002   0.002   0.002   0.001   0.002   0.002   <= 0.1 VDD
+``contention``          ab      95      105     119     69      76      85      <= 200 ps
+``contention``          ba      91      100     113     69      76      84      <= 200 ps
+``function``            steps   0       0       0       0       0       0       = 0
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+
+DAND2X2, schematic:
+
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+Row                     Vector  ss -40  ss 25   ss 100  tt -40  tt 25   tt 100  Limit
+======================  ======  ======  ======  ======  ======  ======  ======  ==========
+``hold``                ab      1.600   1.600   1.600   1.800   1.800   1.800   >= 0.9 VDD
+``charge_sharing``      a       1.550   1.545   1.548   1.748   1.747   1.749   >= 0.7 VDD
+``charge_sharing_out``  a       0.001   0.001   0.001   0.001   0.001   0.001   <= 0.1 VDD
+``contention``          ab      89      98      110     65      71      79      <= 200 ps
+``contention``          ba      85      93      103     64      70      78      <= 200 ps
 ``function``            steps   0       0       0       0       0       0       = 0
 ======================  ======  ======  ======  ======  ======  ======  ======  ==========
 
@@ -596,7 +623,7 @@ intact cell holds Z at 1 mV or less.
 Widths
 ------
 
-Widths are the SIZE of each LEF in ``lef/`` at commit COMMIT, in sites
+Widths are the SIZE of each LEF in ``lef/`` at commit 65f0c71, in sites
 of 0.48, beside the sky130_fd_sc_hs cell of the same function and drive
 from the hs LEF of OpenROAD-flow-scripts' sky130hs platform. Both
 libraries have the 3.33 row and the 0.48 site. RNCL2W11OF2X1 has no hs

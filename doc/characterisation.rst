@@ -195,7 +195,7 @@ Verilog models of the run are removed, so that no stale file is left.
 Results
 -------
 
-The figures below are read from the Liberty files of commit ``COMMIT``,
+The figures below are read from the Liberty files of commit ``65f0c71``,
 written by ``make characterise``. Capacitances are at the typical corner
 (the slow corner's are 1 to 3% lower). The delay is the slowest table
 entry of the cell's arcs at the ``specify`` point, 0.122 ns and 9.5 fF

@@ -9,60 +9,65 @@ whole, the margin comparison, the graded run of ``signoff/cases.toml``
 and the Euler comparison) and prints ``signoff/pending``. It prints the
 time of each step.
 
-The times below come from one run on commit ``b0c656a``: a clean clone,
-started as ``env HOME= taskset -c 2,3 bash .ci/run`` on an 8-core machine
-held to two cores, on 2026-12-21. A second clean-clone run (commit
-``1e4694e``, 417 s) was held to cores 0 and 1 and overlapped its first
-five minutes. The Debian packages were already installed, so that step
-only checked them, and pip downloaded every Python package afresh. The
-times of the spec and faults groups are those that ``signoff`` printed
-for them, the cases' synthesis time is the one that ``python -m
-galder.cases synth`` printed, and the brute-force line is the one that
-``python -m galder.brute`` printed.
+The times below come from one run on commit ``65f0c71``: a clean clone,
+started as ``env HOME= taskset -c 0,1 bash .ci/run`` on an 8-core machine
+held to two cores, on 2026-12-21. The sizing decks (``make sizing
+sizing-extracted sizing-static sizing-study``) ran on the other four
+cores at the same time. The Debian packages were already installed, so
+that step only checked them, and pip downloaded every Python package
+afresh. The times of the spec and faults groups are those that
+``signoff`` printed for them, the cases' synthesis time is the one that
+``python -m galder.cases synth`` printed, and the brute-force line is the
+one that ``python -m galder.brute`` printed.
 
 ===================================  ==============  ===============================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===============================
-set-up: Debian packages              3 min with the  4 s
+set-up: Debian packages              3 min with the  5 s
                                      environment
-set-up: virtual environment                          22 s
-synthesis of the five cells and the  5 min           48 s
-24 cases, .mag
-of which: the 24 cases                               36 s (two at a time)
-characterisation, two corners, with  8 min           183 s (eight ngspice
-extraction and the CDL                               processes, two at a time)
-block place and route (smoke)        6 min with the  5 s
+set-up: virtual environment                          37 s
+synthesis of the eleven cells and    5 min           95 s
+the 24 cases, .mag
+of which: the 24 cases                               57 s (two at a time)
+characterisation, two corners, with  8 min           360 s (18 ngspice processes,
+extraction and the CDL                               two at a time)
+block place and route (smoke)        6 min with the  10 s
                                      testbench
-unit tests, with the Euler           3 min           34.6 s (305 tests, as
-comparison                                           pytest reports) and 14.8 s
+unit tests, with the Euler           3 min           60.4 s (350 tests, as
+comparison                                           pytest reports) and 24.1 s
                                                      for the comparison
-block netlist comparison,            20 min          about 105 s (the 169 s of
+block netlist comparison,            20 min          about 189 s (the 295 s of
 signoff run galder and the margin                    ``make test`` less the other
 comparison                                           lines)
-of which: margin benches                             52 s (17 rows at their
+of which: margin benches                             97 s (21 rows at their
 (signoff's spec group)                               corners and temperatures, and
                                                      60 mismatch samples)
-of which: faults                                     30 s (six faults, three of
+of which: faults                                     54 s (six faults, three of
                                                      them margin rows)
-signoff run cases --only             6 min           14 s
+signoff run cases --only             6 min           22 s
 drc,lvs,pex,lef,original
-whole run                            60 min          431 s
+whole run                            60 min          802 s
 ===================================  ==============  ===============================
+
+Characterisation takes about twice as long as with the first five cells
+(183 s on commit ``b0c656a``), because nine cells with logic now run at
+each corner.
 
 The margin comparison's own time is not printed in CI. It took 27 s in an
 earlier run (commit ``03dca87``).
 
 The cases' synthesis is also the benchmark of the synthesiser. In the same
-run its two workers laid out the 24 cases in 36 s. The cases' own times
-add up to 71.7 s, from 1.7 s (NOR3X1, OAI21X1) to 9.2 s (BRIDGE5X1, which
-routes at its second attempt), and the largest resident set of any one
-process of a case, Magic included, was 92 MB. Each case's figures are in
+run its two workers laid out the 24 cases in 57 s. The cases' own times
+add up to 113.4 s, from 2.1 s (OAI21X1) to 13.3 s (RNCL2W211OF3X1), and
+the largest resident set of any one process of a case, Magic included,
+was 92 MB. Each case's figures are in
 ``build/cases/synth/summary.csv`` and in the results table of
 ``doc/synthesiser.rst``. No limit is set on them.
 
 Earlier clean-clone runs took 214 s (commit ``189a31c``), 345 s (commit
-``09987df``) and 554 s (commit ``03dca87``, with the margin benches) in
-all, with characterisation at 121, 237 and 303 s. The spread of
+``09987df``), 554 s (commit ``03dca87``, with the margin benches) and
+431 s (commit ``b0c656a``, with the cases) in all, with characterisation
+at 121, 237, 303 and 183 s. The spread of
 characterisation over these runs, 121 to 303 s, was not looked into, and
 the machine's load from outside the runs was not measured.
 
@@ -86,5 +91,6 @@ a second, runs on the same two cores.
 The steps of the plan that do not exist yet have no time: the FO4
 benches, the sizing study, and the adder slice and its testbench. Each
 is measured on two cores in the change that
-first runs it. ``make sizing`` and ``make sizing-extracted`` are design
-runs and not part of CI.
+first runs it. ``make sizing``, ``make sizing-extracted``, ``make
+sizing-static`` and ``make sizing-study`` are design runs and not part of
+CI.

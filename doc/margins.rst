@@ -13,19 +13,20 @@ release also at -40, 25 and 100 C at each corner.
 A deck instantiates the cell by name, supplies it from ``{vdd}`` and
 probes the dynamic node as ``v(xdut.z)``, the net labelled Z in the
 layout. Inputs are straight ramps of 166.7 ps from rail to rail, which is
-100 ps from 20 to 80 %, and each output carries 5 fF. A delay runs from
-the 0.5 VDD point of the input that switches last to the 0.5 VDD point of
-Z. Where a row has more than one vector, the deck runs one instance of the
-cell for each vector in the same transient, prints each vector's figure,
-and prints the worst of them under the name that the row reads. Voltages
-are printed as fractions of VDD and delays in ps.
+100 ps from 20 to 80 %, and each output carries 5 fF (10 fF on DAND2X2). A
+delay runs from the 0.5 VDD point of the input that switches last to the
+0.5 VDD point of Z. Where a row has more than one vector, the deck runs
+one instance of the cell for each vector in the same transient, prints
+each vector's figure, and prints the worst of them under the name that the
+row reads. Voltages are printed as fractions of VDD and delays in ps.
 
 Vectors
 -------
 
 In hold and hold_low the named input is the one held at 1, in release it
 is the one that falls last, and in contention the last letter is the
-input that rises last, 1 ns after the first.
+input that rises last, 1 ns after the first. The decks of DAND2X2 are
+those of DAND2X1 on the other cell, whose stack has the same order.
 
 ==================  =============  =================  ===================================================
 Bench               Cell           Vectors            Sequence
@@ -67,14 +68,16 @@ Results
 -------
 
 The figures below come from the ``signoff run signoff/galder.toml`` of
-CI on a clean clone of commit ``03dca87``, on two cores, on 2026-12-21
-(``build/signoff/galder/spec/values.csv``). Every row of the three cells
-is met. Voltage rows are in VDD and delay rows in ps.
+CI on a clean clone of commit ``65f0c71``, on two cores, on 2026-12-21
+(``build/signoff/galder/spec/values.csv``). Every row of the four cells
+is met. The rows of DAND2X1 and the NCL gates are unchanged from the
+run at commit ``03dca87``. Voltage rows are in VDD and delay rows in ps.
 
 ==================================  =======  =======  =======  =======  =======  =======  ==========
 Row                                 tt -40   tt 25    tt 100   ss -40   ss 25    ss 100   Limit
 ==================================  =======  =======  =======  =======  =======  =======  ==========
 hold_DAND2X1                                 0.99984                             0.99995  >= 0.9
+hold_DAND2X2                                 0.99976                             0.99991  >= 0.9
 hold_RNCL2W11OF2X1                           0.99938                             0.99924  >= 0.9
 hold_NCL2W111OF3X1                           0.99919                             0.99882  >= 0.9
 hold_low_RNCL2W11OF2X1              0.0040   0.0038   0.0029   0.0048   0.0047   0.0039   <= 0.1
@@ -84,11 +87,14 @@ release_reset_RNCL2W11OF2X1         163.7    150.6    137.6    250.9    218.7   
 release_NCL2W111OF3X1               207.7    190.0    172.6    326.7    285.5    249.3    <= 400
 charge_sharing_z_DAND2X1                     0.98235                             0.97572  >= 0.7
 charge_sharing_out_DAND2X1                   0.0012                              0.0020   <= 0.1
+charge_sharing_z_DAND2X2                     0.97837                             0.97280  >= 0.7
+charge_sharing_out_DAND2X2                   0.0009                              0.0015   <= 0.1
 charge_sharing_z_RNCL2W11OF2X1               0.99932                             0.99883  >= 0.7
 charge_sharing_out_RNCL2W11OF2X1             0.0019                              0.0029   <= 0.1
 charge_sharing_z_NCL2W111OF3X1               0.99793                             0.99664  >= 0.7
 charge_sharing_out_NCL2W111OF3X1             0.0021                              0.0031   <= 0.1
 contention_DAND2X1                           80.0                                135.4    <= 200
+contention_DAND2X2                           76.1                                119.2    <= 200
 contention_RNCL2W11OF2X1                     90.1                                144.4    <= 200
 contention_NCL2W111OF3X1                     86.2                                135.2    <= 200
 ==================================  =======  =======  =======  =======  =======  =======  ==========
@@ -106,6 +112,8 @@ release_RNCL2W11OF2X1               A last (248.4 ps at ss -40), B last 223.6 ps
 release_NCL2W111OF3X1               A last (326.7 ps at ss -40), B last 307.5 ps, C last 257.9 ps
 contention_DAND2X1                  B last at ss (135.4 against 127.9 ps), A last at tt (80.0
                                     against 79.7 ps)
+contention_DAND2X2                  B last at both corners (119.2 against 113.1 ps at ss, 76.1
+                                    against 75.8 ps at tt)
 contention_RNCL2W11OF2X1            B last (144.4 ps at ss), A last 121.8 ps
 contention_NCL2W111OF3X1            B after A (135.2 ps at ss); B after C is the fastest, 101.6 ps
 ==================================  ===============================================================
