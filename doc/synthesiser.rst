@@ -47,6 +47,31 @@ Write    ``galder/write.py``     GDS with a label on every port, a Magic
 A cell that fails every attempt exits 1 with the list of attempts, writes
 nothing and removes its stale GDS, LEF and ``.mag``.
 
+Options
+-------
+
+The options file holds three tables. ``[pins]`` gives each signal port's
+direction, ``[logic]`` its behaviour for the characteriser
+(``doc/characterisation.rst``), and ``[cell]`` the keys below. Any other
+key is refused.
+
+=================  ============  ==================================================
+Key of ``[cell]``  Default       Meaning
+=================  ============  ==================================================
+``class``          ``core``      ``core``, ``welltap`` or ``spacer``, written into
+                                 the LEF as CORE, CORE WELLTAP or CORE SPACER
+``tap``            false         draw the tap of ``doc/template.rst``; the netlist
+                                 holds no device
+``sites``          1             width of a spacer, whose netlist holds no device;
+                                 refused for any other class
+``extra_columns``  2             the widest attempt, in columns beyond the
+                                 narrowest order
+``probes``         none          inner nets labelled on li1 for benches (Z)
+=================  ============  ==================================================
+
+A spacer (FILL1) is drawn as rails and nwell over its sites, with no
+diffusion or implant.
+
 Attempts
 --------
 

@@ -409,10 +409,10 @@ def plan_tap(name):
     return Placement(name, load()["tap.width"] // load().site_width, [Instance("tap", 0, tap_shapes())])
 
 
-def plan_filler(name):
-    """One site of rails and wells; the neighbours' implants end at their own edges."""
-    width = load().site_width
-    return Placement(name, 1, [Instance("filler", 0, frame_shapes(width, implants=False))])
+def plan_filler(name, sites=1):
+    """Rails and wells only; the neighbours' implants end at their own edges."""
+    width = sites * load().site_width
+    return Placement(name, sites, [Instance("filler", 0, frame_shapes(width, implants=False))])
 
 
 # backends

@@ -19,6 +19,7 @@ class Options:
     extra_columns: int = 2
     pins: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
+    sites: int = 1
 
     @property
     def filler(self):
@@ -51,7 +52,7 @@ def options_for(spice):
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
     cell = values.get("cell", {})
-    unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes"})
+    unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes", "sites"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
     pins = values.get("pins", {})
@@ -63,10 +64,16 @@ def options_for(spice):
         raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
     if kind == "spacer" and cell.get("tap", False):
         raise SynthError(f"{path}: a spacer holds no tap; a tap cell is class welltap")
+    sites = cell.get("sites", 1)
+    if "sites" in cell and kind != "spacer":
+        raise SynthError(f"{path}: only a spacer takes its width from sites; other cells are as wide as their devices")
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise SynthError(f"{path}: sites must be a whole number of sites, 1 or more, not {sites!r}")
     probes = cell.get("probes", [])
     if not isinstance(probes, list) or not all(isinstance(net, str) for net in probes):
         raise SynthError(f"{path}: probes must be a list of net names")
-    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins, probes)
+    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins, probes,
+                   sites)
 
 
 def schedule(devices, extra_columns):
@@ -85,7 +92,7 @@ def layout_cell(circuit, options, backend="auto"):
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
     if options.filler:
-        placement = place.plan_filler(circuit.name)
+        placement = place.plan_filler(circuit.name, options.sites)
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {},
                       ["filler"])

@@ -52,3 +52,25 @@ def test_spacer_with_a_tap_is_refused(tmp_path):
     spice.with_suffix(".toml").write_text('[cell]\nclass = "spacer"\ntap = true\n')
     with pytest.raises(netlist.SynthError, match="FILLX.toml: a spacer holds no tap"):
         synth.options_for(spice)
+
+
+def test_wider_filler_takes_its_sites_from_the_options(tmp_path):
+    spice = tmp_path / "FILL4.spice"
+    spice.write_text(".subckt FILL4 VGND VPWR\n.ends\n")
+    spice.with_suffix(".toml").write_text('[cell]\nclass = "spacer"\nsites = 4\n')
+    result = synth.layout_cell(netlist.read(spice, devices_expected=False), synth.options_for(spice))
+    boundary = [shape.rect for shape in result.shapes if shape.layer == "boundary"]
+    assert result.sites == 4 and boundary == [(0, 0, 1920, 3330)]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ('class = "spacer"\nsites = 0', "sites must be a whole number of sites, 1 or more, not 0"),
+    ('class = "spacer"\nsites = 1.5', "sites must be a whole number of sites, 1 or more, not 1.5"),
+    ('class = "core"\nsites = 2', "only a spacer takes its width from sites"),
+])
+def test_filler_sites_refused(tmp_path, cell, message):
+    spice = tmp_path / "FILLX.spice"
+    spice.write_text(".subckt FILLX VGND VPWR\n.ends\n")
+    spice.with_suffix(".toml").write_text(f"[cell]\n{cell}\n")
+    with pytest.raises(netlist.SynthError, match=message):
+        synth.options_for(spice)
