@@ -149,7 +149,7 @@ sizing-extracted: $(SIZING_SHARED:%=build/sizing_extracted/%/ngspice.log)
 	$(PYTHON) benches/sizing/collect.py extracted $(SIZING_COMMIT) benches/sizing/results_extracted.txt $^
 
 sizing-study: build/sizing/dand2x2_study/ngspice.log
-	$(PYTHON) benches/sizing/dand2x2_study.py $< benches/sizing/results_dand2x2_study.txt
+	$(PYTHON) benches/sizing/dand2x2_study.py $(SIZING_COMMIT) benches/sizing/results_dand2x2_study.txt $<
 
 sizing-static: $(SIZING_STATIC:%=build/sizing_static/%/ngspice.log)
 	$(PYTHON) benches/sizing/static.py $(SIZING_COMMIT) benches/sizing/results_static.txt $^

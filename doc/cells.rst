@@ -210,6 +210,9 @@ decks under ``benches/sizing/``. Each deck holds the candidate sizes as
 parametrised copies of the cell beside the netlist of ``cells/``, and its
 collector applies the choice rule and marks the candidate that the cell
 carries.
+The figures of the static cells and of DAND2X2 below come from ``make
+sizing-static`` and ``make sizing-study``, run on 2026-12-21 at commit
+65f0c71.
 
 Static cells
 ~~~~~~~~~~~~

@@ -52,7 +52,8 @@ def options_for(spice):
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
     cell = values.get("cell", {})
-    unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes", "sites"})
+    unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes",
+                                                                        "sites"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
     pins = values.get("pins", {})
@@ -87,15 +88,11 @@ def schedule(devices, extra_columns):
 
 def layout_cell(circuit, options, backend="auto"):
     ports = circuit.ports
-    if options.tap:
-        placement = place.plan_tap(circuit.name)
-        shapes = place.draw(placement, backend)
-        return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {}, ["tap"])
-    if options.filler:
-        placement = place.plan_filler(circuit.name, options.sites)
+    if options.empty:
+        placement = place.plan_tap(circuit.name) if options.tap else place.plan_filler(circuit.name, options.sites)
         shapes = place.draw(placement, backend)
         return Result(circuit.name, placement.sites, shapes, power_labels(placement.width, ports), ports, {},
-                      ["filler"])
+                      ["tap" if options.tap else "filler"])
     attempts, placements, spots = [], {}, {}
     for attempt in schedule(circuit.devices, options.extra_columns):
         height = (attempt.largest_n, attempt.largest_p)
