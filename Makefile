@@ -7,10 +7,10 @@ CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py gald
 SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
-all: cells build/lef/galder_site.lef cases characterise build/cdl/galder.cdl block
+all: cells build/lef/galder_site.lef cases probes characterise build/cdl/galder.cdl block
 
 venv: $(BIN)/galder
 
@@ -33,6 +33,14 @@ cases: build/cases/synth/summary.csv
 build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) $(SOURCES) | $(BIN)/galder
 	rm -rf build/cases
 	$(BIN)/python -m galder.cases synth -j $(JOBS) $(CASE_NETLISTS)
+
+# probe cells of the template's limits, judged beside library cells by probe-check
+PROBES := $(sort $(basename $(notdir $(wildcard tests/probes/*.spice))))
+
+probes: $(PROBES:%=build/probes/gds/%.gds)
+
+build/probes/gds/%.gds: tests/probes/%.spice tests/probes/%.toml $(SOURCES) | $(BIN)/galder
+	$(BIN)/galder synth $< --build build/probes
 
 build/lef/galder_site.lef: tech/template.toml | $(BIN)/galder
 	mkdir -p $(@D)
@@ -82,10 +90,14 @@ cases-check: cases build/gds/TAP.gds
 	    echo "signoff run of the cases: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
 	$(BIN)/python -m galder.cases grade
 
+# --only leaves the verdict PARTIAL, exit 0, when every check that it runs passes
+probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
+	signoff run signoff/probes.toml --only drc,lvs,abutment
+
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.brute
 
-test: unit block-check signoff margin-check cases-check euler-check
+test: unit block-check signoff margin-check cases-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef

@@ -5,7 +5,7 @@ The library holds eleven cells on the 3.33 um row of ``doc/template.rst``.
 The netlists are in ``cells/``, and each cell's options file beside its
 netlist gives its pin directions and its logic. Models are the kit's
 ``sky130_fd_pr__`` devices, and widths and lengths are in um. A device
-wider than the largest finger of its row (0.74 for an nfet, 0.64 for an
+wider than the largest finger of its row (0.74 for an nfet, 0.685 for an
 lvt nfet, 1.12 for a pfet) is drawn as equal fingers, given in the tables
 as the count times the finger width.
 
@@ -250,8 +250,9 @@ INCL1W11OF2X2  p 3 x 1.12 each, chosen    10       8      190.6 ps     8.7 %
 INCL1W11OF2X2  p 4 x 1.12 each            12       10     175.3 ps     0
 =============  =========================  =======  =====  ===========  ============
 
-The nfets of INVX4 stay at 4 x 0.74 and those of INCL1W11OF2X2 at
-2 x 0.64 lvt each, the largest fingers of their rows. Their falling edges
+The nfets of INVX4 stay at 4 x 0.74, the largest n finger, and those of
+INCL1W11OF2X2 at 2 x 0.64 lvt each, the largest lvt finger when they were
+sized (the template has since drawn lvt fingers up to 0.685). Their falling edges
 are well under the rising ones (59.0 against 81.5 ps for INVX4 and 94.8
 against 157.5 ps for INCL1W11OF2X2, both at 100 C), so the candidates
 vary the pfets. The rise of INCL1W11OF2X2 goes through two pfets in series, which

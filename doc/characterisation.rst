@@ -8,7 +8,10 @@ models from ngspice runs on the extracted cells. It reads the netlist that
 simulates again, and the kit's combined device models
 (``libs.tech/combined/sky130.lib.spice``). It never extracts a cell itself.
 ``make characterise`` runs it for every cell of ``cells/``, and ``make
-views`` copies the results into the committed folders.
+views`` copies the results into the committed folders. Each ngspice run
+covers one cell at one corner, and as each run ends a line gives the
+cell, the corner, its time and the number of runs still to finish
+(``characterised CELL at CORNER in N s, M left``).
 
 ===============================  ============================================
 Output                           Contents
@@ -36,22 +39,22 @@ inputs and ``H``, ``L`` or ``N`` (no change) for the output. A dynamic cell
 whose inputs may only rise while it evaluates names its precharge
 condition, as ``signoff`` takes it.
 
-=================  =========================  ==========  ======  ====  ============
-Cell               Form                       Precharge   Arcs    Side  Leakage
-                                                                  states states
-=================  =========================  ==========  ======  ====  ============
-INVX1              function ``!A``                        2       2     2
-INVX4              function ``!A``                        2       2     2
-BUFX2              function ``A``                         2       2     2
-TIEHILO            functions ``1``, ``0``                 0       0     1
-DAND2X1            next-state table           ``!CLK``    4       4     8
-DAND2X2            next-state table           ``!CLK``    4       4     8
-RNCL2W11OF2X1      next-state table                       6       8     10
-NCL2W111OF3X1      next-state table                       6       9     11
-INCL1W11OF2X2      function ``!(A | B)``                  4       4     4
+=================  =========================  ==========  ======  ======  ============
+Cell               Form                       Precharge   Arcs    Side    Leakage
+                                                                  states  states
+=================  =========================  ==========  ======  ======  ============
+INVX1              function ``!A``                        2       2       2
+INVX4              function ``!A``                        2       2       2
+BUFX2              function ``A``                         2       2       2
+TIEHILO            functions ``1``, ``0``                 0       0       1
+DAND2X1            next-state table           ``!CLK``    4       4       8
+DAND2X2            next-state table           ``!CLK``    4       4       8
+RNCL2W11OF2X1      next-state table                       6       8       10
+NCL2W111OF3X1      next-state table                       6       9       11
+INCL1W11OF2X2      function ``!(A | B)``                  4       4       4
 TAP                no logic
 FILL1              no logic
-=================  =========================  ==========  ======  ====  ============
+=================  =========================  ==========  ======  ======  ============
 
 From the table the characteriser starts at the first input vector that
 sets every output (all inputs low for these cells) and walks every legal

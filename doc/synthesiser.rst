@@ -13,9 +13,13 @@ Stage    Module                  Work
 =======  ======================  ==============================================
 Read     ``galder/netlist.py``   One ``.subckt`` with its ports and its
                                  sky130_fd_pr devices (w, l, m, SPICE unit
-                                 suffixes). A floating gate, an unknown
-                                 device, a size under the floor, nf or mult
-                                 other than 1, a port with no device and a
+                                 suffixes). Supply ports in any case take the
+                                 kit's spelling (VGND, VPWR, VNB, VPB). A
+                                 floating gate, an unknown device, a size
+                                 under the floor, a width that folds into no
+                                 legal fingers (``doc/template.rst``), nf or
+                                 mult other than 1, a port with no device, a
+                                 cell without a VGND or VPWR port and a
                                  malformed line are refused with the file and
                                  line.
 Fold     ``galder/fold.py``      A device wider than the attempt's largest
@@ -249,7 +253,7 @@ runs the test again, which must then fail.
 ======================  =====================================  ==============================================
 Mutant                  Change                                 Killed by
 ======================  =====================================  ==============================================
-route_conflict_buckets  ``Grid._conflicts`` files each          ``test_vertex_holds_the_resources_within_``
+route_conflict_buckets  ``Grid._conflicts`` files each         ``test_vertex_holds_the_resources_within_``
                         resource in one bucket fewer on its    ``spacing``: every resource closer than the
                         right                                  spacing rule to a used vertex is held
 subckt_no_ports         ``netlist.read`` refuses a             ``test_subckt_without_ports_names_the_``
@@ -257,9 +261,9 @@ subckt_no_ports         ``netlist.read`` refuses a             ``test_subckt_wit
                         ports as one without a name
 ripup_rounds            ``Router.run`` stops one rip-up round  ``test_rip_up_gives_up_after_its_rounds``
                         early
-threshold_suffix        ``fold.threshold`` gives hvtp only to  ``test_hvt_pfet_lies_under_hvtp``
-                        a model ending in both ``_hvt`` and
-                        ``_lvt``
+threshold_suffix        ``template.threshold`` gives hvtp      ``test_hvt_pfet_lies_under_hvtp``
+                        only to a model ending in both
+                        ``_hvt`` and ``_lvt``
 ======================  =====================================  ==============================================
 
 The other two are equivalent, because no layout that the synthesiser
@@ -287,3 +291,47 @@ mutant, the search loop's range one short, is equivalent too. It only
 loses the entry from a vertex to the li1 or met1 run that starts at the
 next column, and such a run is only ever used together with both of its
 end vertices, which the search still finds.
+
+A second draw, with seed 20261221, took 40 mutants over every module of
+``galder/`` at commit ``f0126ac``. Twelve outlived both the unit tests
+and a rebuild judged by ``signoff``. Eight of them now have a patch under
+``tests/mutants/``, whose second line names the test that kills it:
+
+=========================  ===================================  ==================================================
+Mutant                     Change                               Killed by
+=========================  ===================================  ==================================================
+platform_tap_spacing_or    the tap spacing check needs both a   ``test_platform.py::test_tap_spacing_must_be_``
+                           non-integer and a value under two    ``two_or_more_whole_sites``
+cover_merge_tail           a merged implicant copies the bits   ``test_logic.py::test_cover_keeps_the_inputs_``
+                           after the merged input from the      ``after_a_merged_one``
+                           wrong offset
+unateness_not_positive     a pin that is not positive unate is  ``test_logic.py::test_xor_input_and_unused_``
+                           called negative unate                ``input_are_non_unate``
+cdl_wrap_at_width          a CDL line of exactly 70 characters  ``test_cdl.py::test_line_of_exactly_the_width_``
+                           is wrapped                           ``is_not_wrapped``
+route_pin_reach_max        a kept pin is costed by the          ``test_route.py::test_kept_pin_lands_on_its_``
+                           farthest vertex of its net, not the  ``own_shape``
+                           nearest
+route_lost_other_net       a pin's room leaves out the          ``test_route.py::test_pin_room_counts_the_``
+                           vertices beside another net's shape  ``vertices_beside_another_net``
+place_narrower_equal       two touching fingers of equal width  ``test_place.py::test_equal_fingers_each_``
+                           each stop 0.25 past their gate       ``enclose_their_shared_contact``
+place_rect_distance_min    ``rect_distance`` takes the least    ``test_place.py::test_rect_distance_is_the_``
+                           of its x terms                       ``shortest_gap``
+=========================  ===================================  ==================================================
+
+The merged diffusion of ``place_narrower_equal`` is the same as without
+it, because the short reach still ends 0.085 past the shared contact's
+centre. Each finger's own rectangle in the GDS is what changes: neither
+encloses the shared contact by the 0.06 of licon.5c on its own.
+
+The other four cannot change any output:
+
+- ``Arc`` in ``galder/logic.py`` made mutable. No code mutates, hashes or
+  orders an ``Arc``, and its equality is the same either way.
+- The step clamps of ``galder/characterise.py`` with ``<=`` for ``<`` and
+  ``>=`` for ``>``. Each clamp sets ``tmax`` to the bound that it compares
+  with, so a tie gives the same step under either comparison.
+- The default of ``Options.tap`` in ``galder/synth.py`` made true. The
+  only caller, ``options_for``, always passes ``tap`` from the options
+  file, where it defaults to false.

@@ -171,19 +171,64 @@ against the 0.18 of lvtn.3a in the KLayout deck.
 
 An implanted finger stands back from the rail side of its row, so that
 its implant ends 0.19 inside the row edge and flipped rows keep their
-implants 0.38 apart (lvtn.2).
+implants 0.38 apart (lvtn.2). In the n row the finger takes part of that
+height back on the channel side: its gate may run up to y = 1.055, which
+is 0.19 below the poly licons (licon.14) and 0.09 below their npc band
+(npc.4), where a finger of the full row stops at 1.01.
 
-==================  ========================  ===========================
+==================  ========================  ===============================
 Row                 Implanted finger          Tallest implanted finger
-==================  ========================  ===========================
-n                   from y = 0.37 up          0.64 (0.1 less than the row)
+==================  ========================  ===============================
+n                   from y = 0.37 up          0.685 (0.055 less than the row)
 p                   down from y = 2.96        1.03 (0.09 less than the row)
-==================  ========================  ===========================
+==================  ========================  ===============================
 
 A cell attempt that shortens a row shortens its implanted fingers by the
 same amount, and a device is folded against the limit of its own
 implant. An lvt pfet gate must be at least 0.35 long (poly.1b), and the
 reader refuses a shorter one.
+
+The probe cell ``tests/probes/NAND2LVTX1`` holds lvt fingers of the
+tallest implanted height in both rows, 0.685 n and 1.03 p, and ``make
+probe-check`` judges it in drc, lvs and abutment beside INVX1, DAND2X1
+and TAP (``signoff/probes.toml``).
+
+Widths that cannot be drawn
+---------------------------
+
+A device is drawn as equal fingers, each between the 0.42 floor and the
+tallest finger of its row, so a width above that finger and below two
+floors (0.84) cannot be folded. The reader refuses such a width, naming
+the device, its model and the widths that can be drawn.
+
+======================  ==============  ===================================
+Device                  Tallest finger  Widths refused
+======================  ==============  ===================================
+nfet_01v8               0.74            over 0.74 and under 0.84
+nfet_01v8_lvt           0.685           over 0.685 and under 0.84
+pfet_01v8, _hvt, _lvt   1.12, 1.03      none
+======================  ==============  ===================================
+
+An lvt finger of the full n row, 0.27 to 1.01, needs its lvtn down to
+0.09 from the row edge (lvtn.4b). No drawing of that lvtn is legal
+wherever a block places the cell, which is why the limit stands:
+
+* Standing back 0.09 leaves 0.28 to the implant of a flipped row that
+  stands back 0.19, and 0.18 to one that stands back 0.09, against the
+  0.38 of lvtn.2.
+* Reaching the row edge, so that it merges with the implant of the
+  flipped row, is legal only where the two overlap by 0.38 or more or lie
+  0.38 or more apart. Cells sit at any site, so implants of flipped rows
+  can meet corner to corner or overlap by 0.03, which the kit's KLayout
+  deck flags as lvtn.1a and lvtn.2, and an implant at the edge lies 0.19
+  from one that stands back in the other row.
+* A band of lvtn along the whole rail, as a library draws an implant
+  that every cell carries, would lie 0.08 from the standard n gates of
+  the flipped row, which start 0.27 from the edge, against the 0.18 of
+  lvtn.3a.
+
+``tests/test_implant_rules.py`` runs the kit's KLayout deck on the first
+two arrangements and on the library's own, which it finds clean.
 
 TAP
 ---

@@ -3,8 +3,9 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -486,8 +487,15 @@ def lef_area(cell, path):
     return float(match[1]) * float(match[2])
 
 
-def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells"):
-    """Runs every cell with logic at every corner, then writes one Liberty file per corner and the Verilog."""
+def timed_run(cell, corner, folder, pdk_root):
+    began = time.monotonic()
+    return run(cell, corner, folder, pdk_root), time.monotonic() - began
+
+
+def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells", progress=None):
+    """Runs every cell with logic at every corner, then writes one Liberty file per corner and the Verilog.
+    progress takes a line as each cell and corner finishes; by default it is printed."""
+    progress = progress or (lambda line: print(line, flush=True))
     build = Path(build)
     names = sorted(names)
     corners = [Corner.parse(name) for name in corners]
@@ -511,10 +519,14 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
     # the largest cells first, so that the pool ends together
     work = sorted(((name, corner) for name in timed for corner in corners),
                   key=lambda key: -len(timed[key[0]][0].logic.arcs()))
+    results = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {key: pool.submit(run, timed[key[0]][0], key[1], build / "characterise" / key[1].name / key[0], pdk_root)
-                   for key in work}
-        results = {key: future.result() for key, future in futures.items()}
+        futures = {pool.submit(timed_run, timed[key[0]][0], key[1], build / "characterise" / key[1].name / key[0],
+                               pdk_root): key for key in work}
+        for future in as_completed(futures):
+            name, corner = futures[future]
+            results[(name, corner)], seconds = future.result()
+            progress(f"characterised {name} at {corner.name} in {seconds:.0f} s, {len(work) - len(results)} left")
 
     typical = next((corner for corner in corners if corner.process == "tt"), corners[0])
     for corner, path in zip(corners, outputs):

@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+import traceback
 from pathlib import Path
 
 from . import blockcheck, cdl, characterise, platform, synth, write
@@ -69,6 +70,13 @@ def main(argv=None):
         except (SynthError, RuntimeError, OSError) as error:
             name, text = Path(spice).stem, str(error)
             print(f"galder: {text if text.startswith(name + ':') else f'{name}: {text}'}", file=sys.stderr)
+            failed += 1
+            continue
+        except Exception as error:
+            # a fault of the synthesiser: one line that a report can quote, and the next netlist goes on
+            frame = traceback.extract_tb(error.__traceback__)[-1]
+            print(f"galder: {Path(spice).stem}: internal error {type(error).__name__} at "
+                  f"{Path(frame.filename).name}:{frame.lineno}: {error}", file=sys.stderr)
             failed += 1
             continue
         print(f"{result.name}: {result.sites} sites; {result.attempts[-1]}")

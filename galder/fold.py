@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import cache
 
-from .template import load
+from .template import largest_finger, load, threshold
 
 
 class Infeasible(Exception):
@@ -38,16 +38,6 @@ class Finger:
 
 
 @cache
-def threshold(model):
-    """The threshold flavour of a device: its implant layer, or None for the standard device."""
-    if model.endswith("_lvt"):
-        return "lvtn"
-    if model.endswith("_hvt"):
-        return "hvtp"
-    return None
-
-
-@cache
 def gate_span(length):
     """Gate columns that a gate of this length takes, keeping each edge as far from its contact as a 0.15 gate does."""
     template, rules = load(), load().rule
@@ -75,22 +65,9 @@ def finger_count(width, largest, floor=None, grid=None):
     return count, snapped
 
 
-def implant_inset(kind):
-    """How far a finger under a threshold implant keeps back from the rail side of its row.
-
-    The implant encloses the gate by its margin and stays half its spacing inside the row edge, so that
-    rows flipped against each other keep their implants apart.
-    """
-    template, rules = load(), load().rule
-    reach = rules["implant_gate_enclosure"] + rules["lvtn_space"] // 2
-    if kind == "n":
-        return max(0, reach - template["diffusion.n_bottom"])
-    return max(0, template["diffusion.p_top"] - (template.height - reach))
-
-
 def finger_limit(kind, model, largest):
     """The largest finger of a device in a row whose tallest finger is largest."""
-    return largest - implant_inset(kind) if threshold(model) else largest
+    return largest_finger(kind, bool(threshold(model)), largest)
 
 
 def fold(devices, largest_n, largest_p):

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .template import load
+from .template import drawable_widths, largest_finger, load, threshold
 
 DEVICES = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -11,6 +11,7 @@ DEVICES = {
     "sky130_fd_pr__pfet_01v8_lvt": "p",
     "sky130_fd_pr__pfet_01v8_hvt": "p",
 }
+SUPPLIES = {name.lower(): name for name in ("VGND", "VNB", "VPB", "VPWR")}
 SIZE_KEYS = {"w", "l", "m", "nf", "mult"}
 IGNORED_KEYS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
 SCALE_TO_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
@@ -113,6 +114,10 @@ def read(path, devices_expected=True):
     if not finished:
         raise SynthError(f"{path}:{circuit.line}: .subckt {circuit.name} has no .ends")
     _check_connections(circuit, devices_expected)
+    for rail in ("VGND", "VPWR"):
+        if rail not in circuit.ports:
+            raise SynthError(f"{path}:{circuit.line}: .subckt {circuit.name} has no {rail} port; the rails of a "
+                             f"row cell are VGND and VPWR, with the bodies VNB and VPB")
     return circuit
 
 
@@ -149,6 +154,10 @@ def _device(words, where, number, rules):
     floor = rules["lvt_pfet_length_floor"] if model.lower() == "sky130_fd_pr__pfet_01v8_lvt" else rules["length_floor"]
     if length < floor:
         raise SynthError(f"{where}: {name} has L {values['l']:g} um, under the floor of {floor / 1000:g} um for {model}")
+    ranges = drawable_widths(kind, bool(threshold(model.lower())))
+    if not any(low <= width and (high is None or width <= high) for low, high in ranges):
+        raise SynthError(f"{where}: {name} ({model}) has W {values['w']:g} um, which folds into no legal fingers: "
+                         f"{_finger_rule(kind, model.lower())}, so W must be {_spelled(ranges)}")
     copies = values.get("m", 1)
     if copies != int(copies) or copies < 1:
         raise SynthError(f"{where}: {name} has m={copies:g}; m must be a whole number")
@@ -158,16 +167,38 @@ def _device(words, where, number, rules):
     return [Device(f"{name}.{n}", kind, model.lower(), drain, gate, source, bulk, width, length, number) for n in range(int(copies))]
 
 
+def _finger_rule(kind, model):
+    """Why the fingers of a device stop where they do, for the message that refuses a width."""
+    rules = load().rule
+    implanted = threshold(model)
+    text = f"its fingers are {rules['width_floor'] / 1000:g} to {largest_finger(kind, bool(implanted)) / 1000:g} um"
+    if not implanted:
+        return f"{text}, the {kind} row of the template"
+    text += (f", because the {implanted} stays {rules['lvtn_space'] / 2000:g} um inside the row edge (half of "
+             f"{implanted}.2) and encloses the gate by {rules['implant_gate_enclosure'] / 1000:g} um ({implanted}.4b)")
+    if kind == "n":
+        text += f" and the gate stops {rules['poly_licon_to_diff'] / 1000:g} um below the poly contacts (licon.14)"
+    return text
+
+
+def _spelled(ranges):
+    parts = [f"{low / 1000:g} um or more" if high is None else f"{low / 1000:g} to {high / 1000:g} um"
+             for low, high in ranges]
+    return " or ".join(parts)
+
+
 def _check_connections(circuit, devices_expected):
     flat = []
     for device in circuit.devices:
         flat.extend(device if isinstance(device, list) else [device])
-    # SPICE names are blind to case, so f and F are one net: each net takes the spelling of a port, or its first
+    # SPICE names are blind to case, so f and F are one net: each net takes the spelling of a port, or its first;
+    # supplies take the kit's spelling, which the template's rails carry
     spelling = {}
     for port in circuit.ports:
         if port.lower() in spelling:
             raise SynthError(f"{circuit.path}:{circuit.line}: the port {port} is listed twice")
-        spelling[port.lower()] = port
+        spelling[port.lower()] = SUPPLIES.get(port.lower(), port)
+    circuit.ports = [spelling[port.lower()] for port in circuit.ports]
     for device in flat:
         for net in (device.drain, device.gate, device.source, device.bulk):
             spelling.setdefault(net.lower(), net)

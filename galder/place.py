@@ -2,9 +2,9 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from .fold import Infeasible, implant_inset
+from .fold import Infeasible
 from .order import Column, pad_offset
-from .template import load, snap
+from .template import diagonal_space, gate_contact_y, implant_inset, load, snap
 
 
 @dataclass(frozen=True)
@@ -84,27 +84,11 @@ def row_span(kind, width, vt=None):
     return top - width, top
 
 
-def gate_contact_y():
-    """The poly contacts sit just far enough above their track that li1 on the track below can pass beside them."""
-    template, rules = load(), load().rule
-    row = template["diffusion.gate_contact_row"]
-    below = template.track_y(row - 1) + rules["li1_width"] // 2 + diagonal_space()
-    return max(template.track_y(row), below + rules["li1_enclosure_end"] + rules["licon"] // 2)
-
-
 def pad_span():
     """y extent of the li1 over a gate contact: licon plus the end enclosure above and below."""
     rules = load().rule
     reach = rules["licon"] // 2 + rules["li1_enclosure_end"]
     return gate_contact_y() - reach, gate_contact_y() + reach
-
-
-def diagonal_space():
-    """Vertical clearance between li1 lines on neighbouring columns, 0.24 um apart, for the li1 spacing rule."""
-    template, rules = load(), load().rule
-    across = template["tracks.li1_step"] - rules["li1_width"]
-    grid = rules["grid"]
-    return math.ceil(math.sqrt(rules["li1_space"] ** 2 - across ** 2) / grid) * grid
 
 
 def strap_limits(kind):

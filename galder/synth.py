@@ -7,7 +7,7 @@ from .fold import Infeasible
 from .netlist import SynthError
 from .template import ROOT, load
 
-POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+POWER_PORTS = tuple(netlist.SUPPLIES.values())
 OUTPUTS = (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag"))
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 
@@ -51,19 +51,26 @@ def options_for(spice):
         values = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
-    cell = values.get("cell", {})
+    cell, pins = values.get("cell", {}), values.get("pins", {})
+    for table, found in (("cell", cell), ("pins", pins)):
+        if not isinstance(found, dict):
+            raise SynthError(f"{path}: [{table}] must be a table")
     unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes",
                                                                         "sites"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
-    pins = values.get("pins", {})
     for pin, direction in pins.items():
         if direction not in ("input", "output"):
             raise SynthError(f"{path}: pin {pin} must be input or output, not {direction}")
     kind = cell.get("class", "core")
-    if kind not in CLASSES:
+    if not isinstance(kind, str) or kind not in CLASSES:
         raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
-    if kind == "spacer" and cell.get("tap", False):
+    tap, extra = cell.get("tap", False), cell.get("extra_columns", 2)
+    if not isinstance(tap, bool):
+        raise SynthError(f"{path}: tap must be true or false, not {tap!r}")
+    if not isinstance(extra, int) or isinstance(extra, bool) or extra < 0:
+        raise SynthError(f"{path}: extra_columns must be a whole number, 0 or more, not {extra!r}")
+    if kind == "spacer" and tap:
         raise SynthError(f"{path}: a spacer holds no tap; a tap cell is class welltap")
     sites = cell.get("sites", 1)
     if "sites" in cell and kind != "spacer":
@@ -73,8 +80,7 @@ def options_for(spice):
     probes = cell.get("probes", [])
     if not isinstance(probes, list) or not all(isinstance(net, str) for net in probes):
         raise SynthError(f"{path}: probes must be a list of net names")
-    return Options(CLASSES[kind], bool(cell.get("tap", False)), int(cell.get("extra_columns", 2)), pins, probes,
-                   sites)
+    return Options(CLASSES[kind], tap, extra, pins, probes, sites)
 
 
 def schedule(devices, extra_columns):

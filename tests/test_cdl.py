@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from galder.cdl import options, write_cdl
+from galder.cdl import folded, options, write_cdl
 from galder.netlist import SynthError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +46,12 @@ MMN2 Y mid_stage_net VGND VNB nfet_01v8 m=2 w=0.65 l=0.15 mult=1
 MMP2 Y mid_stage_net VPWR VPB pfet_01v8 m=2 w=1.0 l=0.5 mult=1
 .ENDS BUFX2
 """
+
+
+def test_line_of_exactly_the_width_is_not_wrapped():
+    words = ["A" * 32, "B" * 34]
+    assert [len(line) for line in folded("M0", words, "+")] == [70]
+    assert folded("M0", [*words, "C"], "+")[1] == "+ C"
 
 
 def test_copies_are_one_card(tmp_path):

@@ -228,3 +228,26 @@ def test_two_held_outputs_are_refused(tmp_path):
                        'R = ["H H : L", "L L : H", "H L : N", "L H : N"] }\n')
     with pytest.raises(CharacteriseError, match="PAIR: Q, R all hold"):
         characterise.load_cell("PAIR", options, tmp_path / "PAIR.spice")
+
+
+def test_each_finished_run_prints_a_line(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    (build / "lef").mkdir(parents=True)
+    for name in ("INVX1", "TAP"):
+        shutil.copy(ROOT / "lef" / f"{name}.lef", build / "lef")
+    (build / "extracted").mkdir()
+    (build / "extracted" / "INVX1.spice").write_text(NETLIST)
+
+    def measured(cell, corner, folder, pdk_root):
+        jobs, states = jobs_of(cell), cell.logic.states()
+        return parse(lines(cell, jobs, states, vdd=corner.vdd), cell, corner, jobs, states, corner.vdd)
+
+    monkeypatch.setattr(characterise, "run", measured)
+    printed = []
+    characterise.characterise(["INVX1", "TAP"], ["tt_025C_1v80", "ss_100C_1v60"], build, 1, "/nonexistent", "test",
+                              cells_dir=ROOT / "cells", progress=printed.append)
+    assert len(printed) == 2
+    assert {line.split(" in ")[0] for line in printed} == {"characterised INVX1 at tt_025C_1v80",
+                                                           "characterised INVX1 at ss_100C_1v60"}
+    assert [line.split(", ")[-1] for line in printed] == ["1 left", "0 left"]
+    assert all(line.split(" in ")[1].split(" s,")[0].isdigit() for line in printed)

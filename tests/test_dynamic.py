@@ -113,7 +113,22 @@ def test_lvt_fingers_fold_under_a_lower_limit():
     fingers = fold(devices, 740, 1120)
     assert [(finger.device, finger.width) for finger in fingers] == [("XL", 420), ("XL", 420), ("XS", 740)]
     assert legal_widths(devices, "n", 740) == [740]
-    assert legal_widths(devices[:1], "n", 740) == [740, 520]
+    assert legal_widths(devices[:1], "n", 740) == [740, 475]
+
+
+def test_tallest_lvt_finger_reaches_the_gate_contacts(tmp_path):
+    spice = cell(tmp_path, "LVTTALLX1", [f"XN Y A VGND VNB {LVT} w=0.685 l=0.15",
+                                         f"XP Y A VPWR VPB {PFET} w=1.12 l=0.15"], "A VGND VNB VPB VPWR Y")
+    result = layout(spice)
+    rules = load().rule
+    [channel] = [rect for rect in gates(result) if rect[3] < load()["wells.edge"]]
+    assert (channel[1], channel[3]) == (370, 1055)
+    [lvtn] = rects(result, "lvtn")
+    assert lvtn[1] == rules["lvtn_space"] // 2
+    [npc] = rects(result, "npc")
+    assert npc[1] - channel[3] == rules["npc_gate_space"]
+    poly_licon = min(rect[1] for rect in rects(result, "licon") if rect[1] > channel[3])
+    assert poly_licon - channel[3] == rules["poly_licon_to_diff"]
 
 
 def dynamic(tmp_path, probe):

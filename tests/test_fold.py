@@ -2,6 +2,7 @@ import pytest
 
 from galder.fold import Infeasible, finger_count, fold, legal_widths
 from galder.netlist import Device
+from galder.template import drawable_widths, implant_headroom, largest_finger
 
 
 def device(name, kind, width):
@@ -72,3 +73,18 @@ def test_legal_widths_inverter(reverse):
 def test_legal_widths_suit_every_device(widths):
     devices = [device(f"X{index}", "n", width) for index, width in enumerate(widths)]
     assert legal_widths(devices, "n", 740) == [740, 500]
+
+
+def test_implanted_n_finger_takes_the_room_under_the_gate_contacts():
+    assert implant_headroom("n") == 45 and implant_headroom("p") == 0
+    assert largest_finger("n", True) == 685 and largest_finger("n", True, 600) == 545
+    assert largest_finger("p", True) == 1030 and largest_finger("n", False, 600) == 600
+
+
+@pytest.mark.parametrize("kind, implanted, ranges", [
+    ("n", False, [(420, 740), (840, None)]),
+    ("n", True, [(420, 685), (840, None)]),
+    ("p", False, [(420, None)]),
+    ("p", True, [(420, None)])])
+def test_drawable_widths(kind, implanted, ranges):
+    assert drawable_widths(kind, implanted) == ranges

@@ -41,6 +41,13 @@ def test_threshold_gate_arcs():
     assert logic.unateness("A", "Q") == "positive_unate"
 
 
+def test_xor_input_and_unused_input_are_non_unate():
+    logic = Logic("X", ["A", "B", "C"], functions={"Y": "!A", "Z": "A ^ B"})
+    assert logic.unateness("A", "Y") == "negative_unate"
+    assert logic.unateness("A", "Z") == "non_unate"
+    assert logic.unateness("C", "Y") == "non_unate"
+
+
 def test_precharge_keeps_inputs_rising():
     logic = Logic("D", ["CLK", "A", "B"], tables={"X": DOMINO}, precharge="!CLK")
     arcs = {(arc.pin, arc.input_edge) for arc in logic.arcs()}
@@ -91,6 +98,11 @@ def test_no_start():
 ])
 def test_cover(ones, expected):
     assert cover(["A", "B"], ones) == expected
+
+
+def test_cover_keeps_the_inputs_after_a_merged_one():
+    assert cover(["A", "B", "C"], [(0, 0, 0), (1, 0, 0)]) == "!B & !C"
+    assert cover(["A", "B", "C"], [(0, 1, 1), (1, 1, 1)]) == "B & C"
 
 
 def test_from_options_checks_pins():

@@ -14,13 +14,7 @@ from test_read import assert_error, inverter
 
 ROOT = Path(__file__).resolve().parent.parent
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
-KILLERS = {
-    "route_conflict_buckets": "test_vertex_holds_the_resources_within_spacing",
-    "subckt_no_ports": "test_subckt_without_ports_names_the_floating_gate",
-    "ripup_rounds": "test_rip_up_gives_up_after_its_rounds",
-    "threshold_suffix": "test_hvt_pfet_lies_under_hvtp",
-}
-TEST_FILES = ("test_mutants.py", "test_dynamic.py", "test_read.py")
+MUTANTS = sorted(path.stem for path in (ROOT / "tests" / "mutants").glob("*.patch"))
 
 
 def test_vertex_holds_the_resources_within_spacing():
@@ -58,13 +52,20 @@ def test_hvt_pfet_lies_under_hvtp(tmp_path):
     assert len(implants) == 1 and contains(implants[0], (x0 - margin, y0 - margin, x1 + margin, y1 + margin))
 
 
+def killer(patch):
+    """The test that a patch names on its line 'Killed by: tests/FILE.py::TEST'."""
+    for line in patch.read_text().splitlines():
+        if line.startswith("--- "):
+            break
+        if line.startswith("Killed by: "):
+            return line.removeprefix("Killed by: ").strip()
+    raise AssertionError(f"{patch.name} names no killing test on a 'Killed by:' line")
+
+
 def copy_of_package(target):
-    for folder in ("galder", "tech"):
+    for folder in ("galder", "tech", "tests"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", target)
-    (target / "tests").mkdir()
-    for name in TEST_FILES:
-        shutil.copy(ROOT / "tests" / name, target / "tests")
 
 
 def run_in(copy, *arguments):
@@ -72,17 +73,25 @@ def run_in(copy, *arguments):
     return subprocess.run([sys.executable, *arguments], cwd=copy, env=environment, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("name", sorted(KILLERS))
+def test_every_mutant_names_its_killer():
+    assert MUTANTS
+    for name in MUTANTS:
+        test = killer(ROOT / "tests" / "mutants" / f"{name}.patch")
+        path, _, function = test.partition("::")
+        assert function and f"def {function}(" in (ROOT / path).read_text(), (name, test)
+
+
+@pytest.mark.parametrize("name", MUTANTS)
 def test_mutant_is_killed(tmp_path, name):
+    patch = ROOT / "tests" / "mutants" / f"{name}.patch"
     copy = tmp_path / "copy"
     copy_of_package(copy)
     # the editable install of the checkout must not shadow the copy
     found = run_in(copy, "-c", "import galder; print(galder.__file__)")
     assert Path(found.stdout.strip()) == copy / "galder" / "__init__.py", found.stdout + found.stderr
-    check = ["-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", f"tests/test_mutants.py::{KILLERS[name]}"]
+    check = ["-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", killer(patch)]
     clean = run_in(copy, *check)
     assert clean.returncode == 0, clean.stdout + clean.stderr
-    patch = ROOT / "tests" / "mutants" / f"{name}.patch"
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
                               "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr

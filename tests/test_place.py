@@ -5,6 +5,9 @@ import gdstk
 import pytest
 
 from galder import netlist, synth
+from galder.place import rect_distance
+from galder.template import load
+from test_dynamic import NFET, PFET, cell, layout, rects
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -67,10 +70,54 @@ def test_wider_filler_takes_its_sites_from_the_options(tmp_path):
     ('class = "spacer"\nsites = 0', "sites must be a whole number of sites, 1 or more, not 0"),
     ('class = "spacer"\nsites = 1.5', "sites must be a whole number of sites, 1 or more, not 1.5"),
     ('class = "core"\nsites = 2', "only a spacer takes its width from sites"),
+    ('extra_columns = "two"', "extra_columns must be a whole number, 0 or more, not 'two'"),
+    ('extra_columns = -1', "extra_columns must be a whole number, 0 or more, not -1"),
+    ('tap = "no"', "tap must be true or false, not 'no'"),
+    ('class = ["core"]', "class must be one of core"),
 ])
-def test_filler_sites_refused(tmp_path, cell, message):
+def test_bad_cell_option_refused(tmp_path, cell, message):
     spice = tmp_path / "FILLX.spice"
     spice.write_text(".subckt FILLX VGND VPWR\n.ends\n")
     spice.with_suffix(".toml").write_text(f"[cell]\n{cell}\n")
+    with pytest.raises(netlist.SynthError, match=message):
+        synth.options_for(spice)
+
+
+@pytest.mark.parametrize("first, second, gap", [
+    ((0, 0, 100, 100), (300, 0, 400, 100), 200),
+    ((0, 0, 100, 100), (0, 250, 100, 350), 150),
+    ((0, 0, 100, 100), (400, 500, 500, 600), 500),
+    ((0, 0, 100, 100), (50, 50, 150, 150), 0),
+])
+def test_rect_distance_is_the_shortest_gap(first, second, gap):
+    assert rect_distance(first, second) == gap
+    assert rect_distance(second, first) == gap
+
+
+def test_equal_fingers_each_enclose_their_shared_contact(tmp_path):
+    # both p fingers are 0.42 wide and share the contact of Y
+    spice = cell(tmp_path, "NANDX1", [f"XA Y A x VNB {NFET} w=0.64 l=0.15", f"XB x B VGND VNB {NFET} w=0.64 l=0.15",
+                                      f"XP Y A VPWR VPB {PFET} w=0.42 l=0.15", f"XQ Y B VPWR VPB {PFET} w=0.42 l=0.15"],
+                 "A B VGND VNB VPB VPWR Y")
+    result = layout(spice)
+    margin = load().rule["diff_enclosure_end"]
+    shared = 0
+    for contact in rects(result, "licon"):
+        beside = [rect for rect in rects(result, "diff")
+                  if rect[0] <= contact[2] and contact[0] <= rect[2] and rect[1] <= contact[3] and contact[1] <= rect[3]]
+        for rect in beside:
+            assert rect[0] <= contact[0] - margin and rect[2] >= contact[2] + margin, (contact, rect)
+        shared += len(beside) == 2
+    assert shared
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cell = "core"\n', r"\[cell\] must be a table"),
+    ('pins = ["A"]\n', r"\[pins\] must be a table"),
+])
+def test_option_tables_must_be_tables(tmp_path, text, message):
+    spice = tmp_path / "INVX.spice"
+    spice.write_text(".subckt INVX VGND VPWR\n.ends\n")
+    spice.with_suffix(".toml").write_text(text)
     with pytest.raises(netlist.SynthError, match=message):
         synth.options_for(spice)

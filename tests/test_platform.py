@@ -2,6 +2,7 @@ import pytest
 
 from galder import platform
 from galder.platform import PlatformError, tech_lef, template_tcl
+from galder.template import Template, load
 
 KIT = """\
 VERSION 5.7 ;
@@ -58,6 +59,13 @@ def test_template_values():
     assert "variable site_width 0.480" in text
     assert "variable row_height 3.330" in text
     assert "variable tap_every_sites 28" in text
+
+
+@pytest.mark.parametrize("every", [0, 1, 28.0, "28"])
+def test_tap_spacing_must_be_two_or_more_whole_sites(every):
+    template = Template({**load().values, "rules": {**load().rule, "tap_every_sites": every}})
+    with pytest.raises(PlatformError, match="tap_every_sites"):
+        template_tcl("test", template)
 
 
 def test_missing_kit_file_is_refused(tmp_path):

@@ -133,3 +133,47 @@ def test_inner_net_takes_the_spelling_of_a_port(tmp_path):
 def test_device_names_differing_in_case_clash(tmp_path):
     text = inverter(nfet=f"{NFET}\nx0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
     assert_error(tmp_path, text, 5, "the device name x0 is used twice")
+
+
+@pytest.mark.parametrize("model, width, refused", [
+    ("sky130_fd_pr__nfet_01v8_lvt", "0.685", False), ("sky130_fd_pr__nfet_01v8_lvt", "0.69", True),
+    ("sky130_fd_pr__nfet_01v8_lvt", "0.835", True), ("sky130_fd_pr__nfet_01v8_lvt", "0.84", False),
+    ("sky130_fd_pr__nfet_01v8", "0.74", False), ("sky130_fd_pr__nfet_01v8", "0.745", True),
+    ("sky130_fd_pr__nfet_01v8", "0.835", True), ("sky130_fd_pr__nfet_01v8", "0.84", False)])
+def test_width_that_folds_into_no_fingers(tmp_path, model, width, refused):
+    line = f"X0 Y A VGND VNB {model} w={width} l=0.15"
+    if not refused:
+        assert len(nfet_of(tmp_path, inverter(nfet=line))) == 1
+        return
+    limit = "0.685" if model.endswith("_lvt") else "0.74"
+    assert_error(tmp_path, inverter(nfet=line), 4, f"X0 ({model}) has W {width} um, which folds into no legal "
+                                                   f"fingers: its fingers are 0.42 to {limit} um")
+    assert_error(tmp_path, inverter(nfet=line), 4, f"so W must be 0.42 to {limit} um or 0.84 um or more")
+
+
+def test_refused_lvt_width_names_the_implant_rules(tmp_path):
+    line = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15"
+    for rule in ("lvtn.2", "lvtn.4b", "licon.14"):
+        assert_error(tmp_path, inverter(nfet=line), 4, rule)
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"])
+def test_every_pfet_width_folds(tmp_path, model):
+    for width in ("1.12", "1.125", "1.5", "2.25"):
+        line = f"X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX2 Y A VPWR VPB {model} w={width} l=0.15"
+        assert len(read(write(tmp_path, inverter(nfet=line))).devices) == 3
+
+
+def test_supplies_take_the_kit_spelling(tmp_path):
+    circuit = read(write(tmp_path, inverter(nfet="X0 Y A vgnd vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                            ports="A Y vgnd Vpwr VNB vpb")))
+    assert circuit.ports == ["A", "Y", "VGND", "VPWR", "VNB", "VPB"]
+    assert {(device.source, device.bulk) for device in circuit.devices} == {("VGND", "VNB"), ("VPWR", "VPB")}
+
+
+@pytest.mark.parametrize("ground, supply, rail", [("gnd", "VPWR", "VGND"), ("VGND", "vdd", "VPWR")])
+def test_cell_without_a_rail_is_refused(tmp_path, ground, supply, rail):
+    text = (f".subckt inv A Y {ground} {supply} VNB VPB\n"
+            f"X1 Y A {supply} VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+            f"X0 Y A {ground} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert_error(tmp_path, text, 1, f".subckt inv has no {rail} port")

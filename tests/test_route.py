@@ -5,7 +5,9 @@ import pytest
 
 from galder import netlist, synth
 from galder.fold import fold
-from galder.route import cuts_clash, filled, too_close
+from galder.place import Shape
+from galder.route import Grid, Router, cuts_clash, filled, lost, reserve_pins, too_close
+from galder.template import load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -118,3 +120,26 @@ def test_gap_filled_only_under_the_spacing(gap, pieces):
     lower = [(240, -230 - gap), (530, -230 - gap), (530, -gap), (240, -gap)]
     for order in ([upper, lower], [lower, upper]):
         assert len(filled(order, 140)) == pieces
+
+
+def strap(column, first_row, last_row, net):
+    """li1 over one column of routing vertices, from one track to another."""
+    template, half = load(), load().rule["li1_width"] // 2
+    x = column * template["tracks.li1_step"]
+    return Shape("li1", (x - half, template.track_y(first_row) - half, x + half, template.track_y(last_row) + half), net)
+
+
+def test_kept_pin_lands_on_its_own_shape():
+    # straps at the two ends of an eight-site row
+    grid = Grid([strap(1, 1, 2, "A"), strap(15, 1, 2, "A")], 8)
+    router = Router(grid, ["A"])
+    pins = reserve_pins(grid, router, ["A"])
+    assert all(grid.owner.get(("li", i, j)) == "A" for i, j in pins["A"])
+    assert router.joined == {"A"}
+
+
+def test_pin_room_counts_the_vertices_beside_another_net():
+    # the taken vertex lies between a free one and a pad of net B
+    grid = Grid([strap(3, 4, 4, "B")], 3)
+    assert grid.fixed_nets[("li", 3, 4)] == {"B"}
+    assert lost(grid, "A", [("li", 2, 4)]) == {("li", 1, 4), ("li", 2, 4), ("li", 3, 4)}

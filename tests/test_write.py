@@ -82,3 +82,35 @@ def test_unreadable_netlist_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
     assert cli.main(["synth", str(cells / "INVX1.spice"), "--build", str(build)]) == 1
     assert f"INVX1: {cells / 'INVX1.spice'}:4:" in capsys.readouterr().err
     assert not any(path.exists() for path in paths)
+
+
+def test_undrawable_lvt_width_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "LVTX1.spice").write_text(
+        ".subckt LVTX1 A VGND VNB VPB VPWR Y\n"
+        "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15\n"
+        "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
+        ".ends LVTX1\n")
+    shutil.copy(ROOT / "cells" / "INVX1.toml", cells / "LVTX1.toml")
+    build = tmp_path / "build"
+    paths = stale(build, "LVTX1")
+    assert cli.main(["synth", str(cells / "LVTX1.spice"), "--build", str(build)]) == 1
+    message = capsys.readouterr().err
+    assert message.startswith(f"galder: LVTX1: {cells / 'LVTX1.spice'}:2: XMN (sky130_fd_pr__nfet_01v8_lvt) has W 0.74 um")
+    assert "W must be 0.42 to 0.685 um or 0.84 um or more" in message and "Traceback" not in message
+    assert not any(path.exists() for path in paths)
+
+
+def test_internal_error_is_one_line_and_leaves_nothing(tmp_path, capsys, monkeypatch):
+    def broken(circuit, options, backend="auto"):
+        return [][0]
+
+    monkeypatch.setattr(synth, "layout_cell", broken)
+    build = tmp_path / "build"
+    paths = stale(build, "INVX1")
+    assert cli.main(["synth", str(ROOT / "cells" / "INVX1.spice"), "--build", str(build)]) == 1
+    message = capsys.readouterr().err
+    assert message.startswith("galder: INVX1: internal error IndexError at test_write.py:")
+    assert message.count("\n") == 1 and "Traceback" not in message
+    assert not any(path.exists() for path in paths)
