@@ -92,7 +92,8 @@ cases-check: cases build/gds/TAP.gds
 
 # --only leaves the verdict PARTIAL, exit 0, when every check that it runs passes
 probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
-	signoff run signoff/probes.toml --only drc,lvs,abutment
+	began=$$(date +%s); signoff run signoff/probes.toml --only drc,lvs,abutment; status=$$?; \
+	    echo "signoff run of the probes: $$(( $$(date +%s) - began )) s"; exit $$status
 
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.brute

@@ -2,74 +2,85 @@ CI times
 ========
 
 ``.ci/run`` installs the Debian packages and the virtual environment,
-builds the cells and the synthesiser's test cases, characterises the
-cells, places and routes the block, runs ``make test`` (the unit tests,
-the block's netlist comparison, ``signoff run signoff/galder.toml``
-whole, the margin comparison, the graded run of ``signoff/cases.toml``
-and the Euler comparison) and prints ``signoff/pending``. It prints the
-time of each step.
+builds the cells, the synthesiser's test cases and the probe cells,
+characterises the cells, places and routes the block, runs ``make test``
+(the unit tests, the block's netlist comparison, ``signoff run
+signoff/galder.toml`` whole, the margin comparison, the graded run of
+``signoff/cases.toml``, the run of ``signoff/probes.toml`` and the Euler
+comparison) and prints ``signoff/pending``. It prints the time of each
+step.
 
-The times below come from one run on commit ``65f0c71``: a clean clone,
-started as ``env HOME= taskset -c 0,1 bash .ci/run`` on an 8-core machine
-held to two cores, on 2026-12-21. The sizing decks (``make sizing
-sizing-extracted sizing-static sizing-study``) ran on the other four
-cores at the same time. The Debian packages were already installed, so
-that step only checked them, and pip downloaded every Python package
-afresh. The times of the spec and faults groups are those that
-``signoff`` printed for them, the cases' synthesis time is the one that
-``python -m galder.cases synth`` printed, and the brute-force line is the
-one that ``python -m galder.brute`` printed.
+The times below come from one run on commit ``84c2f79``: a clean clone,
+started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on an
+8-core machine held to two cores, on 2026-12-21, with nothing else of
+the project running. The Debian packages were already installed, so that
+step only checked them, and pip downloaded every Python package afresh.
+The times of the spec and faults groups are those that ``signoff``
+printed for them, the cases' synthesis time is the one that ``python -m
+galder.cases synth`` printed, and the brute-force line is the one that
+``python -m galder.brute`` printed. The probes' step did not print its
+own time in that run; its line gives the longest group that ``signoff``
+printed for it.
 
 ===================================  ==============  ===============================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===============================
-set-up: Debian packages              3 min with the  5 s
+set-up: Debian packages              3 min with the  7 s
                                      environment
-set-up: virtual environment                          37 s
-synthesis of the eleven cells and    5 min           95 s
-the 24 cases, .mag
-of which: the 24 cases                               57 s (two at a time)
-characterisation, two corners, with  8 min           360 s (18 ngspice processes,
+set-up: virtual environment                          30 s
+synthesis of the eleven cells, the   5 min           99 s
+24 cases and the probe cell, .mag
+of which: the 24 cases                               63 s (two at a time)
+characterisation, two corners, with  8 min           446 s (18 ngspice processes,
 extraction and the CDL                               two at a time)
-block place and route (smoke)        6 min with the  10 s
+block place and route (smoke)        6 min with the  9 s
                                      testbench
-unit tests, with the Euler           3 min           60.4 s (350 tests, as
-comparison                                           pytest reports) and 24.1 s
+unit tests, with the Euler           3 min           73.6 s (407 tests, as
+comparison                                           pytest reports) and 18.5 s
                                                      for the comparison
-block netlist comparison,            20 min          about 189 s (the 295 s of
+block netlist comparison,            20 min          about 185 s (the 311 s of
 signoff run galder and the margin                    ``make test`` less the other
 comparison                                           lines)
-of which: margin benches                             97 s (21 rows at their
+of which: margin benches                             94 s (21 rows at their
 (signoff's spec group)                               corners and temperatures, and
                                                      60 mismatch samples)
-of which: faults                                     54 s (six faults, three of
+of which: faults                                     53 s (six faults, three of
                                                      them margin rows)
-signoff run cases --only             6 min           22 s
+signoff run cases --only             6 min           20 s
 drc,lvs,pex,lef,original
-whole run                            60 min          802 s
+signoff run probes --only                            about 14 s (abutment, the
+drc,lvs,abutment                                     longest group)
+whole run                            60 min          902 s
 ===================================  ==============  ===============================
 
-Characterisation takes about twice as long as with the first five cells
-(183 s on commit ``b0c656a``), because nine cells with logic now run at
-each corner.
+Each ngspice process of the characterisation prints its time as it ends.
+In that run NCL2W111OF3X1 and RNCL2W11OF2X1 took 116 to 128 s at each
+corner, DAND2X1, DAND2X2 and INCL1W11OF2X2 32 to 44 s, and the static
+cells 9 to 21 s.
+
+Characterisation takes about two and a half times as long as with the
+first five cells (183 s on commit ``b0c656a``), because nine cells with
+logic now run at each corner.
 
 The margin comparison's own time is not printed in CI. It took 27 s in an
 earlier run (commit ``03dca87``).
 
-The cases' synthesis is also the benchmark of the synthesiser. In the same
-run its two workers laid out the 24 cases in 57 s. The cases' own times
-add up to 113.4 s, from 2.1 s (OAI21X1) to 13.3 s (RNCL2W211OF3X1), and
-the largest resident set of any one process of a case, Magic included,
-was 92 MB. Each case's figures are in
+The cases' synthesis is also the benchmark of the synthesiser. In the
+run on ``65f0c71`` its two workers laid out the 24 cases in 57 s. The
+cases' own times added up to 113.4 s, from 2.1 s (OAI21X1) to 13.3 s
+(RNCL2W211OF3X1), and the largest resident set of any one process of a
+case, Magic included, was 92 MB. Each case's figures are in
 ``build/cases/synth/summary.csv`` and in the results table of
 ``doc/synthesiser.rst``. No limit is set on them.
 
 Earlier clean-clone runs took 214 s (commit ``189a31c``), 345 s (commit
-``09987df``), 554 s (commit ``03dca87``, with the margin benches) and
-431 s (commit ``b0c656a``, with the cases) in all, with characterisation
-at 121, 237, 303 and 183 s. The spread of
-characterisation over these runs, 121 to 303 s, was not looked into, and
-the machine's load from outside the runs was not measured.
+``09987df``), 554 s (commit ``03dca87``, with the margin benches),
+431 s (commit ``b0c656a``, with the cases) and 802 s (commit ``65f0c71``,
+with eleven cells) in all, with characterisation at 121, 237, 303, 183
+and 360 s. With the same eleven cells, characterisation took 360 s on
+``65f0c71`` and 446 s on ``84c2f79``. The spread between runs was not
+looked into, and the machine's load from outside the runs was not
+measured.
 
 Characterisation is also measured on its own, outside CI, by ``make
 benchmark-characterise``, which characterises every cell at both corners

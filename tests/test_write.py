@@ -51,55 +51,46 @@ def stale(build, name):
     return paths
 
 
-def test_failed_layout_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
-    cells = tmp_path / "cells"
+def synthesise_failing(tmp_path, name, text):
+    """Lay out a netlist with the options of INVX1 over stale outputs: (exit status, outputs left)."""
+    cells, build = tmp_path / "cells", tmp_path / "build"
     cells.mkdir()
+    (cells / f"{name}.spice").write_text(text)
+    shutil.copy(ROOT / "cells" / "INVX1.toml", cells / f"{name}.toml")
+    paths = stale(build, name)
+    status = cli.main(["synth", str(cells / f"{name}.spice"), "--build", str(build)])
+    return status, [path for path in paths if path.exists()]
+
+
+def test_failed_layout_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
     # B reaches only a body, which the template cannot land a pin on
-    (cells / "BODYX1.spice").write_text(
-        ".subckt BODYX1 A B VGND VPB VPWR Y\n"
-        "XMN Y A VGND B sky130_fd_pr__nfet_01v8 w=0.74 l=0.15\n"
-        "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
-        ".ends BODYX1\n")
-    shutil.copy(ROOT / "cells" / "INVX1.toml", cells / "BODYX1.toml")
-    build = tmp_path / "build"
-    paths = stale(build, "BODYX1")
-    assert cli.main(["synth", str(cells / "BODYX1.spice"), "--build", str(build)]) == 1
+    text = (".subckt BODYX1 A B VGND VPB VPWR Y\n"
+            "XMN Y A VGND B sky130_fd_pr__nfet_01v8 w=0.74 l=0.15\n"
+            "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
+            ".ends BODYX1\n")
+    assert synthesise_failing(tmp_path, "BODYX1", text) == (1, [])
     message = capsys.readouterr().err
     assert "BODYX1: every attempt failed" in message and "BODYX1.spice" in message
-    devices = netlist.read(cells / "BODYX1.spice").devices
+    devices = netlist.read(tmp_path / "cells" / "BODYX1.spice").devices
     assert message.count("extra column") == len(synth.schedule(devices, 2)) == 6
-    assert not any(path.exists() for path in paths)
 
 
 def test_unreadable_netlist_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
-    cells = tmp_path / "cells"
-    cells.mkdir()
     text = (ROOT / "cells" / "INVX1.spice").read_text().replace("XMP Y A VPWR VPB", "XMP Y A VPWR")
-    (cells / "INVX1.spice").write_text(text)
-    shutil.copy(ROOT / "cells" / "INVX1.toml", cells / "INVX1.toml")
-    build = tmp_path / "build"
-    paths = stale(build, "INVX1")
-    assert cli.main(["synth", str(cells / "INVX1.spice"), "--build", str(build)]) == 1
-    assert f"INVX1: {cells / 'INVX1.spice'}:4:" in capsys.readouterr().err
-    assert not any(path.exists() for path in paths)
+    assert synthesise_failing(tmp_path, "INVX1", text) == (1, [])
+    assert f"INVX1: {tmp_path / 'cells' / 'INVX1.spice'}:4:" in capsys.readouterr().err
 
 
 def test_undrawable_lvt_width_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    (cells / "LVTX1.spice").write_text(
-        ".subckt LVTX1 A VGND VNB VPB VPWR Y\n"
-        "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15\n"
-        "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
-        ".ends LVTX1\n")
-    shutil.copy(ROOT / "cells" / "INVX1.toml", cells / "LVTX1.toml")
-    build = tmp_path / "build"
-    paths = stale(build, "LVTX1")
-    assert cli.main(["synth", str(cells / "LVTX1.spice"), "--build", str(build)]) == 1
+    text = (".subckt LVTX1 A VGND VNB VPB VPWR Y\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15\n"
+            "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
+            ".ends LVTX1\n")
+    assert synthesise_failing(tmp_path, "LVTX1", text) == (1, [])
     message = capsys.readouterr().err
-    assert message.startswith(f"galder: LVTX1: {cells / 'LVTX1.spice'}:2: XMN (sky130_fd_pr__nfet_01v8_lvt) has W 0.74 um")
+    spice = tmp_path / "cells" / "LVTX1.spice"
+    assert message.startswith(f"galder: LVTX1: {spice}:2: XMN (sky130_fd_pr__nfet_01v8_lvt) has W 0.74 um")
     assert "W must be 0.42 to 0.685 um or 0.84 um or more" in message and "Traceback" not in message
-    assert not any(path.exists() for path in paths)
 
 
 def test_internal_error_is_one_line_and_leaves_nothing(tmp_path, capsys, monkeypatch):
