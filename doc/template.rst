@@ -209,12 +209,13 @@ nfet_01v8_lvt           0.685           over 0.685 and under 0.84
 pfet_01v8, _hvt, _lvt   1.12, 1.03      none
 ======================  ==============  ===================================
 
-An lvt finger of the full n row, 0.27 to 1.01, needs its lvtn down to
-0.09 from the row edge (lvtn.4b). No drawing of that lvtn is legal
-wherever a block places the cell, which is why the limit stands:
+An lvt finger of the full n row, 0.74, ends no higher than y = 1.055,
+so it starts at 0.315 or lower and needs its lvtn to within 0.135 of the
+row edge (lvtn.4b). No drawing of that lvtn is legal wherever a block
+places the cell, which is why the limit stands:
 
-* Standing back 0.09 leaves 0.28 to the implant of a flipped row that
-  stands back 0.19, and 0.18 to one that stands back 0.09, against the
+* Standing back 0.135 leaves 0.325 to the implant of a flipped row that
+  stands back 0.19, and 0.27 to one that stands back 0.135, against the
   0.38 of lvtn.2.
 * Reaching the row edge, so that it merges with the implant of the
   flipped row, is legal only where the two overlap by 0.38 or more or lie

@@ -31,8 +31,8 @@ def arrangements():
     implant(cell, x, x + 2 * SITE, 0, 1.19, False)
     implant(cell, x + 2 * SITE, x + 4 * SITE, 0, 1.19, True)
     x = PLACES["standing_back"]
-    # 0.09 from the edge, as a 0.74 finger needs, facing the library's 0.19
-    implant(cell, x + FINGER[0], x + FINGER[1], 0.09, 1.19, False)
+    # 0.135 from the edge, as a 0.74 finger under the gate contacts needs, facing the library's 0.19
+    implant(cell, x + FINGER[0], x + FINGER[1], 0.135, 1.235, False)
     implant(cell, x + FINGER[0], x + FINGER[1], 0.19, 1.005, True)
     x = PLACES["library"]
     implant(cell, x + FINGER[0], x + FINGER[1], 0.19, 1.005, False)
