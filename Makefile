@@ -7,10 +7,10 @@ CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py gald
 SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
-all: cells build/lef/galder_site.lef cases probes characterise build/cdl/galder.cdl block
+all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl block
 
 venv: $(BIN)/galder
 
@@ -30,9 +30,19 @@ CASE_NETLISTS := $(sort $(wildcard tests/cases/*.spice))
 
 cases: build/cases/synth/summary.csv
 
-build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) $(SOURCES) | $(BIN)/galder
+build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) signoff/cases.toml $(SOURCES) | $(BIN)/galder
 	rm -rf build/cases
 	$(BIN)/python -m galder.cases synth -j $(JOBS) $(CASE_NETLISTS)
+
+# the regression cases, laid out as the cases are; the configuration lists them, so a case added there lays
+# them out again
+REGRESSION_NETLISTS := $(sort $(wildcard tests/regressions/*.spice))
+
+regressions: build/regressions/synth/summary.csv
+
+build/regressions/synth/summary.csv: $(REGRESSION_NETLISTS) $(REGRESSION_NETLISTS:.spice=.toml) signoff/regressions.toml $(SOURCES) | $(BIN)/galder
+	rm -rf build/regressions
+	$(BIN)/python -m galder.cases synth -j $(JOBS) --build build/regressions $(REGRESSION_NETLISTS)
 
 # probe cells of the template's limits, judged beside library cells by probe-check
 PROBES := $(sort $(basename $(notdir $(wildcard tests/probes/*.spice))))
@@ -90,6 +100,13 @@ cases-check: cases build/gds/TAP.gds
 	    echo "signoff run of the cases: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
 	$(BIN)/python -m galder.cases grade
 
+# graded case by case: every case that is not clean must stand on signoff/pending as plan:regression:CASE
+regression-check: regressions build/gds/TAP.gds
+	began=$$(date +%s); signoff run signoff/regressions.toml --only drc,lvs,pex,lef,original; status=$$?; \
+	    echo "signoff run of the regressions: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
+	$(BIN)/python -m galder.cases grade --each --config signoff/regressions.toml \
+	    --report build/signoff/regressions/report.json --summary build/regressions/synth/summary.csv
+
 # --only leaves the verdict PARTIAL, exit 0, when every check that it runs passes
 probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 	began=$$(date +%s); signoff run signoff/probes.toml --only drc,lvs,abutment; status=$$?; \
@@ -98,7 +115,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.brute
 
-test: unit block-check signoff margin-check cases-check probe-check euler-check
+test: unit block-check signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef

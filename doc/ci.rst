@@ -2,13 +2,21 @@ CI times
 ========
 
 ``.ci/run`` installs the Debian packages and the virtual environment,
-builds the cells, the synthesiser's test cases and the probe cells,
-characterises the cells, places and routes the block, runs ``make test``
-(the unit tests, the block's netlist comparison, ``signoff run
-signoff/galder.toml`` whole, the margin comparison, the graded run of
-``signoff/cases.toml``, the run of ``signoff/probes.toml`` and the Euler
-comparison) and prints ``signoff/pending``. It prints the time of each
-step.
+builds the cells, the synthesiser's test cases, the regression cases and
+the probe cells, characterises the cells, places and routes the block,
+runs ``make test`` (the unit tests, the block's netlist comparison,
+``signoff run signoff/galder.toml`` whole, the margin comparison, the
+graded runs of ``signoff/cases.toml`` and ``signoff/regressions.toml``,
+the run of ``signoff/probes.toml`` and the Euler comparison) and prints
+``signoff/pending``. It prints the time of each step.
+
+The regression cases of ``tests/regressions`` are graded each on its
+own by ``make regression-check``. A regression case is clean when it was
+laid out and every item of it passes in drc, lvs, pex, lef and original.
+One that is not clean fails the step unless ``signoff/pending`` holds the
+row ``plan:regression:CASE`` with its reason, and a row of a clean case,
+or of a name that is not a case of ``signoff/regressions.toml``, fails
+too.
 
 The times below come from one run on commit ``84c2f79``: a clean clone,
 started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on an
@@ -31,6 +39,7 @@ set-up: virtual environment                          30 s
 synthesis of the eleven cells, the   5 min           99 s
 24 cases and the probe cell, .mag
 of which: the 24 cases                               63 s (two at a time)
+of which: the regression cases                       not in that run
 characterisation, two corners, with  8 min           446 s (18 ngspice processes,
 extraction and the CDL                               two at a time)
 block place and route (smoke)        6 min with the  9 s
@@ -48,10 +57,20 @@ of which: faults                                     53 s (six faults, three of
                                                      them margin rows)
 signoff run cases --only             6 min           20 s
 drc,lvs,pex,lef,original
+signoff run regressions --only                       not in that run
+drc,lvs,pex,lef,original
 signoff run probes --only                            about 14 s (abutment, the
 drc,lvs,abutment                                     longest group)
 whole run                            60 min          902 s
 ===================================  ==============  ===============================
+
+The regression cases came after that run. They were measured on their
+own with ``taskset -c 6,7 make regressions regression-check JOBS=2`` on
+the working tree of ``3522895`` with uncommitted changes to the
+synthesiser, on 2026-12-21, with the load on the other six cores not
+measured. ``python -m galder.cases synth`` laid out the five cases in
+242 s on two workers, from 30.4 s (OAI22X2) to 120.7 s (DFFX1), and the
+signoff run took 17 s.
 
 Each ngspice process of the characterisation prints its time as it ends.
 In that run NCL2W111OF3X1 and RNCL2W11OF2X1 took 116 to 128 s at each

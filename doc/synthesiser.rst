@@ -19,9 +19,9 @@ Read     ``galder/netlist.py``   One ``.subckt`` with its ports and its
                                  under the floor, a width that folds into no
                                  legal fingers (``doc/template.rst``), nf or
                                  mult other than 1, a port with no device, a
-                                 cell without a VGND or VPWR port and a
-                                 malformed line are refused with the file and
-                                 line.
+                                 ``.subckt`` with no ports, a cell without a
+                                 VGND or VPWR port and a malformed line are
+                                 refused with the file and line.
 Fold     ``galder/fold.py``      A device wider than the attempt's largest
                                  finger is split into n equal fingers of at
                                  least 0.42, snapped to 5 nm within 1% of its
@@ -33,7 +33,9 @@ Order    ``galder/order.py``     Each row's fingers, one implant at a time,
                                  edges (k - 1 breaks for 2k odd vertices, one
                                  more per component), and the two rows are
                                  aligned together, fewest columns first, then
-                                 most gates that share a poly contact.
+                                 most gates that share a poly contact. Row
+                                 orders that end alike share the best way on
+                                 from each point of the alignment.
 Place    ``galder/place.py``     The columns become nmos, pmos, contact and
                                  implant instances, drawn through laygo2
                                  placement grids or plain gdstk with the same
@@ -42,7 +44,12 @@ Route    ``galder/route.py``     A maze router on li1 and met1 tracks joins
                                  each net, with up to 40 rounds of rip-up
                                  whose history cost grows where nets cross.
                                  Each signal port then takes two li1 vertices
-                                 that two met1 tracks can reach.
+                                 that two met1 tracks can reach. A vertex that
+                                 meets its own net's pad or strap only corner
+                                 to corner, closer than li.3, is joined to it
+                                 through the free vertex beside it; where none
+                                 is free, or met1 meets itself so, the attempt
+                                 fails.
 Write    ``galder/write.py``     GDS with a label on every port, a Magic
                                  ``.mag`` written by ``tech/gds2mag.tcl``, and
                                  the LEF abstract.
@@ -68,7 +75,7 @@ Key of ``[cell]``  Default       Meaning
                                  holds no device
 ``sites``          1             width of a spacer, whose netlist holds no device;
                                  refused for any other class
-``extra_columns``  2             the widest attempt, in columns beyond the
+``extra_columns``  3             the widest attempt, in columns beyond the
                                  narrowest order
 ``probes``         none          inner nets labelled on li1 for benches (Z)
 =================  ============  ==================================================
@@ -85,7 +92,8 @@ then the n row, each to a largest finger that folds every device of that
 row into fingers of at least 0.42. A shorter row has shorter straps, so
 fewer tracks lie over its diffusion and the middle channel widens. After
 the last height the cell is tried one column wider, from the tallest rows
-again, up to the ``extra_columns`` of its options file (2 by default).
+again, up to the ``extra_columns`` of its options file (3 by default, the
+fewest at which the flip-flop DFFTX1 of ``tests/regressions/`` routes).
 The new empty column goes to the column edge nearest the middle of the
 trouble that the same height met one column narrower, never
 inside a long gate. Within an attempt, the order with the fewest columns
@@ -102,6 +110,8 @@ Attempt  Largest n       Largest p       Channel tracks   Extra columns
 4        0.74            0.56            3 to 6           1
 5        0.74            1.12            3 and 4          2
 6        0.74            0.56            3 to 6           2
+7        0.74            1.12            3 and 4          3
+8        0.74            0.56            3 to 6           3
 =======  ==============  ==============  ===============  =============
 
 A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
@@ -240,6 +250,103 @@ DOR3KX1            clean        9         1      2.1
 AND2MVX1           clean        8         1      1.9
 =================  =======  =====  ========  =======
 
+Regression cases
+----------------
+
+The review of commit ``9308a3b`` ran netlists that the project had never
+seen. ``galder synth`` wrote one layout that broke li.c2 and said
+nothing, and found no layout for a flip-flop or for a static NCL gate.
+The netlists of ``tests/regressions/`` were written for this project
+after it, each with its options file; none is a kit cell.
+
+=================  =======  ==================================================
+Case               Devices  What it brings
+=================  =======  ==================================================
+AOI22X2            8        and-or-invert of four inputs at X2, every device
+                            folded (n 1.3, p 2.0)
+OAI22X2            8        or-and-invert of four inputs at X2, every device
+                            folded
+MAJ3X2             12       majority of three as a mirror network, inputs
+                            folded (n 1.26, p 2.0), and an X2 output inverter
+DFFX1              24       master-slave flip-flop: a clocked inverter into
+                            the master, a transmission gate into the slave,
+                            clocked inverters keeping both
+DFFTX1             24       master-slave flip-flop with a transmission gate
+                            into each latch, 0.42 to 1.0
+TH23X1             20       static 2-of-3 NCL gate with hysteresis: set
+                            A(B + C) + BC and hold Q(A + B + C) in nfets,
+                            their series-parallel dual in pfets
+FAX1               28       mirror full adder: a carry stage and a sum stage,
+                            each a network and its mirror, and two output
+                            inverters
+=================  =======  ==================================================
+
+``make regressions`` lays them out as ``make cases`` lays out the test
+cases, each in a process of its own, and prints each case's time as it
+ends. ``make regression-check`` runs ``signoff run
+signoff/regressions.toml --only drc,lvs,pex,lef,original`` and ``python
+-m galder.cases grade --each``. A case is clean when it was laid out and
+every item of it passes in all five checks. One that is not clean fails
+the step unless ``signoff/pending`` holds the row
+``plan:regression:CASE`` with its reason, and the row of a clean case
+fails too.
+
+The spacing error came from a net that meets its own gate pad corner to
+corner. At ``3522895`` DFFX1 was laid out with two li.3 errors (KLayout
+and Magic) at x = 3.0, y = 1.54: a net joins its gate pads in two
+neighbouring gate columns on track 3, and leaves upward from the contact
+column between them on track 4. The second pad's li1 ends at y = 1.495
+and the wire's starts at 1.58, so their corners are 0.07 apart in x and
+0.085 in y, 0.11 in all. The router kept nets apart but not a net from itself, and
+the fill of each net's wiring grows it by half the spacing and shrinks
+it again, which parts two corners that face each other on a diagonal
+as it found them. The router now joins such a vertex to its pad through
+the free vertex beside it, and ``route.corner_gaps`` fails the attempt
+where no vertex is free (Route in the table above). The tests of
+``tests/test_route.py`` hold the gap of DFFX1 and the corners just
+either side of li.3.
+
+No other netlist of the review's class showed the gap: the three above
+and 14 more majority, AOI and OAI gates at X2 (other widths, and every
+device written twice), laid out before the bridge and judged by
+signoff's drc; 20 of 60 drawn at random with seed 1, laid out at
+``9308a3b`` and judged by drc before that search was stopped; and 34
+drawn at random with seeds 11 to 13, laid out with the bridge taken out
+and searched with ``route.corner_gaps``. The search scripts were not
+kept. DFFX1, with 24 devices, is the smallest netlist found that shows
+it.
+
+Synthesis time
+--------------
+
+The plan's aim is a cell in seconds. The review timed a 28-transistor
+full adder at 40 s on a loaded machine. Two changes that leave every
+layout as it was cut the time of the larger cells by three to four:
+the alignment of two row orders shares what it has worked out with
+every other pair whose rows end alike (``order.Alignments``), and the
+router keeps count of the nets that hold each resource as it rips up and
+routes, instead of searching every net for each step of its maze. Laid
+out after them, the eleven cells and the 24 cases came out the same,
+polygon for polygon, as before them. The times below are wall-clock
+seconds of ``galder synth``, one case at a time on one core each
+(``taskset``), the synthesiser of commit ``3522895`` on core 6 and that
+of the commit that brought this table on core 7, with other work on the
+remaining six cores:
+
+=================  ===========  ===========
+Case               ``3522895``  this change
+=================  ===========  ===========
+OAI22X2            23.7         10.4
+AOI22X2            39.7         13.9
+MAJ3X2             95.9         24.7
+DFFX1              109.1        17.6
+TH23X1             163.5        24.5
+=================  ===========  ===========
+
+Most of what is left goes to attempts that fail, each ending after 40
+rounds of rip-up, so a cell that routes at its first attempt takes a few
+seconds and one that needs extra columns takes tens.
+
 Mutants
 -------
 
@@ -256,8 +363,8 @@ Mutant                  Change                                 Killed by
 route_conflict_buckets  ``Grid._conflicts`` files each         ``test_vertex_holds_the_resources_within_``
                         resource in one bucket fewer on its    ``spacing``: every resource closer than the
                         right                                  spacing rule to a used vertex is held
-subckt_no_ports         ``netlist.read`` refuses a             ``test_subckt_without_ports_names_the_``
-                        ``.subckt`` line with a name and no    ``floating_gate``
+subckt_no_ports         ``netlist.read`` refuses a             ``test_read.py::test_subckt_without_ports_``
+                        ``.subckt`` line with a name and no    ``is_refused``
                         ports as one without a name
 ripup_rounds            ``Router.run`` stops one rip-up round  ``test_rip_up_gives_up_after_its_rounds``
                         early
@@ -335,3 +442,39 @@ The other four cannot change any output:
 - The default of ``Options.tap`` in ``galder/synth.py`` made true. The
   only caller, ``options_for``, always passes ``tap`` from the options
   file, where it defaults to false.
+
+The review's next draw, with seed 20261222, took 40 mutants over every
+module of ``galder/`` at commit ``9308a3b``. Twelve outlived the unit
+tests, ``make all`` and ``make test``. Eleven of them now have a patch
+under ``tests/mutants/``:
+
+====================================  ====================================  ==================================================
+Mutant                                Change                                Killed by
+====================================  ====================================  ==================================================
+place_vertical_gap_min                ``rect_distance`` takes the least of  ``test_place.py::test_rect_distance_is_the_``
+                                      its y terms                           ``shortest_gap``
+place_track_on_strap_edge             a track centred on a strap's lower    ``test_place.py::test_track_on_the_strap_edge_``
+                                      edge is not over the strap            ``is_covered``
+place_one_track_as_range              an attempt with one track over a row  ``test_place.py::test_attempt_names_one_track_``
+                                      names it as a range                   ``or_a_range``
+route_pin_middle_track                a kept pin's tie-break measures the   ``test_route.py::test_kept_pin_takes_the_pair_``
+                                      pair's middle from track 5, not 4     ``farthest_from_track_4``
+route_kept_pin_group                  a kept pin off its shape is joined    ``test_route.py::test_kept_pin_off_its_shape_``
+                                      by every resource but its li1         ``is_a_group_to_join``
+route_own_cuts                        a pin's own cuts are its routed       ``test_route.py::test_pin_landing_keeps_the_``
+                                      resources other than mcons            ``mcon_spacing_to_its_own_cut``
+cdl_message_and_or                    the message for two devices of one    ``test_cdl.py::test_devices_that_share_a_card_``
+                                      CDL card reads "or"                   ``name_are_refused``
+characterise_state_without_power      the error for a leakage state with    ``test_characterise.py::test_state_without_``
+                                      no power is misspelt                  ``power``
+characterise_state_without_leakage    the error for an edge whose end       ``test_characterise.py::test_state_after_an_``
+                                      state has no leakage is misspelt      ``edge_without_leakage``
+logic_trailing_space_or               a space after the last name of an     ``test_logic.py::test_space_after_the_last_``
+                                      expression is refused                 ``name``
+template_mutable                      ``Template`` is declared mutable, so  ``test_template.py::test_the_shared_template_``
+                                      a caller could rebind the values of   ``cannot_be_rebound``
+                                      the one that ``load`` caches for all
+====================================  ====================================  ==================================================
+
+The twelfth, ``>=`` for ``>`` in the CDL line wrap, is the mutant that
+``cdl_wrap_at_width`` already holds.

@@ -1,4 +1,5 @@
-"""The synthesiser's test cases: lay each one out in its own process, then grade signoff's drc and lvs of them."""
+"""The synthesiser's test cases and regression cases: lay each one out in its own process, then grade signoff's
+report of them, the test cases as a count of those clean in drc and lvs and the regression cases each on its own."""
 import argparse
 import csv
 import json
@@ -18,6 +19,8 @@ BUILD = Path("build/cases")
 CLEAN_BAR = 20
 KEY = "plan:cases:clean"
 GRADED = ("drc", "lvs")
+EACH = ("drc", "lvs", "pex", "lef", "original")
+EACH_KEY = "plan:regression:"
 FIELDS = ("case", "status", "sites", "attempts", "seconds", "peak_mb", "reason")
 ROUTED = re.compile(r"routed in \d+ round\(s\), (\d+) sites$")
 
@@ -52,9 +55,10 @@ def attempts_of(log):
     return len(lines), int(found[1]) if found else None
 
 
-def synthesise(netlists, build=BUILD, jobs=1, galder=None):
+def synthesise(netlists, build=BUILD, jobs=1, galder=None, out=None):
     """Lay out every netlist in a process of its own, at most jobs at once, so that one case that fails or crashes
-    costs only itself. Writes build/synth/summary.csv and returns its rows."""
+    costs only itself. Prints a line for each case as it ends, writes build/synth/summary.csv and returns its rows."""
+    out = out or sys.stdout
     build = Path(build)
     (build / "synth").mkdir(parents=True, exist_ok=True)
     command = galder or [sys.executable, "-m", "galder"]
@@ -73,7 +77,10 @@ def synthesise(netlists, build=BUILD, jobs=1, galder=None):
             continue
         netlist, process, started = running.pop(pid)
         process.returncode = os.waitstatus_to_exitcode(status)
-        rows.append(_summary(build, netlist, process.returncode, time.monotonic() - started, usage.ru_maxrss))
+        row = _summary(build, netlist, process.returncode, time.monotonic() - started, usage.ru_maxrss)
+        rows.append(row)
+        print(f"{row['case']}: {row['status']} in {row['seconds']} s, {row['attempts']} attempt(s)", file=out,
+              flush=True)
     rows.sort(key=lambda row: [Path(netlist).stem for netlist in netlists].index(row["case"]))
     with (build / "synth" / "summary.csv").open("w", newline="") as file:
         writer = csv.DictWriter(file, FIELDS)
@@ -106,7 +113,7 @@ def read_summary(path):
 
 # grading
 
-def read_report(path):
+def read_report(path, required=GRADED):
     """The items of each check of a signoff report, as CHECK to a list of (name, status, text)."""
     path = Path(path)
     if not path.is_file():
@@ -119,7 +126,7 @@ def read_report(path):
         raise CaseError(f"{path}: not JSON ({error})") from None
     except (KeyError, TypeError, AttributeError) as error:
         raise CaseError(f"{path}: not a signoff report, no checks with items ({error!r})") from None
-    for check in GRADED:
+    for check in required:
         if check not in found:
             raise CaseError(f"{path}: the report has no {check} section")
     return found
@@ -129,9 +136,10 @@ def items_of(items, case):
     return [(name, status, text) for name, status, text in items if name == case or name.startswith(case + "/")]
 
 
-def grade(names, checks, synthesis=None):
-    """(clean cases, {case: failing items}) where a clean case has items in drc and lvs and all of them pass.
-    Every failing item of every check run is listed, and a case with no item in a graded check misses."""
+def grade(names, checks, synthesis=None, deciding=GRADED):
+    """(clean cases, {case: failing items}) where a clean case has items in drc and lvs and all of its items in the
+    deciding checks pass. Every failing item of every check run is listed, and a case with no item in drc or lvs
+    misses."""
     synthesis = synthesis or {}
     clean, misses = [], {}
     for case in names:
@@ -146,7 +154,7 @@ def grade(names, checks, synthesis=None):
             if check in GRADED and not mine:
                 failing.append((check, case, "no item in the report"))
             failing += [(check, name, text) for name, status, text in mine if status != "pass"]
-        graded = [entry for entry in failing if entry[0] in GRADED or entry[0] == "synthesis"]
+        graded = [entry for entry in failing if entry[0] in deciding or entry[0] == "synthesis"]
         if graded:
             misses[case] = failing
         else:
@@ -156,9 +164,9 @@ def grade(names, checks, synthesis=None):
     return clean, misses
 
 
-def table(names, clean, synthesis):
+def table(names, clean, synthesis, heading="drc+lvs"):
     """The results table: per case, clean or not, width in sites, attempts used and synthesis time."""
-    lines = [f"{'case':<16} {'drc+lvs':<8} {'sites':>5} {'attempts':>8} {'seconds':>7} {'peak MB':>7}"]
+    lines = [f"{'case':<16} {heading:<8} {'sites':>5} {'attempts':>8} {'seconds':>7} {'peak MB':>7}"]
     for case in names:
         row = synthesis.get(case, {})
         lines.append(f"{case:<16} {'clean' if case in clean else 'miss':<8} {row.get('sites', ''):>5} "
@@ -183,6 +191,41 @@ def judge(config=CONFIG, report=REPORT, summary=BUILD / "synth" / "summary.csv",
     return pending.judge(KEY, len(clean) >= CLEAN_BAR, reached, pending_list)
 
 
+def judge_each(config, report, summary, pending_list=pending.PENDING, out=sys.stdout):
+    """Print the results and every miss; return what is wrong, one line for each problem.
+
+    A case is clean when it was laid out, has items in drc and lvs, and every item of it in every check passes.
+    One that is not clean passes only while the pending list holds the row plan:regression:CASE."""
+    names = case_names(config)
+    synthesis = read_summary(summary)
+    checks = read_report(report, EACH)
+    clean, misses = grade(names, checks, synthesis, deciding=tuple(checks))
+    print(table(names, clean, synthesis, heading="checks"), file=out)
+    for case, failing in misses.items():
+        print(f"miss {case}:", file=out)
+        for check, item, text in failing:
+            print(f"    {check} {item}: {text}", file=out)
+
+    listed = {key[len(EACH_KEY):]: reason for key, reason in pending.rows(pending_list).items()
+              if key.startswith(EACH_KEY)}
+    problems = []
+    for case in names:
+        key = EACH_KEY + case
+        if case in clean and case in listed:
+            problems.append(f"{case} is clean, but {pending_list} still has the row {key}: remove the row")
+        elif case not in clean and case not in listed:
+            problems.append(f"{case} is not clean, and {pending_list} has no row {key}")
+    for name in listed:
+        if name not in names:
+            problems.append(f"{pending_list} has the row {EACH_KEY}{name}, but {name} is not a case of {config}")
+
+    standing = [case for case in names if case not in clean and case in listed]
+    for case in standing:
+        print(f"listed miss {case}: {listed[case]}", file=out)
+    print(f"{len(clean)} of {len(names)} cases clean in {', '.join(EACH)}, {len(standing)} listed miss(es)", file=out)
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galder.cases")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -195,6 +238,8 @@ def main(argv=None):
     marks.add_argument("--report", default=str(REPORT))
     marks.add_argument("--summary", default=str(BUILD / "synth" / "summary.csv"))
     marks.add_argument("--pending", default=str(pending.PENDING))
+    marks.add_argument("--each", action="store_true",
+                       help="grade every case on its own, each miss on its row plan:regression:CASE")
     args = parser.parse_args(argv)
 
     try:
@@ -207,14 +252,17 @@ def main(argv=None):
                   f"on {args.jobs} worker(s), largest process {peak:.0f} MB"
                   + (f"; failed: {', '.join(failed)}" if failed else ""))
             return 0
-        problem = judge(args.config, args.report, args.summary, args.pending)
+        if args.each:
+            problems = judge_each(args.config, args.report, args.summary, args.pending)
+        else:
+            problem = judge(args.config, args.report, args.summary, args.pending)
+            problems = [problem] if problem else []
     except (CaseError, pending.PendingError) as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
-    if problem:
+    for problem in problems:
         print(f"cases: {problem}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

@@ -19,7 +19,9 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnum])?$", 
 
 
 class SynthError(Exception):
-    pass
+    def __init__(self, message, attempts=()):
+        super().__init__(message)
+        self.attempts = list(attempts)  # each attempt of a cell that failed them all, and why it failed
 
 
 @dataclass
@@ -94,6 +96,9 @@ def read(path, devices_expected=True):
                 raise SynthError(f"{where}: a second .subckt before .ends of {circuit.name}")
             if len(words) < 2:
                 raise SynthError(f"{where}: .subckt without a name")
+            if len(words) < 3:
+                raise SynthError(f"{where}: .subckt {words[1]} has no ports; a row cell names its pins and the "
+                                 f"supplies VGND, VNB, VPB and VPWR on its .subckt line")
             circuit = Circuit(words[1], words[2:], path=path, line=number)
         elif head == ".ends":
             if not circuit:

@@ -1,6 +1,5 @@
 import itertools
 from dataclasses import dataclass
-from functools import lru_cache
 
 import networkx as nx
 
@@ -237,72 +236,102 @@ def _signature(strips):
     return tuple(tuple((slot.gate, slot.left, slot.right) for slot in strip) for strip in strips)
 
 
-def align(n_strips, p_strips, blocked=None):
+class Alignments:
+    """What align() has found so far, shared by the alignments of one set of fingers. The best way on from a state
+    depends only on the slots still to come, so row orders that end alike share it: each row is known by the ids of
+    its suffixes, and a state by the ids and the busy and gap counts of both rows."""
+
+    def __init__(self):
+        self.suffixes = {}  # (slot profile, id of the suffix after it): id
+        self.best = {}  # state key: (columns, -shared) to the end, or None where no way on exists
+
+    def suffix_ids(self, profiles):
+        ids = [self.suffixes.setdefault(((), None), 0)]
+        for profile in reversed(profiles):
+            ids.append(self.suffixes.setdefault((profile, ids[-1]), len(self.suffixes)))
+        return ids[::-1]
+
+
+def align(n_strips, p_strips, blocked=None, found=None):
     """Columns for two rows, fewest first, then most shared poly contacts.
 
     Slots keep at least the empty columns that junction() asks between them; over more, a diffusion that joins
     them runs on. A column holds one poly contact, so two slots whose contacts fall in one column share their
     gate, and blocked(slot) names the columns of a long slot over which the other row can have no contact.
+    found, an Alignments, carries what earlier alignments of the same fingers and blocked() worked out. None
+    where the rows cannot be aligned.
     """
     blocked = blocked or (lambda slot: ())
+    found = found or Alignments()
     rows = [[slot for strip in strips for slot in strip] for strips in (n_strips, p_strips)]
+    counts = [len(slots) for slots in rows]
     spans = [[slot.span for slot in slots] for slots in rows]
-    contacts = [[pad_offset(slot.span) for slot in slots] for slots in rows]
-    fenced = [[set(blocked(slot)) for slot in slots] for slots in rows]
     needs = [[0] + [junction(a, b) for a, b in zip(slots, slots[1:])] for slots in rows]
+    # per slot and offset into it: the gate whose poly contact lies there (or None), and whether the other row may
+    # put a contact over it
+    pads = [[tuple(slot.gate if offset == pad_offset(slot.span) else None for offset in range(slot.span))
+             for slot in slots] for slots in rows]
+    fenced = [[tuple(offset in set(blocked(slot)) for offset in range(slot.span)) for slot in slots] for slots in rows]
+    ids = [found.suffix_ids(list(zip(spans[row], pads[row], fenced[row], needs[row]))) for row in (0, 1)]
+    n_ids, p_ids = ids
+    n_pads, p_pads, n_fenced, p_fenced = pads[0], pads[1], fenced[0], fenced[1]
+    known = found.best
 
     def moves(row, position, busy, gap):
-        """(slot index, offset) or None for this column of one row, with the row's next state."""
+        """(part, next position, busy, gap) for this column of one row: a part is (slot index, offset) or None."""
         if busy:
-            return [((position - 1, spans[row][position - 1] - busy), position, busy - 1, 0)]
-        found = []
-        if position < len(rows[row]) and (position == 0 or gap >= 2 or gap >= needs[row][position]):
-            found.append(((position, 0), position + 1, spans[row][position] - 1, 0))
-        found.append((None, position, 0, min(gap + 1, 2)))
-        return found
+            return (((position - 1, spans[row][position - 1] - busy), position, busy - 1, 0),)
+        idle = (None, position, 0, gap + 1 if gap < 2 else 2)
+        if position < counts[row] and (position == 0 or gap >= 2 or gap >= needs[row][position]):
+            return (((position, 0), position + 1, spans[row][position] - 1, 0), idle)
+        return (idle,)
 
-    def contact(row, part):
-        return part and part[1] == contacts[row][part[0]] and rows[row][part[0]].gate
-
-    def blocks(row, part):
-        return part and part[1] in fenced[row][part[0]]
-
-    @lru_cache(maxsize=None)
-    def best(i, j, busy_n, busy_p, gap_n, gap_p):
-        """(columns, -shared) from this state to the end, and the first step: (next state, n part, p part)."""
-        if i == len(rows[0]) and j == len(rows[1]) and not busy_n and not busy_p:
-            return (0, 0), None
-        found = None
-        for n_part, *n_state in moves(0, i, busy_n, gap_n):
-            for p_part, *p_state in moves(1, j, busy_p, gap_p):
-                state = (n_state[0], p_state[0], n_state[1], p_state[1], n_state[2], p_state[2])
-                if state == (i, j, busy_n, busy_p, gap_n, gap_p):
+    def steps(here):
+        """(score, next state, n part, p part) of every way on from a state, in the order they are tried."""
+        i, j, busy_n, busy_p, gap_n, gap_p = here
+        p_moves = moves(1, j, busy_p, gap_p)
+        for n_part, n_next, n_busy, n_gap in moves(0, i, busy_n, gap_n):
+            n_gate = n_pads[n_part[0]][n_part[1]] if n_part else None
+            for p_part, p_next, p_busy, p_gap in p_moves:
+                state = (n_next, p_next, n_busy, p_busy, n_gap, p_gap)
+                if state == here:
                     continue
-                n_gate, p_gate = contact(0, n_part), contact(1, p_part)
+                p_gate = p_pads[p_part[0]][p_part[1]] if p_part else None
                 if n_gate and p_gate and n_gate != p_gate:
                     continue
-                if (n_gate and blocks(1, p_part)) or (p_gate and blocks(0, n_part)):
+                if n_gate and p_part and p_fenced[p_part[0]][p_part[1]]:
                     continue
-                rest, _ = best(*state)
+                if p_gate and n_part and n_fenced[n_part[0]][n_part[1]]:
+                    continue
+                rest = best(state)
                 if rest is None:
                     continue
-                score = (1 + rest[0], (-1 if n_gate and p_gate else 0) + rest[1])
-                if found is None or score < found[0]:
-                    found = (score, (state, n_part, p_part))
-        return found or (None, None)
+                yield (1 + rest[0], (-1 if n_gate and p_gate else 0) + rest[1]), state, n_part, p_part
+
+    def best(here):
+        """(columns, -shared) from this state to the end, or None where the rows cannot be finished."""
+        i, j, busy_n, busy_p, gap_n, gap_p = here
+        key = (n_ids[i - 1] if busy_n else n_ids[i], busy_n, p_ids[j - 1] if busy_p else p_ids[j], busy_p,
+               gap_n, gap_p)
+        if key in known:
+            return known[key]
+        if i == counts[0] and j == counts[1] and not busy_n and not busy_p:
+            score = (0, 0)
+        else:
+            score = min((step[0] for step in steps(here)), default=None)
+        known[key] = score
+        return score
 
     state = (0, 0, 0, 0, 2, 2)
-    score, step = best(*state)
-    if score is None:
-        best.cache_clear()
+    if best(state) is None:
         return None
     columns = []
-    while step:
-        state, n_part, p_part = step
+    while best(state) != (0, 0):
+        # the first way on that keeps the best score, as the search met them
+        score = best(state)
+        _, state, n_part, p_part = next(step for step in steps(state) if step[0] == score)
         columns.append(Column(n_part and rows[0][n_part[0]], p_part and rows[1][p_part[0]],
                               n_part[1] if n_part else 0, p_part[1] if p_part else 0))
-        step = best(*state)[1]
-    best.cache_clear()
     return columns
 
 
@@ -367,6 +396,7 @@ def orders(fingers, blocked=None, tracks=None, skip=()):
     p_fingers = [finger for finger in fingers if finger.kind == "p"]
     tracks = tracks or {}
     narrowest = roomiest = None
+    found = Alignments()
     rows = [[(strips, row_width(strips), row_density(strips, skip)) for strips in row_candidates(fingers, skip=skip)]
             for fingers in (n_fingers, p_fingers)]
     for n_strips, n_width, n_crowd in rows[0]:
@@ -377,7 +407,7 @@ def orders(fingers, blocked=None, tracks=None, skip=()):
                          if row in tracks)
             if narrowest and least > narrowest[0][0] and roomiest and (fewest, least) > roomiest[0][:2]:
                 continue
-            columns = align(n_strips, p_strips, blocked)
+            columns = align(n_strips, p_strips, blocked, found)
             if columns is None:
                 continue
             crowd = {row: density(columns, row, skip) for row in ("n", "p")}

@@ -171,8 +171,49 @@ class Router:
         kind = key[0]
         return COST[kind] * (1.0 + self.history[key]) + 10.0 * self.present * len(self.holders(key, net))
 
-    def route_net(self, net, groups):
+    def _within(self):
+        """Resource to the resources whose spacing it falls within: near read backwards, built once."""
+        if getattr(self, "_beside", None) is None:
+            self._beside = defaultdict(set)
+            for key, others in self.grid.near.items():
+                for other in others:
+                    self._beside[other].add(key)
+        return self._beside
+
+    def _hold(self, held, net, keys, step):
+        """Count net in or out of held, resource to {net: count}, as holders() and hard() find nets one at a time:
+        a net holds a resource that it uses or that lies within the spacing of one it uses."""
+        beside = self._within()
+        for key in keys:
+            for spot in (key, *beside.get(key, ())):
+                count = held[spot].get(net, 0) + step
+                if count:
+                    held[spot][net] = count
+                else:
+                    del held[spot][net]
+
+    def _held_by_others(self, tables, net):
+        held = defaultdict(dict)
+        for table in tables:
+            for other, keys in table.items():
+                if other != net:
+                    self._hold(held, other, keys, 1)
+        return held
+
+    def route_net(self, net, groups, held=None, barred=None):
+        """The resources that join the groups of net, or None. held and barred, resource to {net: count}, are what
+        the nets routed so far and the pins of every net hold; run() keeps them as it goes."""
         grid = self.grid
+        if held is None:
+            held = self._held_by_others((self.used,), net)
+        if barred is None:
+            barred = self._held_by_others((self.pinned, self.reserved), net)
+        barred = {key for key, nets in barred.items() if any(other != net for other in nets)}
+        history, present = self.history, self.present
+
+        def cost(key):
+            return COST[key[0]] * (1.0 + history[key]) + 10.0 * present * len(held.get(key, ()))
+
         tree = set(groups[0])
         claimed = set(vertex for vertex in tree if vertex[0] != "rail") | self.pinned[net]
         remaining = [set(group) for group in groups[1:]]
@@ -190,15 +231,15 @@ class Router:
                     reached = vertex
                     break
                 for after, resource in grid.edges.get(vertex, []):
-                    if not grid.usable(resource, net) or self.hard(resource, net):
+                    if not grid.usable(resource, net) or resource in barred:
                         continue
-                    if after[0] != "rail" and (not grid.usable(after, net) or self.hard(after, net)):
+                    if after[0] != "rail" and (not grid.usable(after, net) or after in barred):
                         continue
                     if after[0] == "rail" and after[1] != net:
                         continue
-                    step = self.cost(resource, net)
+                    step = cost(resource)
                     if after[0] != "rail" and after not in claimed:
-                        step += self.cost(after, net)
+                        step += cost(after)
                     total = spent + step
                     if total < best.get(after, math.inf):
                         best[after] = total
@@ -229,15 +270,19 @@ class Router:
         return found
 
     def run(self, groups_of):
+        held = self._held_by_others((self.used,), None)
+        barred = self._held_by_others((self.pinned, self.reserved), None)
         for round_number in range(1, ROUNDS + 1):
             for net in sorted(groups_of):
-                self.used.pop(net, None)
-                claimed = self.route_net(net, groups_of[net])
+                self._hold(held, net, self.used.pop(net, ()), -1)
+                claimed = self.route_net(net, groups_of[net], held, barred)
                 if claimed is None:
                     raise Infeasible(f"net {net} has no path on the free tracks",
                                      where=places(vertex for group in groups_of[net] for vertex in group))
                 self.used[net] = claimed
-            crossed = self.overlaps()
+                self._hold(held, net, claimed, 1)
+            crossed = {key for net, keys in self.used.items() for key in keys
+                       if any(other != net for other in held.get(key, ()))}
             if not crossed:
                 return round_number
             for key in crossed:
@@ -412,9 +457,81 @@ def filled(outlines, space):
     return gdstk.offset(grown, -half, join="miter", use_union=True, precision=1)
 
 
+def corner_gaps(polygons, space):
+    """Pairs of convex corners of one net's polygons that lie closer than space with no metal between them. The
+    spacing rule counts such a gap as it counts one between two nets, and filled() does not close it: grown and
+    shrunk again, two corners that only face each other on a diagonal part as they were."""
+    corners = []
+    for polygon in polygons:
+        points = [(int(round(x)), int(round(y))) for x, y in polygon.points]
+        turn = 1 if _signed_area(points) > 0 else -1
+        for before, here, after in zip(points[-1:] + points[:-1], points, points[1:] + points[:1]):
+            cross = (here[0] - before[0]) * (after[1] - here[1]) - (here[1] - before[1]) * (after[0] - here[0])
+            if cross * turn > 0:
+                corners.append(here)
+    grown = gdstk.offset(polygons, 1, join="miter", use_union=True, precision=0.1)
+    found = []
+    for first, second in itertools.combinations(sorted(set(corners)), 2):
+        if 0 < math.dist(first, second) < space:
+            middle = ((first[0] + second[0]) / 2, (first[1] + second[1]) / 2)
+            if not gdstk.inside([middle], grown)[0]:
+                found.append((first, second))
+    return found
+
+
+def _signed_area(points):
+    return sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
+
+
+def _li1_of(grid, net, keys):
+    outlines = [shape.outline for shape in grid.fixed if shape.net == net and shape.layer == "li1"]
+    return outlines + [_outline(rect) for key in keys for layer, rect in grid.resources[key] if layer == "li1"]
+
+
+def bridge(grid, router, space):
+    """Close the li1 gaps that a net's wiring leaves corner to corner with its own contact straps and gate pads,
+    which lie off the track grid. A routed vertex diagonally beside a pad meets it corner to corner 0.11 um apart;
+    the vertex beside it over the pad, joined to both, turns the two corners into one inside corner. Each gap
+    takes the first free vertex next to a routed one, nearest the gap first, that leaves fewer gaps."""
+    for net in sorted(router.used):
+        keys = set(router.used[net])
+        gaps = corner_gaps(filled(_li1_of(grid, net, keys), space), space)
+        while gaps:
+            (x0, y0), (x1, y1) = gaps[0]
+            middle = ((x0 + x1) / 2, (y0 + y1) / 2)
+            mine = sorted((key for key in keys if key[0] == "li"),
+                          key=lambda key: (math.dist(_centre(grid, key), middle), key))
+            for vertex in mine[:4]:
+                trials = [(after, resource) for after, resource in grid.edges.get(vertex, [])
+                          if after[0] == "li" and after not in keys]
+                for after, resource in trials:
+                    if not all(grid.usable(key, net) and not router.hard(key, net) and not router.holders(key, net)
+                               for key in (after, resource)):
+                        continue
+                    left = corner_gaps(filled(_li1_of(grid, net, keys | {after, resource}), space), space)
+                    if len(left) < len(gaps):
+                        keys |= {after, resource}
+                        router.used[net] = keys
+                        gaps = left
+                        break
+                else:
+                    continue
+                break
+            else:
+                raise Infeasible(f"li1 of {net} meets itself corner to corner at ({x0 / 1000:g}, {y0 / 1000:g}) and "
+                                 f"({x1 / 1000:g}, {y1 / 1000:g}), closer than {space} nm, and no free vertex joins them",
+                                 where=[min(x0, x1)])
+
+
+def _centre(grid, key):
+    x0, y0, x1, y1 = grid.resources[key][0][1]
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
 def closed(grid, router):
     """Each net's wiring with the gaps narrower than the spacing rule filled, since a notch is a violation too."""
     space = spacing()
+    bridge(grid, router, space["li1"])
     pieces = defaultdict(list)
     for shape in grid.fixed:
         if shape.layer in ("li1", "met1"):
@@ -437,6 +554,12 @@ def closed(grid, router):
         for first, second in itertools.combinations(nets, 2):
             if too_close(regions[(first, layer)], regions[(second, layer)], space[layer]):
                 raise Infeasible(f"{layer} of {first} and {second} come closer than {space[layer]} nm")
+    for (net, layer), polygons in sorted(regions.items()):
+        gaps = corner_gaps(polygons, space[layer])
+        if gaps:
+            (x0, y0), (x1, y1) = gaps[0]
+            raise Infeasible(f"{layer} of {net} meets itself corner to corner at ({x0 / 1000:g}, {y0 / 1000:g}) and "
+                             f"({x1 / 1000:g}, {y1 / 1000:g}), closer than {space[layer]} nm")
     for (net, layer), polygons in sorted(regions.items()):
         for polygon in polygons:
             points = tuple((int(round(x)), int(round(y))) for x, y in polygon.points)

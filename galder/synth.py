@@ -10,13 +10,16 @@ from .template import ROOT, load
 POWER_PORTS = tuple(netlist.SUPPLIES.values())
 OUTPUTS = (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag"))
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
+# the widest attempt by default, in columns beyond the narrowest order: a master-slave flip-flop with a
+# transmission gate into each latch (tests/regressions/DFFTX1) routes only at three
+EXTRA_COLUMNS = 3
 
 
 @dataclass
 class Options:
     cell_class: str = "CORE"
     tap: bool = False
-    extra_columns: int = 2
+    extra_columns: int = EXTRA_COLUMNS
     pins: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
     sites: int = 1
@@ -65,7 +68,7 @@ def options_for(spice):
     kind = cell.get("class", "core")
     if not isinstance(kind, str) or kind not in CLASSES:
         raise SynthError(f"{path}: class must be one of {', '.join(CLASSES)}, not {kind}")
-    tap, extra = cell.get("tap", False), cell.get("extra_columns", 2)
+    tap, extra = cell.get("tap", False), cell.get("extra_columns", EXTRA_COLUMNS)
     if not isinstance(tap, bool):
         raise SynthError(f"{path}: tap must be true or false, not {tap!r}")
     if not isinstance(extra, int) or isinstance(extra, bool) or extra < 0:
@@ -122,7 +125,7 @@ def layout_cell(circuit, options, backend="auto"):
         area = {port: sum(f.width * f.length for f in fingers if f.gate == port) / 1e6
                 for port in ports if any(f.gate == port for f in fingers)}
         return Result(circuit.name, placement.sites, shapes + routed.shapes, labels, ports, routed.pins, attempts, area)
-    raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts))
+    raise SynthError(f"{circuit.name}: every attempt failed ({circuit.path}):\n  " + "\n  ".join(attempts), attempts)
 
 
 def column_orders(fingers, height):
@@ -148,8 +151,8 @@ def arrange(circuit, candidates, spots, backend):
 
 
 def described(attempt, inserted):
-    spots = [f"{x / 1000:g}" if x is not None else "the middle" for x in inserted[:attempt.extra]]
-    return attempt.describe() + (f" near x = {', '.join(spots)} um" if spots else "")
+    spots = [f"x = {x / 1000:g} um" if x is not None else "the middle" for x in inserted[:attempt.extra]]
+    return attempt.describe() + (f" near {', '.join(spots)}" if spots else "")
 
 
 def power_labels(width, ports):
@@ -215,6 +218,10 @@ def outputs(build, name):
     return {kind: Path(build) / kind / f"{name}{suffix}" for kind, suffix in OUTPUTS}
 
 
+def attempt_lines(attempts):
+    return "".join(f"attempt {number}: {line}\n" for number, line in enumerate(attempts, start=1))
+
+
 def synthesise(spice, build="build", backend="auto", command=None):
     spice = Path(spice)
     name = spice.stem
@@ -243,9 +250,9 @@ def synthesise(spice, build="build", backend="auto", command=None):
     try:
         result = layout_cell(circuit, options, backend)
     except SynthError as error:
-        log.write_text(f"{error}\n")
+        log.write_text(attempt_lines(error.attempts) or f"{error}\n")
         raise
-    log.write_text("".join(f"attempt {number}: {line}\n" for number, line in enumerate(result.attempts, start=1)))
+    log.write_text(attempt_lines(result.attempts))
     for target in targets.values():
         target.parent.mkdir(parents=True, exist_ok=True)
     staged = {kind: target.with_name(target.name + ".partial") for kind, target in targets.items()}

@@ -1,6 +1,7 @@
 import io
 import json
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -215,3 +216,142 @@ def test_synthesis_goes_on_past_a_failure_and_a_crash(tmp_path):
     assert by_case["BROKEN"]["reason"] == "IndexError: list index out of range"
     assert by_case["LAST"]["status"] == "laid out"
     assert set(cases.read_summary(tmp_path / "build" / "synth" / "summary.csv")) == {"GOOD", "BAD", "BROKEN", "LAST"}
+
+
+def test_the_synthesis_prints_a_line_for_every_case(tmp_path):
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    netlists = []
+    for name, text in (("GOOD", "ok"), ("BAD", "fail")):
+        netlists.append(tmp_path / f"{name}.spice")
+        netlists[-1].write_text(text)
+    out = io.StringIO()
+    cases.synthesise(netlists, tmp_path / "build", galder=[sys.executable, str(script)], out=out)
+    lines = sorted(out.getvalue().splitlines())
+    assert len(lines) == 2
+    assert lines[0].startswith("BAD: failed in ") and lines[0].endswith(" s, 1 attempt(s)")
+    assert lines[1].startswith("GOOD: laid out in ") and lines[1].endswith(" s, 2 attempt(s)")
+
+
+# the regression cases, each graded on its own
+
+ROOT = Path(__file__).resolve().parent.parent
+REGRESSIONS = ["GOOD", "BAD"]
+
+
+def test_the_configuration_names_every_regression_netlist():
+    netlists = sorted(path.stem for path in (ROOT / "tests" / "regressions").glob("*.spice"))
+    assert cases.case_names(ROOT / "signoff" / "regressions.toml") == netlists
+
+
+def regressions(tmp_path, failing=(), rows=(), drop=()):
+    """A report of the regression cases in which the items named in failing, as (check, item), fail."""
+    config = tmp_path / "regressions.toml"
+    config.write_text("[library]\ncells = [" + ", ".join(f'"{name}"' for name in REGRESSIONS) + "]\n")
+    items = {"drc": [""], "lvs": ["", "/port_order"], "pex": [""], "lef": ["/cover", "/pins", "/size"],
+             "original": [""]}
+    checks = {}
+    for check, suffixes in items.items():
+        if check in drop:
+            continue
+        checks[check] = {"status": "fail", "items": [
+            {"name": name + suffix, "status": "fail" if (check, name + suffix) in failing else "pass",
+             "text": f"{check} text of {name + suffix}"}
+            for name in REGRESSIONS + ["TAP"] for suffix in suffixes]}
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": checks}))
+    summary = tmp_path / "summary.csv"
+    summary.write_text(",".join(cases.FIELDS) + "\n"
+                       + "".join(f"{name},laid out,9,1,4.5,90,\n" for name in REGRESSIONS))
+    listed = tmp_path / "pending"
+    listed.write_text("# open items\n" + "".join(f"plan:regression:{name}   {reason}\n" for name, reason in rows))
+    return {"config": config, "report": tmp_path / "report.json", "summary": summary, "pending_list": listed}
+
+
+def judged_each(paths):
+    out = io.StringIO()
+    return cases.judge_each(out=out, **paths), out.getvalue()
+
+
+def test_clean_regression_cases_pass(tmp_path):
+    problems, text = judged_each(regressions(tmp_path))
+    assert problems == []
+    assert "GOOD             clean        9        1     4.5      90" in text
+    assert "2 of 2 cases clean in drc, lvs, pex, lef, original, 0 listed miss(es)" in text
+
+
+def test_a_miss_with_its_row_passes(tmp_path):
+    problems, text = judged_each(regressions(tmp_path, failing=[("drc", "BAD")],
+                                             rows=[("BAD", "met1 spacing at the output")]))
+    assert problems == []
+    assert "miss BAD:\n    drc BAD: drc text of BAD\n" in text
+    assert "listed miss BAD: met1 spacing at the output" in text
+
+
+def test_a_miss_without_its_row_fails_naming_the_case(tmp_path):
+    problems, _ = judged_each(regressions(tmp_path, failing=[("lvs", "BAD")]))
+    assert problems == [f"BAD is not clean, and {tmp_path / 'pending'} has no row plan:regression:BAD"]
+
+
+def test_a_clean_case_whose_row_stands_fails(tmp_path):
+    problems, _ = judged_each(regressions(tmp_path, rows=[("GOOD", "no attempt routed")]))
+    assert len(problems) == 1
+    assert problems[0].startswith("GOOD is clean") and problems[0].endswith("remove the row")
+
+
+def test_a_row_of_no_case_fails(tmp_path):
+    problems, _ = judged_each(regressions(tmp_path, rows=[("GONE", "no attempt routed")]))
+    assert len(problems) == 1
+    assert "plan:regression:GONE, but GONE is not a case of" in problems[0]
+
+
+@pytest.mark.parametrize("check, item", [("pex", "BAD"), ("lef", "BAD/cover"), ("original", "BAD")])
+def test_a_case_clean_in_drc_and_lvs_but_failing_another_check_misses(tmp_path, check, item):
+    problems, text = judged_each(regressions(tmp_path, failing=[(check, item)]))
+    assert problems == [f"BAD is not clean, and {tmp_path / 'pending'} has no row plan:regression:BAD"]
+    assert f"miss BAD:\n    {check} {item}: {check} text of {item}\n" in text
+    assert "BAD              miss" in text
+
+
+def test_a_regression_case_that_did_not_synthesise_misses(tmp_path):
+    paths = regressions(tmp_path, rows=[("BAD", "no attempt routed")])
+    paths["summary"].write_text(paths["summary"].read_text().replace(
+        "BAD,laid out,9,1,4.5,90,", "BAD,failed,,12,60.2,95,BAD: every attempt failed"))
+    problems, text = judged_each(paths)
+    assert problems == []
+    assert "miss BAD:\n    synthesis BAD: BAD: every attempt failed" in text
+
+
+def test_a_report_without_one_of_the_five_checks_fails(tmp_path):
+    with pytest.raises(CaseError, match="the report has no original section"):
+        judged_each(regressions(tmp_path, drop=("original",)))
+
+
+def test_a_missing_regression_report_fails(tmp_path):
+    paths = regressions(tmp_path)
+    paths["report"].unlink()
+    with pytest.raises(CaseError, match="no signoff report"):
+        judged_each(paths)
+
+
+def test_a_garbled_regression_report_fails(tmp_path):
+    paths = regressions(tmp_path)
+    paths["report"].write_text('{"checks": {"drc": {"items": [{"nam')
+    with pytest.raises(CaseError, match="not JSON"):
+        judged_each(paths)
+
+
+def test_a_garbled_regression_summary_fails(tmp_path):
+    paths = regressions(tmp_path)
+    paths["summary"].write_text("case;status\n")
+    with pytest.raises(CaseError, match="not a synthesis summary"):
+        judged_each(paths)
+
+
+def test_main_grades_each_case_and_names_the_miss(tmp_path, capsys):
+    paths = regressions(tmp_path, failing=[("drc", "BAD")])
+    arguments = ["grade", "--each", "--config", str(paths["config"]), "--report", str(paths["report"]),
+                 "--summary", str(paths["summary"]), "--pending", str(paths["pending_list"])]
+    assert cases.main(arguments) == 1
+    assert "cases: BAD is not clean" in capsys.readouterr().err
+    paths["pending_list"].write_text("plan:regression:BAD   met1 spacing at the output\n")
+    assert cases.main(arguments) == 0

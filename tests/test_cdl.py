@@ -63,6 +63,16 @@ def test_copies_are_one_card(tmp_path):
     assert "MMN2 Y mid_stage_net VGND VNB nfet_01v8 m=2 " in text
 
 
+def test_devices_that_share_a_card_name_are_refused(tmp_path):
+    # XA becomes the card MA, and so does MA itself
+    netlist = (".subckt TWOX1 A Y VGND VNB VPB VPWR\n"
+               "XA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+               "MA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")
+    spice = cell(tmp_path, "TWOX1", netlist, '[pins]\nA = "input"\nY = "output"\n')
+    with pytest.raises(SynthError, match="TWOX1.spice:3: MA and XA are both MA in CDL"):
+        write_cdl([spice], tmp_path / "cells.cdl", "galder views")
+
+
 def test_tap_has_ports_and_no_devices(tmp_path):
     tap = cell(tmp_path, "TAPX", TAP, "[cell]\nclass = \"welltap\"\ntap = true\n")
     buffer = cell(tmp_path, "BUFX2", BUFFER, BUFFER_PINS)

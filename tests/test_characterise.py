@@ -25,6 +25,12 @@ def inverter(tmp_path):
     return characterise.load_cell("INVX1", ROOT / "cells" / "INVX1.toml", netlist)
 
 
+def bare_inverter():
+    # test_mutants copies galder/, tech/ and tests/ only, so a killing test cannot read cells/INVX1.toml
+    logic = Logic("INVX1", ["A"], functions={"Y": "!A"})
+    return Cell("INVX1", Path("unused"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], logic, *grid("INVX1"))
+
+
 def lines(cell, jobs, states, vdd=1.8, skip_point=None, change=None):
     """ngspice output as the deck prints it, with settled levels and plain figures."""
     text = []
@@ -160,6 +166,14 @@ def test_state_just_not_held(tmp_path):
         parse(text, cell, TYPICAL, jobs, states, 1.8)
 
 
+def test_state_without_power():
+    cell = bare_inverter()
+    jobs, states = jobs_of(cell), cell.logic.states()
+    text = lines(cell, jobs, states).replace("galder state=1 power=3e-10 ", "galder state=1 ")
+    with pytest.raises(CharacteriseError, match=r"INVX1 at tt_025C_1v80: leakage state A=1 has no power \(line 100\)"):
+        parse(text, cell, TYPICAL, jobs, states, 1.8)
+
+
 def test_slew_of_zero(tmp_path):
     cell = inverter(tmp_path)
     jobs, states = jobs_of(cell), cell.logic.states()
@@ -219,6 +233,16 @@ def test_tables_take_the_slowest_side_state_at_each_point():
     assert delay[0][0] == pytest.approx(0.3)
     assert delay[0][1] == pytest.approx(0.4)
     assert reduced[("A", "Q", "rise")]["slew"][0][1] == pytest.approx(0.2)
+
+
+def test_state_after_an_edge_without_leakage():
+    cell = bare_inverter()
+    jobs, states = jobs_of(cell), cell.logic.states()
+    measured = parse(lines(cell, jobs, states), cell, TYPICAL, jobs, states, 1.8)
+    # A rising leaves the inverter at A=1, Y=0
+    leakage = {key: value for key, value in characterise.leakage_by_state(measured).items() if key != ((1,), (0,))}
+    with pytest.raises(CharacteriseError, match="INVX1: the state after A rise has no leakage figure"):
+        characterise.tables(measured, cell, leakage)
 
 
 def test_two_held_outputs_are_refused(tmp_path):

@@ -25,6 +25,11 @@ def test_garbled_expression(text):
         Expression(text)
 
 
+def test_space_after_the_last_name():
+    # the tokenizer's catch-all group takes the trailing space on its own
+    assert Expression("A & B ")({"A": 1, "B": 1}) == 1
+
+
 def test_function_names_an_input():
     with pytest.raises(LogicError, match="not inputs"):
         Logic("X", ["A"], functions={"Y": "A & B"})

@@ -10,7 +10,6 @@ from galder.fold import Infeasible
 from galder.route import ROUNDS, Grid, Router, contains, distance, spacing
 from galder.template import load
 from test_dynamic import NFET, cell, gates, layout, rects
-from test_read import assert_error, inverter
 
 ROOT = Path(__file__).resolve().parent.parent
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
@@ -27,10 +26,6 @@ def test_vertex_holds_the_resources_within_spacing():
         for key, shapes in grid.resources.items():
             if key != vertex and any(kind == layer and distance(rect, other) < space[layer] for kind, other in shapes):
                 assert router.holders(key, "A") == {"B"}, (vertex, key)
-
-
-def test_subckt_without_ports_names_the_floating_gate(tmp_path):
-    assert_error(tmp_path, inverter(ports=""), 3, "the gate of X1 (A) floats")
 
 
 def test_rip_up_gives_up_after_its_rounds():

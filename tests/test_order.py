@@ -2,8 +2,8 @@ import pytest
 
 from galder.fold import Finger, fold
 from galder.netlist import Device
-from galder.order import (Column, Slot, align, density, fewest_breaks, gate_spans, network, order, orders,
-                          row_candidates, separate_order, shared)
+from galder.order import (Alignments, Column, Slot, align, density, fewest_breaks, gate_spans, network, order,
+                          orders, row_candidates, separate_order, shared)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -147,3 +147,15 @@ def test_tie_goes_to_the_order_without_a_break():
     row = [column.n for column in columns if column.n and column.n_offset == 0]
     assert len(row) == 4
     assert all(before.right == after.left for before, after in zip(row, row[1:]))
+
+
+def test_alignments_shared_between_row_orders_change_no_alignment():
+    # what one pair of row orders worked out serves the next only where their ends agree
+    fingers = fold(nor2(), 740, 560)
+    rows = [row_candidates([finger for finger in fingers if finger.kind == kind]) for kind in "np"]
+    assert len(rows[0]) * len(rows[1]) > 4
+    found = Alignments()
+    for n_strips in rows[0]:
+        for p_strips in rows[1]:
+            assert align(n_strips, p_strips, found=found) == align(n_strips, p_strips)
+    assert found.best

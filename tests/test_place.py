@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from galder import netlist, synth
-from galder.place import rect_distance
+from galder.place import Attempt, rect_distance, tracks_over
 from galder.template import load
 from test_dynamic import NFET, PFET, cell, layout, rects
 
@@ -92,6 +92,16 @@ def test_bad_cell_option_refused(tmp_path, cell, message):
 def test_rect_distance_is_the_shortest_gap(first, second, gap):
     assert rect_distance(first, second) == gap
     assert rect_distance(second, first) == gap
+
+
+def test_track_on_the_strap_edge_is_covered():
+    # the contact strap of a 0.605 p finger starts at y 2.405, on the centre of track 6
+    assert tracks_over("p", 605) == [6, 7]
+
+
+def test_attempt_names_one_track_or_a_range():
+    described = "n 0.74 um over tracks 1-2, p 0.56 um over track 7, channel tracks 3-6, 0 extra column(s)"
+    assert Attempt(740, 560, 0).describe() == described
 
 
 def test_equal_fingers_each_enclose_their_shared_contact(tmp_path):

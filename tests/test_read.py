@@ -88,6 +88,22 @@ def test_port_without_device(tmp_path):
     assert_error(tmp_path, inverter(ports="A B Y VGND VPWR VNB VPB"), 2, "port B of inv reaches no device")
 
 
+RING = ("* ring of three inverters with no ports\n"
+        ".subckt RING3\n"
+        + "".join(f"XN{i} n{(i + 1) % 3} n{i} VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                  f"XP{i} n{(i + 1) % 3} n{i} VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n" for i in range(3))
+        + ".ends\n")
+
+
+def test_subckt_without_ports_is_refused(tmp_path):
+    assert_error(tmp_path, RING, 2, ".subckt RING3 has no ports")
+
+
+def test_subckt_without_a_name_is_refused(tmp_path):
+    assert_error(tmp_path, inverter().replace(".subckt inv A Y VGND VPWR VNB VPB", ".subckt"), 2,
+                 ".subckt without a name")
+
+
 def test_missing_ends(tmp_path):
     assert_error(tmp_path, inverter(ends=""), 2, "has no .ends")
 

@@ -6,7 +6,10 @@ import pytest
 from galder import netlist, synth
 from galder.fold import fold
 from galder.place import Shape
-from galder.route import Grid, Router, cuts_clash, filled, lost, reserve_pins, too_close
+from galder.fold import Infeasible
+from galder.place import pad_span
+from galder.route import (Grid, Router, bridge, closed, connections, corner_gaps, cuts_clash, filled, lost,
+                          place_pins, reserve_pins, too_close)
 from galder.template import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,3 +146,98 @@ def test_pin_room_counts_the_vertices_beside_another_net():
     grid = Grid([strap(3, 4, 4, "B")], 3)
     assert grid.fixed_nets[("li", 3, 4)] == {"B"}
     assert lost(grid, "A", [("li", 2, 4)]) == {("li", 1, 4), ("li", 2, 4), ("li", 3, 4)}
+
+
+def test_kept_pin_takes_the_pair_farthest_from_track_4():
+    # every pair of vertices on the strap costs the same
+    grid = Grid([strap(3, 2, 7, "A")], 3)
+    assert reserve_pins(grid, Router(grid, ["A"]), ["A"])["A"] == [(3, 6), (3, 7)]
+
+
+def test_kept_pin_off_its_shape_is_a_group_to_join():
+    # the pad of B beside track 2 rules out the only pair that touches the pad of A on track 1
+    grid = Grid([strap(1, 1, 1, "A"), strap(2, 2, 2, "B")], 3)
+    router = Router(grid, ["A", "B"])
+    pins = reserve_pins(grid, router, ["A"])
+    assert "A" not in router.joined
+    assert connections(grid, router, ["A"])["A"] == [{("li", 1, 1)}, {("li", i, j) for i, j in pins["A"]}]
+
+
+def test_pin_landing_keeps_the_mcon_spacing_to_its_own_cut():
+    # an mcon of A routed on track 1 beside the strap pushes the pin up one track
+    grid = Grid([strap(3, 1, 7, "A")], 3)
+    cut = {("li", 2, 1), ("via", 2, 1), ("m1", 2, 1)}
+    for used, pins in [(set(), [(3, 1), (3, 2)]), (cut, [(3, 2), (3, 3)])]:
+        router = Router(grid, ["A"])
+        router.used = {"A": used}
+        assert place_pins(grid, router, ["A"])["A"] == pins
+
+
+def box(x0, y0, x1, y1):
+    return gdstk.rectangle((x0, y0), (x1, y1))
+
+
+@pytest.mark.parametrize("dy, gaps", [(85, 1), (154, 1), (156, 0)])
+def test_corner_gap_counts_the_diagonal(dy, gaps):
+    # two li1 squares 0.07 apart in x, corner to corner: hypot(70, 154) = 168.9 and hypot(70, 156) = 171.0
+    first, second = box(0, 0, 170, 170), box(240, 170 + dy, 410, 340 + dy)
+    for polygons in ([first, second], [second, first]):
+        assert len(corner_gaps(polygons, 170)) == gaps
+
+
+def test_corner_gap_within_one_polygon():
+    # a gate pad joined on track 3 to a wire that turns up 0.07 to its left, 0.085 above its top (DFFX1 before
+    # the bridge, as drawn at 3522895)
+    pad, track_3, wire = box(3035, 1165, 3205, 1495), box(2725, 1210, 3205, 1380), box(2795, 1580, 2965, 2320)
+    joined = gdstk.boolean([pad, track_3, box(2555, 1165, 2725, 1750), box(2555, 1580, 2965, 1750), wire], [], "or")
+    assert len(joined) == 1
+    assert corner_gaps(joined, 170) == [((2965, 1580), (3035, 1495))]
+
+
+def test_corner_gap_leaves_wires_and_inside_corners_alone():
+    # an L of two 0.17 wires, and a wire across the end of another: no gap anywhere
+    ell = gdstk.boolean([box(0, 0, 1000, 170), box(830, 0, 1000, 1000)], [], "or")
+    tee = gdstk.boolean([box(0, 0, 1000, 170), box(415, 170, 585, 800)], [], "or")
+    assert corner_gaps(ell, 170) == [] and corner_gaps(tee, 170) == []
+
+
+def pad(column, net):
+    """A gate pad as the placer draws it, off the track grid: 0.085 under the li1 of track 4."""
+    x, half = column * load()["tracks.li1_step"], load().rule["li1_width"] // 2
+    return Shape("li1", (x - half, pad_span()[0], x + half, pad_span()[1]), net)
+
+
+def gaps_of(grid, router, net):
+    pieces = [shape.outline for shape in grid.fixed if shape.net == net and shape.layer == "li1"]
+    pieces += [[(r[0], r[1]), (r[2], r[1]), (r[2], r[3]), (r[0], r[3])]
+               for key in router.used[net] for layer, r in grid.resources[key] if layer == "li1"]
+    return corner_gaps(filled(pieces, 170), 170)
+
+
+def test_bridge_joins_a_vertex_diagonal_to_its_pad():
+    grid = Grid([pad(3, "A")], 4)
+    router = Router(grid, ["A"])
+    router.used = {"A": {("li", 4, 4), ("li", 4, 5), ("liv", 4, 4)}}
+    assert len(gaps_of(grid, router, "A")) == 1
+    bridge(grid, router, 170)
+    assert gaps_of(grid, router, "A") == []
+    added = router.used["A"] - {("li", 4, 4), ("li", 4, 5), ("liv", 4, 4)}
+    assert len(added) == 2 and all(grid.usable(key, "A") for key in added)
+
+
+def test_bridge_fails_where_another_net_holds_every_way():
+    grid = Grid([pad(3, "A")], 4)
+    router = Router(grid, ["A", "B"])
+    router.used = {"A": {("li", 4, 4)}}
+    router.reserved["B"] = {("li", 3, 4), ("li", 4, 3), ("li", 4, 5), ("li", 5, 4)}
+    with pytest.raises(Infeasible, match="li1 of A meets itself corner to corner at"):
+        bridge(grid, router, 170)
+
+
+def test_closed_refuses_met1_that_meets_itself_corner_to_corner():
+    # a met1 shape of A off the grid, 0.05 left of and 0.07 below the landing on column 2, track 3
+    grid = Grid([Shape("met1", (0, 900, 285, 1110), "A")], 3)
+    router = Router(grid, ["A"])
+    router.used = {"A": {("m1", 2, 3)}}
+    with pytest.raises(Infeasible, match="met1 of A meets itself corner to corner"):
+        closed(grid, router)

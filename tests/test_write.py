@@ -72,7 +72,12 @@ def test_failed_layout_exits_non_zero_and_leaves_nothing(tmp_path, capsys):
     message = capsys.readouterr().err
     assert "BODYX1: every attempt failed" in message and "BODYX1.spice" in message
     devices = netlist.read(tmp_path / "cells" / "BODYX1.spice").devices
-    assert message.count("extra column") == len(synth.schedule(devices, 2)) == 6
+    assert message.count("extra column") == len(synth.schedule(devices, synth.EXTRA_COLUMNS)) == 8
+    # the log lists each attempt and why it failed, as for a cell that routes
+    log = (tmp_path / "build" / "synth" / "BODYX1.log").read_text().splitlines()
+    assert [line.split(":")[0] for line in log] == [f"attempt {number}" for number in range(1, 9)]
+    assert all(line.endswith("port B has no shape to land a pin on") for line in log)
+    assert "near the middle:" in log[2]
 
 
 def test_unreadable_netlist_exits_non_zero_and_leaves_nothing(tmp_path, capsys):

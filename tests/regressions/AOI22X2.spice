@@ -1,0 +1,11 @@
+* AOI22X2: static and-or-invert at X2 with folded inputs, Y = !(A1&A2 | B1&B2)
+.subckt AOI22X2 A1 A2 B1 B2 VGND VNB VPB VPWR Y
+XMN1 Y A1 n1 VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMN3 Y B1 n2 VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMN4 n2 B2 VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMP1 p A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMP2 p A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMP3 Y B1 p VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMP4 Y B2 p VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+.ends AOI22X2
