@@ -62,7 +62,8 @@ def synthesise(netlists, build=BUILD, jobs=1, galder=None, out=None):
     build = Path(build)
     (build / "synth").mkdir(parents=True, exist_ok=True)
     command = galder or [sys.executable, "-m", "galder"]
-    waiting = [Path(netlist) for netlist in netlists]
+    # the largest first, so that the longest case does not run on alone at the end
+    waiting = sorted((Path(netlist) for netlist in netlists), key=lambda netlist: -devices_in(netlist))
     running, rows = {}, []
     while waiting or running:
         while waiting and len(running) < max(1, jobs):
@@ -87,6 +88,14 @@ def synthesise(netlists, build=BUILD, jobs=1, galder=None, out=None):
         writer.writeheader()
         writer.writerows(rows)
     return rows
+
+
+def devices_in(netlist):
+    """The device lines of a netlist, as a measure of how long it takes to lay out; 0 where it cannot be read."""
+    try:
+        return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1].lower() in ("x", "m"))
+    except (OSError, UnicodeDecodeError):
+        return 0
 
 
 def _summary(build, netlist, code, seconds, peak_kb):

@@ -83,6 +83,7 @@ class Grid:
 
         self.fixed = [shape for shape in shapes if shape.layer in ROUTING_LAYERS and shape.net]
         self._conflicts()
+        self._unusable = {}
 
     def _edge(self, a, b, resource):
         self.edges[a].append((b, resource))
@@ -119,6 +120,12 @@ class Grid:
 
     def usable(self, key, net):
         return self.fixed_nets[key] <= {net}
+
+    def unusable(self, net):
+        """The resources that usable() rules out for net, gathered once for each net."""
+        if net not in self._unusable:
+            self._unusable[net] = {key for key, nets in self.fixed_nets.items() if not nets <= {net}}
+        return self._unusable[net]
 
     def terminals(self, net):
         """Groups of vertices that are already joined: one per fixed shape of the net, and its rail."""
@@ -158,6 +165,7 @@ class Router:
         self.reserved = defaultdict(set)  # net: mcon and met1 landings kept free at its pins, not drawn
         self.joined = set()  # nets whose pin touches their own shapes
         self.present = 1.0
+        self._beside = None
 
     def holders(self, key, net):
         return {other for other, keys in self.used.items() if other != net and (key in keys or keys & self.grid.near[key])}
@@ -173,7 +181,7 @@ class Router:
 
     def _within(self):
         """Resource to the resources whose spacing it falls within: near read backwards, built once."""
-        if getattr(self, "_beside", None) is None:
+        if self._beside is None:
             self._beside = defaultdict(set)
             for key, others in self.grid.near.items():
                 for other in others:
@@ -202,13 +210,14 @@ class Router:
 
     def route_net(self, net, groups, held=None, barred=None):
         """The resources that join the groups of net, or None. held and barred, resource to {net: count}, are what
-        the nets routed so far and the pins of every net hold; run() keeps them as it goes."""
+        the nets routed so far and the pins of every net hold; run() keeps them as it goes. A resource that another
+        net's pin holds, or that lies within the spacing of another net's fixed shape, is barred."""
         grid = self.grid
         if held is None:
             held = self._held_by_others((self.used,), net)
         if barred is None:
             barred = self._held_by_others((self.pinned, self.reserved), net)
-        barred = {key for key, nets in barred.items() if any(other != net for other in nets)}
+        barred = {key for key, nets in barred.items() if any(other != net for other in nets)} | grid.unusable(net)
         history, present = self.history, self.present
 
         def cost(key):
@@ -231,9 +240,9 @@ class Router:
                     reached = vertex
                     break
                 for after, resource in grid.edges.get(vertex, []):
-                    if not grid.usable(resource, net) or resource in barred:
+                    if resource in barred:
                         continue
-                    if after[0] != "rail" and (not grid.usable(after, net) or after in barred):
+                    if after[0] != "rail" and after in barred:
                         continue
                     if after[0] == "rail" and after[1] != net:
                         continue

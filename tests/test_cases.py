@@ -218,6 +218,20 @@ def test_synthesis_goes_on_past_a_failure_and_a_crash(tmp_path):
     assert set(cases.read_summary(tmp_path / "build" / "synth" / "summary.csv")) == {"GOOD", "BAD", "BROKEN", "LAST"}
 
 
+def test_the_largest_case_is_laid_out_first(tmp_path):
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    netlists = []
+    for name, text in (("SMALL", "XA\n"), ("LARGE", "XA\nXB\nMC\n"), ("MIDDLE", "XA\nXB\n")):
+        netlists.append(tmp_path / f"{name}.spice")
+        netlists[-1].write_text(text)
+    out = io.StringIO()
+    rows = cases.synthesise(netlists, tmp_path / "build", galder=[sys.executable, str(script)], out=out)
+    assert [line.split(":")[0] for line in out.getvalue().splitlines()] == ["LARGE", "MIDDLE", "SMALL"]
+    assert [row["case"] for row in rows] == ["SMALL", "LARGE", "MIDDLE"]
+    assert cases.devices_in(tmp_path / "NONE.spice") == 0
+
+
 def test_the_synthesis_prints_a_line_for_every_case(tmp_path):
     script = tmp_path / "stand_in.py"
     script.write_text(STAND_IN)
