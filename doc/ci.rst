@@ -18,68 +18,70 @@ row ``plan:regression:CASE`` with its reason, and a row of a clean case,
 or of a name that is not a case of ``signoff/regressions.toml``, fails
 too.
 
-The times below come from one run on commit ``84c2f79``: a clean clone,
+The times below come from one run on commit ``df9cea5``: a clean clone,
 started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on an
 8-core machine held to two cores, on 2026-12-21, with nothing else of
 the project running. The Debian packages were already installed, so that
 step only checked them, and pip downloaded every Python package afresh.
 The times of the spec and faults groups are those that ``signoff``
-printed for them, the cases' synthesis time is the one that ``python -m
-galder.cases synth`` printed, and the brute-force line is the one that
-``python -m galder.brute`` printed. The probes' step did not print its
-own time in that run; its line gives the longest group that ``signoff``
-printed for it.
+printed for them, the synthesis times of the cases and the regression
+cases are those that ``python -m galder.cases synth`` printed, and the
+brute-force line is the one that ``python -m galder.brute`` printed. The
+budgets are those of the plan's table (Build and CI), which are set for
+21 cells, three Liberty corners and five margin corners; its synthesis
+line counts extraction too, which this build does in the
+characterisation step.
 
 ===================================  ==============  ===============================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===============================
-set-up: Debian packages              3 min with the  7 s
+set-up: Debian packages              3 min with the  6 s
                                      environment
-set-up: virtual environment                          30 s
-synthesis of the eleven cells, the   5 min           99 s
-24 cases and the probe cell, .mag
-of which: the 24 cases                               63 s (two at a time)
-of which: the regression cases                       not in that run
-characterisation, two corners, with  8 min           446 s (18 ngspice processes,
+set-up: virtual environment                          32 s
+synthesis of the eleven cells, the   4 min, with     255 s
+24 cases, the seven regression       extraction
+cases and the probe cell, .mag
+of which: the 24 cases                               34 s (two at a time)
+of which: the regression cases                       186 s (two at a time; FAX1,
+                                                     which fails every attempt,
+                                                     175.9 s of it)
+characterisation, two corners, with  15 min          407 s (18 ngspice processes,
 extraction and the CDL                               two at a time)
 block place and route (smoke)        6 min with the  9 s
                                      testbench
-unit tests, with the Euler           3 min           73.6 s (407 tests, as
-comparison                                           pytest reports) and 18.5 s
+unit tests, with the Euler           3 min           87.5 s (455 tests, as
+comparison                                           pytest reports) and 16.0 s
                                                      for the comparison
-block netlist comparison,            20 min          about 185 s (the 311 s of
+block netlist comparison,            12 min          about 175 s (the 328 s of
 signoff run galder and the margin                    ``make test`` less the other
 comparison                                           lines)
-of which: margin benches                             94 s (21 rows at their
+of which: margin benches                             95 s (21 rows at their
 (signoff's spec group)                               corners and temperatures, and
                                                      60 mismatch samples)
-of which: faults                                     53 s (six faults, three of
+of which: faults                                     50 s (six faults, three of
                                                      them margin rows)
-signoff run cases --only             6 min           20 s
-drc,lvs,pex,lef,original
-signoff run regressions --only                       not in that run
-drc,lvs,pex,lef,original
-signoff run probes --only                            about 14 s (abutment, the
-drc,lvs,abutment                                     longest group)
-whole run                            60 min          902 s
+signoff run cases and regressions    2 min           20 s and 14 s
+--only drc,lvs,pex,lef,original
+signoff run probes --only                            16 s
+drc,lvs,abutment
+whole run                            53 min          1037 s
 ===================================  ==============  ===============================
 
-The regression cases came after that run. They were measured on their
-own with ``taskset -c 6,7 make regressions regression-check JOBS=2`` on
-the working tree of ``3522895`` with uncommitted changes to the
-synthesiser, on 2026-12-21, with the load on the other six cores not
-measured. ``python -m galder.cases synth`` laid out the five cases in
-242 s on two workers, from 30.4 s (OAI22X2) to 120.7 s (DFFX1), and the
-signoff run took 17 s.
+The synthesis step is over the plan's budget. Its 255 s pass the 240 s
+of the budget before extraction, which the budget counts too, is added.
+FAX1 alone takes 175.9 s: it is a listed miss on ``signoff/pending``,
+and a cell that fails runs every attempt to its end, 40 rounds of
+rip-up each. ``python -m galder.cases synth`` starts the largest cases
+first, so that FAX1 runs beside the other six instead of after them.
 
 Each ngspice process of the characterisation prints its time as it ends.
-In that run NCL2W111OF3X1 and RNCL2W11OF2X1 took 116 to 128 s at each
-corner, DAND2X1, DAND2X2 and INCL1W11OF2X2 32 to 44 s, and the static
-cells 9 to 21 s.
+In that run NCL2W111OF3X1 took 117 and 122 s at the two corners,
+RNCL2W11OF2X1 88 and 89 s, DAND2X1, DAND2X2 and INCL1W11OF2X2 34 to
+45 s, and the static cells 9 to 18 s.
 
-Characterisation takes about two and a half times as long as with the
-first five cells (183 s on commit ``b0c656a``), because nine cells with
-logic now run at each corner.
+Characterisation takes more than twice as long as with the first five
+cells (183 s on commit ``b0c656a``), because nine cells with logic now
+run at each corner.
 
 The margin comparison's own time is not printed in CI. It took 27 s in an
 earlier run (commit ``03dca87``).
@@ -94,10 +96,13 @@ case, Magic included, was 92 MB. Each case's figures are in
 
 Earlier clean-clone runs took 214 s (commit ``189a31c``), 345 s (commit
 ``09987df``), 554 s (commit ``03dca87``, with the margin benches),
-431 s (commit ``b0c656a``, with the cases) and 802 s (commit ``65f0c71``,
-with eleven cells) in all, with characterisation at 121, 237, 303, 183
-and 360 s. With the same eleven cells, characterisation took 360 s on
-``65f0c71`` and 446 s on ``84c2f79``. The spread between runs was not
+431 s (commit ``b0c656a``, with the cases), 802 s (commit ``65f0c71``,
+with eleven cells), 902 s (commit ``84c2f79``, with the probe cell) and
+1170 s (commit ``1354482``, with the regression cases laid out in the
+order given, 250 s of synthesis for them) in all, with characterisation
+at 121, 237, 303, 183, 360, 446 and 427 s. With the same eleven cells,
+characterisation took 360 s on ``65f0c71``, 446 s on ``84c2f79`` and
+407 s on ``df9cea5``. The spread between runs was not
 looked into, and the machine's load from outside the runs was not
 measured.
 

@@ -291,9 +291,39 @@ the step unless ``signoff/pending`` holds the row
 ``plan:regression:CASE`` with its reason, and the row of a clean case
 fails too.
 
+In the clean-clone CI run of commit ``df9cea5``, held to two cores, six
+cases were clean in all five checks. FAX1 is a listed miss: none of its
+16 attempts routes. Times are wall-clock seconds of each case's own
+process, two running at a time, and each case's attempts are in
+``build/regressions/synth/CASE.log``.
+
+=================  ===========  =====  ========  =======
+Case               Five checks  Sites  Attempts  Seconds
+=================  ===========  =====  ========  =======
+AOI22X2            clean           15         3     15.0
+OAI22X2            clean           16         3     14.7
+MAJ3X2             clean           26         4     32.8
+DFFX1              clean           19         5     26.6
+DFFTX1             clean           21        13     58.9
+TH23X1             clean           17         5     37.8
+FAX1               miss                      16    175.9
+=================  ===========  =====  ========  =======
+
+DFFTX1 routes only with three extra columns, which is why three is now
+the default. No attempt routes FAX1. Its nearest, the ninth (two extra
+columns at the tallest rows), leaves only B and sb crossing. Every gate
+column holds a poly contact in the middle band, and li1 of another net
+cannot pass the contact column beside one (0.07 from its pad), so a net
+that crosses between the rows does so in met1, where A, B and CI also
+run along the cell to the pads of both stages. With ``extra_columns =
+6`` in its options file it routes, at the 25th attempt, in 24 sites (a
+run on the working tree before commit ``1354482``); the regression case
+keeps the default.
+
 The spacing error came from a net that meets its own gate pad corner to
-corner. At ``3522895`` DFFX1 was laid out with two li.3 errors (KLayout
-and Magic) at x = 3.0, y = 1.54: a net joins its gate pads in two
+corner. Laid out by the working tree of ``3522895``, whose uncommitted
+changes then left every layout as it was, DFFX1 came out with two li.3
+errors in signoff's drc (KLayout and Magic) at x = 3.0, y = 1.54: a net joins its gate pads in two
 neighbouring gate columns on track 3, and leaves upward from the contact
 column between them on track 4. The second pad's li1 ends at y = 1.495
 and the wire's starts at 1.58, so their corners are 0.07 apart in x and
@@ -329,12 +359,13 @@ routes, instead of searching every net for each step of its maze. Laid
 out after them, the eleven cells and the 24 cases came out the same,
 polygon for polygon, as before them. The times below are wall-clock
 seconds of ``galder synth``, one case at a time on one core each
-(``taskset``), the synthesiser of commit ``3522895`` on core 6 and that
-of the commit that brought this table on core 7, with other work on the
+(``taskset``), the synthesiser of commit ``3522895`` on core 6 and the
+working tree later committed as ``1354482`` on core 7 (the same router
+and alignment, with an older wording of the log), with other work on the
 remaining six cores:
 
 =================  ===========  ===========
-Case               ``3522895``  this change
+Case               ``3522895``  ``1354482``
 =================  ===========  ===========
 OAI22X2            23.7         10.4
 AOI22X2            39.7         13.9
