@@ -175,10 +175,6 @@ class Router:
         return any(other != net and (key in keys or keys & self.grid.near[key])
                    for table in (self.pinned, self.reserved) for other, keys in table.items())
 
-    def cost(self, key, net):
-        kind = key[0]
-        return COST[kind] * (1.0 + self.history[key]) + 10.0 * self.present * len(self.holders(key, net))
-
     def _within(self):
         """Resource to the resources whose spacing it falls within: near read backwards, built once."""
         if self._beside is None:
@@ -269,14 +265,6 @@ class Router:
                 claimed |= {vertex for vertex in group if vertex[0] != "rail"}
                 remaining.remove(group)
         return claimed
-
-    def overlaps(self):
-        found = set()
-        for net, keys in self.used.items():
-            for key in keys:
-                if self.holders(key, net):
-                    found.add(key)
-        return found
 
     def run(self, groups_of):
         held = self._held_by_others((self.used,), None)
