@@ -4,10 +4,10 @@ BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
 # the modules that lay out a cell; the view writers, block tools and margin comparison do not change a layout
-SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
+SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/completion.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check block-tb completion-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl block
@@ -115,40 +115,49 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.brute
 
-test: unit block-check signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 PLATFORM := build/platform
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-BLOCKS := smoke
+BLOCKS := ks4
 BLOCK_THREADS ?= 2
-PHYSICAL_CELLS := TAP
+PHYSICAL_CELLS := TAP FILL1
+# OpenROAD-flow-scripts' layer resistance and capacitance of the kit's 3.33 um platform, for the latency
+KIT_RC ?= $(FLOW_HOME)/platforms/sky130hs/setRC.tcl
 
 platform: $(PLATFORM)/galder.tlef
 
-$(PLATFORM)/galder.tlef: $(CELLS:%=build/gds/%.gds) $(wildcard block/platform/*) tech/template.toml galder/platform.py | $(BIN)/galder
+$(PLATFORM)/galder.tlef: $(CELLS:%=build/gds/%.gds) $(LIBS) $(wildcard block/platform/*) tech/template.toml galder/platform.py | $(BIN)/galder
 	test -f "$(KIT_TECH_LEF)" || { echo "no technology LEF at '$(KIT_TECH_LEF)'; is FLOW_HOME set?" >&2; exit 1; }
+	test -f "$(KIT_RC)" || { echo "no layer RC file at '$(KIT_RC)'; is FLOW_HOME set?" >&2; exit 1; }
 	rm -rf $(PLATFORM)
-	mkdir -p $(PLATFORM)/lef $(PLATFORM)/gds
+	mkdir -p $(PLATFORM)/lef $(PLATFORM)/gds $(PLATFORM)/lib
 	cp $(CELLS:%=build/lef/%.lef) $(PLATFORM)/lef/
 	cp $(CELLS:%=build/gds/%.gds) $(PLATFORM)/gds/
+	cp $(LIBS) $(PLATFORM)/lib/
+	cp $(KIT_RC) $(PLATFORM)/rc.tcl
 	cp block/platform/*.tcl block/platform/lefdef.map $(PLATFORM)/
 	$(BIN)/galder platform $(KIT_TECH_LEF) $(PLATFORM)
 
 block: $(BLOCKS:%=build/block/%/6_final.gds)
 
 .SECONDEXPANSION:
-build/block/%/6_final.gds build/block/%/6_final.odb &: block/%/config.tcl $$(wildcard block/$$*/*.v) block/flow.tcl block/merge_gds.py $(PLATFORM)/galder.tlef
+build/block/%/6_final.gds build/block/%/6_final.odb &: block/%/config.tcl block/$$*/$$*.v block/flow.tcl block/latency.tcl block/merge_gds.py $(PLATFORM)/galder.tlef
 	test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
 	rm -rf build/block/$*
 	mkdir -p build/block/$*
 	PLATFORM_DIR=$(PLATFORM) RESULTS_DIR=build/block/$* BLOCK_CONFIG=block/$*/config.tcl \
 	    openroad -exit -no_init -threads $(BLOCK_THREADS) block/flow.tcl > build/block/$*/flow.log 2>&1 \
 	    || { tail -n 30 build/block/$*/flow.log; exit 1; }
+	awk '/^Total wire length =/ { wire = $$5 } /^Total number of vias =/ { vias = $$6; sub(/\.$$/, "", vias) } \
+	    END { if (wire == "" || vias == "") exit 1; print "wire_um " wire; print "vias " vias }' \
+	    build/block/$*/flow.log >> build/block/$*/block.txt \
+	    || { echo "no wire length in build/block/$*/flow.log" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) block/merge_gds.py $* build/block/$*/6_final.def $(PLATFORM)/lefdef.map \
 	    build/block/$*/6_final.gds $(PLATFORM)/galder.tlef $(PLATFORM)/lef $(PLATFORM)/gds
-	cat build/block/$*/block.txt
+	cat build/block/$*/block.txt build/block/$*/latency.txt
 
 # reads whatever database is there, so that a damaged one is judged and not rebuilt
 block-check:
@@ -159,6 +168,25 @@ block-check:
 	    DUMP_SOURCE=$$dir/6_final.odb DUMP_OUT=$$dir/final.dump \
 	        openroad -exit -no_init block/dump.tcl > $$dir/final_dump.log 2>&1 || { tail -n 20 $$dir/final_dump.log; exit 1; }; \
 	    $(PYTHON) -m galder.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
+	done
+
+# every output pair and every domino data input of the slice must feed the completion tree of done
+completion-check:
+	$(PYTHON) -m galder.completion block/ks4/ks4.v --lef $(CELLS:%=lef/%.lef)
+
+# the slice's testbench, on the library's models, runs on the hand netlist and on the netlist
+# written from the final database; it reads whatever database is there, as block-check does
+TB_WAVES := 1024
+
+block-tb:
+	for netlist in block/ks4/ks4.v build/block/ks4/6_final.v; do \
+	    run=build/block/ks4/tb_$$(basename $$netlist .v); \
+	    test -f $$netlist || { echo "no netlist $$netlist" >&2; exit 1; }; \
+	    iverilog -g2012 -gspecify -s ks4_tb -o $$run.vvp block/ks4/ks4_tb.v $$netlist $(CELLS:%=verilog/%.v) || exit 1; \
+	    began=$$(date +%s.%N); vvp -n $$run.vvp > $$run.log 2>&1; status=$$?; \
+	    grep -E '^(ks4_tb|FATAL)' $$run.log; \
+	    echo "ks4_tb on $$netlist: $$(awk "BEGIN { printf \"%.2f\", $$(date +%s.%N) - $$began }") s"; \
+	    [ $$status -eq 0 ] && grep -q "^ks4_tb: $(TB_WAVES) waves checked" $$run.log || exit 1; \
 	done
 
 SIZING_NAMES := DAND2X1 DAND2X2 RNCL2W11OF2X1 NCL2W111OF3X1

@@ -59,11 +59,14 @@ set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 set cell_area 0.0
 set cells 0
-set physical 0
+set taps 0
+set fill 0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    if {[lsearch -exact $fill_cells [$master getName]] >= 0 || [$master getName] == "TAP"} {
-        incr physical
+    if {[$master getName] == "TAP"} {
+        incr taps
+    } elseif {[lsearch -exact $fill_cells [$master getName]] >= 0} {
+        incr fill
     } else {
         incr cells
         set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
@@ -75,8 +78,12 @@ puts $report "die_um [format %.3f [expr {double([$die dx]) / $dbu}]] [format %.3
 puts $report "core_um [format %.3f [expr {double([$core dx]) / $dbu}]] [format %.3f [expr {double([$core dy]) / $dbu}]]"
 puts $report "rows [llength [$block getRows]]"
 puts $report "cells $cells"
-puts $report "physical $physical"
+puts $report "taps $taps"
+puts $report "fill $fill"
 puts $report "cell_area_um2 [format %.3f $cell_area]"
 puts $report "utilisation [format %.4f [expr {$cell_area / $core_area}]]"
 puts $report "seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"
 close $report
+
+# timing is read only now, so that no step before it can act on it
+source [file join [file dirname [info script]] latency.tcl]

@@ -44,12 +44,12 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - Every instance dont_touch. The block flow is plain OpenROAD Tcl
        with no repair, resizing, buffering, pin swapping or timing step
        (``doc/block.rst`` says why ORFS is not used).
-     - ``make block-check`` in CI compares the final database of
-       ``block/smoke`` with its netlist, with unit tests in
+     - ``make block-check`` in CI compares the final database of the
+       adder slice ``block/ks4`` with its netlist, with unit tests in
        ``tests/test_blockcheck.py`` and the planted fault
-       ``block_connection_changed`` in signoff run. The adder slice and
-       its testbench are pending (``plan:block:ks4``,
-       ``plan:block:testbench``).
+       ``block_connection_changed`` in signoff run. ``make block-tb``
+       runs the slice's testbench on the netlist that OpenROAD writes
+       from the final database as well as on the hand netlist.
    * - 4
      - A whole signoff run of the 24 cases fails whatever the layouts
      - serious
@@ -221,6 +221,8 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - Four-phase order: the request falls before the operands and
        rises only after completion has seen every domino data input and
        every output at 0; completion covers the domino inputs
-     - Not built: the slice, its completion fan-in test, the fault that
-       drops one input from it and the testbench are pending
-       (``plan:fault:completion_fanin``, ``plan:block:testbench``).
+     - ``make completion-check`` (``python -m galder.completion``, unit
+       tests in ``tests/test_completion.py``) and the planted fault
+       ``completion_fanin`` in signoff run; the testbench of
+       ``make block-tb`` checks at every fall of done that each operand
+       rail is at 0.

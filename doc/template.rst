@@ -64,11 +64,12 @@ A port that finds no place has its place kept free from the start of the
 next routing pass, and where the nets no longer route around the places
 kept, a last pass keeps every pin's place first. A pin on an input often
 extends its gate pad up from track 3 to track 4. The LEF pin of a signal
-holds all li1 of its net. An inner net that benches probe, such as the dynamic
+holds all li1, mcon and met1 of its net. An inner net that benches probe, such as the dynamic
 node Z, is named in the cell's options and labelled on its li1. The
-power pins VPWR and VGND are the met1 rails, their li1 is listed as OBS,
-and VPB and VNB are given on nwell and pwell. Every other li1 and met1
-shape of the cell is OBS.
+power pins VPWR and VGND are the met1 rails with their mcons, their li1 is listed as OBS,
+and VPB and VNB are given on nwell and pwell. Every other li1, mcon and met1
+shape of the cell is OBS, so that a block's router keeps its own mcons
+clear of the cell's (``doc/block.rst``).
 
 Wells and implants
 ------------------

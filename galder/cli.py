@@ -4,7 +4,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import blockcheck, cdl, characterise, platform, synth, write
+from . import blockcheck, cdl, characterise, completion, platform, synth, write
 from .netlist import SynthError
 
 
@@ -22,6 +22,8 @@ def main(argv=None):
     block.add_argument("folder")
     check = commands.add_parser("blockcheck", help="compare a routed block's database with its hand netlist")
     check.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.blockcheck")
+    fanin = commands.add_parser("completion", help="check that a block's completion tree sees every output and domino input")
+    fanin.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.completion")
     timing = commands.add_parser("characterise", help="write Liberty and Verilog from ngspice runs on the extracted cells")
     timing.add_argument("cells", nargs="+")
     timing.add_argument("--corner", action="append", dest="corners", required=True)
@@ -63,6 +65,8 @@ def main(argv=None):
         return 0
     if args.command == "blockcheck":
         return blockcheck.main(args.arguments)
+    if args.command == "completion":
+        return completion.main(args.arguments)
     failed = 0
     for spice in args.netlists:
         try:

@@ -8,7 +8,8 @@ import gdstk
 from .template import LAYERS, ROOT, load
 
 POWER_PINS = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER"}
-LEF_LAYERS = {"li1": "li1", "met1": "met1"}
+# the cuts go into the abstract too, so that a router's own mcon keeps clear of the cell's
+LEF_LAYERS = ("li1", "mcon", "met1")
 
 
 def um(value):
@@ -72,7 +73,7 @@ def lef(path, name, width, ports, shapes, pins, command, cell_class="CORE", gate
             low, high = (template["wells.edge"], template.height) if port == "VPB" else (0, template["wells.edge"])
             lines += [f"      LAYER {well} ;", f"        RECT {um(0)} {um(low)} {um(width)} {um(high)} ;"]
         else:
-            layers = ["met1"] if use else ["li1", "met1"]
+            layers = ["mcon", "met1"] if use else list(LEF_LAYERS)
             for layer in layers:
                 rects = by_net.get((port, layer), [])
                 if not rects:
@@ -87,7 +88,7 @@ def lef(path, name, width, ports, shapes, pins, command, cell_class="CORE", gate
             obstructions.setdefault(layer, []).extend(rects)
     if obstructions:
         lines.append("  OBS")
-        for layer in ("li1", "met1"):
+        for layer in LEF_LAYERS:
             if obstructions.get(layer):
                 lines.append(f"    LAYER {layer} ;")
                 lines += [f"      {_lef_geometry(points)}" for points in merged(obstructions[layer])]
