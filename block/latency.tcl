@@ -1,7 +1,7 @@
 # DATA-wave and NULL-wave latency from the inputs to the completion output, at every corner of
 # the platform's Liberty, on the parasitics that OpenROAD estimates from the global routes
 set corners {}
-foreach lib [lsort [glob $platform/lib/galder_*.lib]] {
+foreach lib [lsort [glob -nocomplain $platform/lib/galder_*.lib]] {
     lappend corners [string range [file rootname [file tail $lib]] 7 end]
 }
 if {[llength $corners] == 0} {

@@ -28,7 +28,9 @@ module ks4_tb;
   reg [4:0] held, held_t;
   reg [31:0] seed;
   reg [RAILS-1:0] target;
-  real began;
+  real began, edge_at, latency;
+  real longest [0:1];
+  integer longest_a [0:1], longest_b [0:1], longest_c [0:1];
 
   task miss(input [8*80-1:0] what);
     begin
@@ -61,6 +63,7 @@ module ks4_tb;
 
   // done rises only on DATA at every output pair, falls only on NULL there and at every domino input
   always @(posedge done) if (phase != RESET) begin
+    edge_at = $realtime;
     if (phase != DATA)
       miss("done rose in the NULL wave");
     if ((out_t ^ out_f) !== 5'b11111)
@@ -68,6 +71,7 @@ module ks4_tb;
   end
 
   always @(negedge done) if (phase != RESET) begin
+    edge_at = $realtime;
     if (phase != NULL)
       miss("done fell in the DATA wave");
     if ((out_t | out_f) !== 5'b00000)
@@ -101,6 +105,15 @@ module ks4_tb;
         miss(value ? "done did not rise" : "done did not fall");
       // the checks on done's edge run before the wave moves on
       #0.05;
+
+      // from the wave's last rail, the late one, to done
+      latency = edge_at - began;
+      if (latency > longest[value]) begin
+        longest[value] = latency;
+        longest_a[value] = a;
+        longest_b[value] = b;
+        longest_c[value] = c;
+      end
     end
   endtask
 
@@ -108,6 +121,8 @@ module ks4_tb;
   reg [4:0] sum;
   initial begin
     seed = 32'd1;
+    longest[0] = 0.0;
+    longest[1] = 0.0;
     waves = 0;
     a = 0; b = 0; c = 0;
     rails = {RAILS{1'b0}};
@@ -146,6 +161,8 @@ module ks4_tb;
           #1.0;
         end
 
+    $display("ks4_tb: longest DATA wave %.3f ns after its last rail (a=%0d b=%0d ci=%0d), longest NULL wave %.3f ns (a=%0d b=%0d ci=%0d)",
+             longest[1], longest_a[1], longest_b[1], longest_c[1], longest[0], longest_a[0], longest_b[0], longest_c[0]);
     $display("ks4_tb: %0d waves checked (%0d operand pairs), no miss", waves, waves / 2);
     $finish;
   end
