@@ -255,17 +255,52 @@ slice uses, and a second block would only add a second flow run to CI.
 Results
 -------
 
-From the local run of ``make block`` before commit:
+From the CI run on commit ``7cc2ef4``, a clean clone run as
+``taskset -c 2,3 bash .ci/run`` on two cores (``doc/ci.rst``):
 
 ==============================  ==========================================
 Figure                          Value
 ==============================  ==========================================
 die                             63.055 x 63.055 um
 core                            58.560 x 56.610 um, 17 rows of 122 sites
-cells                           138, as counted above
+cells                           138, by master as counted above
 TAP and FILL1 instances         102 and 881
 cell area                       1743.854 um2
 utilisation, taps left out      0.5260
 wire                            3622 um, 782 vias
-OpenROAD flow                   23.5 s
+detailed routing violations     0
+OpenROAD flow, two threads      29.0 s
+``make block`` on two cores     31 s, GDS stream-out included
+testbench                       0.68 s on ``ks4.v``, 0.61 s on
+                                ``6_final.v``, 1024 waves each
 ==============================  ==========================================
+
+The core of 58.56 x 56.61 um is 3315.1 um2, and the 1743.854 um2 of
+cells in it give 0.5260.
+
+=============  =========  ==========  ===================================
+Corner         Wave       Latency     Start of the longest path
+=============  =========  ==========  ===================================
+tt_025C_1v80   DATA       2426.3 ps   a_t[2], 17 cells
+tt_025C_1v80   NULL       2547.8 ps   req, 17 cells
+ss_100C_1v60   DATA       3711.0 ps   req, 17 cells
+ss_100C_1v60   NULL       3716.8 ps   req, 17 cells
+=============  =========  ==========  ===================================
+
+The testbench gives a second figure of the same kind. Its specify
+delays are the tt Liberty's at transition index 3 and load index 3
+(``doc/characterisation.rst``), and it prints the longest time from a
+wave's last rail to the edge of done. In the same run that was 2.643 ns
+for a DATA wave (a = 6, b = 9, carry in 0) and 2.606 ns for a NULL wave
+(a = 10, b = 12, carry in 0), 9% above and 2% above OpenSTA's tt
+figures. The two agree to well within a factor of 2, but the DATA and
+NULL figures lie too close together for the comparison to show the two
+edges exchanged. ``tests/test_latency.py`` runs ``block/latency.tcl`` on
+the built database and checks that both corners give both waves, the
+slow corner the slower, and that a platform without Liberty and an
+output with no path each fail.
+
+``signoff run signoff/galder.toml`` passes the routed check in the same
+run: the slice uses every row cell, and its merged GDS is clean in
+KLayout's and Magic's DRC and matches the database in LVS. Timing,
+antennas and density of the block are not checked, as ``signoff`` notes.

@@ -1,14 +1,16 @@
 CI times
 ========
 
-``.ci/run`` installs the Debian packages and the virtual environment,
-builds the cells, the synthesiser's test cases, the regression cases and
-the probe cells, characterises the cells, places and routes the block,
-runs ``make test`` (the unit tests, the block's netlist comparison,
-``signoff run signoff/galder.toml`` whole, the margin comparison, the
-graded runs of ``signoff/cases.toml`` and ``signoff/regressions.toml``,
-the run of ``signoff/probes.toml`` and the Euler comparison) and prints
-``signoff/pending``. It prints the time of each step.
+``.ci/run`` installs the Debian packages (Icarus Verilog among them where
+it is missing) and the virtual environment, builds the cells, the
+synthesiser's test cases, the regression cases and the probe cells,
+characterises the cells, places and routes the adder slice, runs ``make
+test`` (the unit tests, the slice's netlist comparison, its testbench and
+its completion fan-in test, ``signoff run signoff/galder.toml`` whole, the
+margin comparison, the graded runs of ``signoff/cases.toml`` and
+``signoff/regressions.toml``, the run of ``signoff/probes.toml`` and the
+Euler comparison) and prints ``signoff/pending``. It prints the time of
+each step.
 
 The regression cases of ``tests/regressions`` are graded each on its
 own by ``make regression-check``. A regression case is clean when it was
@@ -18,66 +20,71 @@ row ``plan:regression:CASE`` with its reason, and a row of a clean case,
 or of a name that is not a case of ``signoff/regressions.toml``, fails
 too.
 
-The times below come from one run on commit ``df9cea5``: a clean clone,
-started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on an
-8-core machine held to two cores, on 2026-12-21, with nothing else of
-the project running. The Debian packages were already installed, so that
-step only checked them, and pip downloaded every Python package afresh.
-The times of the spec and faults groups are those that ``signoff``
-printed for them, the synthesis times of the cases and the regression
-cases are those that ``python -m galder.cases synth`` printed, and the
-brute-force line is the one that ``python -m galder.brute`` printed. The
-budgets are those of the plan's table (Build and CI), which are set for
-21 cells, three Liberty corners and five margin corners; its synthesis
-line counts extraction too, which this build does in the
-characterisation step.
+The times below come from one run on commit ``7cc2ef4``: a clean clone,
+started with an empty HOME and ``taskset -c 2,3 bash .ci/run`` on an
+8-core machine held to two cores, on 2026-12-21. A second clean clone, of
+the commit before, ran at the same time on cores 0 and 1 and took 1102 s
+in all; nothing else of the project was running. The Debian packages
+were already installed, so that step only checked them, and pip
+downloaded every Python package afresh. The times of the spec and faults
+groups are those that ``signoff`` printed for them, the synthesis times
+of the cases and the regression cases are those that ``python -m
+galder.cases synth`` printed, the testbench times are those that ``make
+block-tb`` printed, and the brute-force line is the one that ``python -m
+galder.brute`` printed. The budgets are those of the plan's table (Build
+and CI), which are set for 21 cells, three Liberty corners and five
+margin corners; its synthesis line counts extraction too, which this
+build does in the characterisation step.
 
 ===================================  ==============  ===============================
 Step                                 Budget          Measured on two cores
 ===================================  ==============  ===============================
-set-up: Debian packages              3 min with the  6 s
+set-up: Debian packages              3 min with the  4 s
                                      environment
-set-up: virtual environment                          32 s
-synthesis of the eleven cells, the   4 min, with     255 s
+set-up: virtual environment                          28 s
+synthesis of the eleven cells, the   4 min, with     227 s
 24 cases, the seven regression       extraction
 cases and the probe cell, .mag
-of which: the 24 cases                               34 s (two at a time)
-of which: the regression cases                       186 s (two at a time; FAX1,
-                                                     which fails every attempt,
-                                                     175.9 s of it)
-characterisation, two corners, with  15 min          407 s (18 ngspice processes,
+of which: the 24 cases                               35 s (two at a time)
+of which: the regression cases                       161 s (two at a time, FAX1
+                                                     failing every attempt)
+characterisation, two corners, with  15 min          442 s (18 ngspice processes,
 extraction and the CDL                               two at a time)
-block place and route (smoke)        6 min with the  9 s
-                                     testbench
-unit tests, with the Euler           3 min           87.5 s (455 tests, as
-comparison                                           pytest reports) and 16.0 s
+block place and route of the slice   6 min with the  31 s, of which the OpenROAD
+                                     testbench       flow 29.0 s
+block testbench                                      0.68 s on the hand netlist and
+                                                     0.61 s on the routed one
+unit tests, with the Euler           3 min           109.6 s (488 tests, as
+comparison                                           pytest reports) and 12.6 s
                                                      for the comparison
-block netlist comparison,            12 min          about 175 s (the 328 s of
-signoff run galder and the margin                    ``make test`` less the other
-comparison                                           lines)
-of which: margin benches                             95 s (21 rows at their
+block netlist comparison,            12 min          about 220 s (the 398 s of
+testbench and completion check,                      ``make test`` less the other
+signoff run galder and the margin                    lines)
+comparison
+of which: margin benches                             116 s (21 rows at their
 (signoff's spec group)                               corners and temperatures, and
                                                      60 mismatch samples)
-of which: faults                                     50 s (six faults, three of
+of which: faults                                     65 s (seven faults, three of
                                                      them margin rows)
-signoff run cases and regressions    2 min           20 s and 14 s
+signoff run cases and regressions    2 min           23 s and 17 s
 --only drc,lvs,pex,lef,original
-signoff run probes --only                            16 s
+signoff run probes --only                            17 s
 drc,lvs,abutment
-whole run                            53 min          1037 s
+whole run                            53 min          1130 s
 ===================================  ==============  ===============================
 
-The synthesis step is over the plan's budget. Its 255 s pass the 240 s
-of the budget before extraction, which the budget counts too, is added.
-FAX1 alone takes 175.9 s: it is a listed miss on ``signoff/pending``,
-and a cell that fails runs every attempt to its end, 40 rounds of
-rip-up each. ``python -m galder.cases synth`` starts the largest cases
-first, so that FAX1 runs beside the other six instead of after them.
+The synthesis step is close to the plan's budget. Its 227 s leave 13 s
+of the 240 s of the budget, before extraction, which the budget counts
+too, is added. FAX1 alone runs every attempt to its end, 40 rounds of
+rip-up each, because it is a listed miss on ``signoff/pending``.
+``python -m galder.cases synth`` starts the largest cases first, so that
+FAX1 runs beside the other six instead of after them. On ``df9cea5`` the
+step took 255 s.
 
 Each ngspice process of the characterisation prints its time as it ends.
-In that run NCL2W111OF3X1 took 117 and 122 s at the two corners,
-RNCL2W11OF2X1 88 and 89 s, DAND2X1, DAND2X2 and INCL1W11OF2X2 34 to
-45 s, and the static cells 9 to 18 s.
+In that run NCL2W111OF3X1 took 122 and 124 s at the two corners,
+RNCL2W11OF2X1 114 and 123 s, DAND2X1, DAND2X2 and INCL1W11OF2X2 32 to
+46 s, and the static cells 9 to 19 s.
 
 Characterisation takes more than twice as long as with the first five
 cells (183 s on commit ``b0c656a``), because nine cells with logic now
@@ -97,12 +104,14 @@ case, Magic included, was 92 MB. Each case's figures are in
 Earlier clean-clone runs took 214 s (commit ``189a31c``), 345 s (commit
 ``09987df``), 554 s (commit ``03dca87``, with the margin benches),
 431 s (commit ``b0c656a``, with the cases), 802 s (commit ``65f0c71``,
-with eleven cells), 902 s (commit ``84c2f79``, with the probe cell) and
+with eleven cells), 902 s (commit ``84c2f79``, with the probe cell),
 1170 s (commit ``1354482``, with the regression cases laid out in the
-order given, 250 s of synthesis for them) in all, with characterisation
-at 121, 237, 303, 183, 360, 446 and 427 s. With the same eleven cells,
-characterisation took 360 s on ``65f0c71``, 446 s on ``84c2f79`` and
-407 s on ``df9cea5``. The spread between runs was not
+order given, 250 s of synthesis for them) and 1037 s (commit
+``df9cea5``, with the seven-cell block ``block/smoke`` in place of the
+slice) in all, with characterisation at 121, 237, 303, 183, 360, 446,
+427 and 407 s. With the same eleven cells, characterisation took 360 s
+on ``65f0c71``, 446 s on ``84c2f79``, 407 s on ``df9cea5`` and 442 s
+on ``7cc2ef4``. The spread between runs was not
 looked into, and the machine's load from outside the runs was not
 measured.
 
@@ -124,8 +133,7 @@ looked into; the benchmark's own sampler, which reads ``/proc`` ten times
 a second, runs on the same two cores.
 
 The steps of the plan that do not exist yet have no time: the FO4
-benches, the sizing study, and the adder slice and its testbench. Each
-is measured on two cores in the change that
-first runs it. ``make sizing``, ``make sizing-extracted``, ``make
+benches and the sizing study. Each is measured on two cores in the
+change that first runs it. ``make sizing``, ``make sizing-extracted``, ``make
 sizing-static`` and ``make sizing-study`` are design runs and not part of
 CI.
