@@ -2,9 +2,9 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
-CHARACTERISER := galder/characterise.py galder/liberty.py galder/verilog.py galder/logic.py
-# the modules that lay out a cell; the view writers, block tools and margin comparison do not change a layout
-SOURCES := $(filter-out $(CHARACTERISER) galder/cdl.py galder/blockcheck.py galder/completion.py galder/platform.py galder/margins.py,$(wildcard galder/*.py)) \
+CHARACTERISER := $(filter-out galder/views/cdl.py,$(wildcard galder/views/*.py))
+# the modules that lay out a cell; the views, block tools and checks do not change a layout
+SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
 .PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check block-tb completion-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
@@ -30,9 +30,9 @@ CASE_NETLISTS := $(sort $(wildcard tests/cases/*.spice))
 
 cases: build/cases/synth/summary.csv
 
-build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) signoff/cases.toml $(SOURCES) | $(BIN)/galder
+build/cases/synth/summary.csv: $(CASE_NETLISTS) $(CASE_NETLISTS:.spice=.toml) signoff/cases.toml $(SOURCES) galder/verify/cases.py | $(BIN)/galder
 	rm -rf build/cases
-	$(BIN)/python -m galder.cases synth -j $(JOBS) $(CASE_NETLISTS)
+	$(BIN)/python -m galder.verify.cases synth -j $(JOBS) $(CASE_NETLISTS)
 
 # the regression cases, laid out as the cases are; the configuration lists them, so a case added there lays
 # them out again
@@ -40,9 +40,9 @@ REGRESSION_NETLISTS := $(sort $(wildcard tests/regressions/*.spice))
 
 regressions: build/regressions/synth/summary.csv
 
-build/regressions/synth/summary.csv: $(REGRESSION_NETLISTS) $(REGRESSION_NETLISTS:.spice=.toml) signoff/regressions.toml $(SOURCES) | $(BIN)/galder
+build/regressions/synth/summary.csv: $(REGRESSION_NETLISTS) $(REGRESSION_NETLISTS:.spice=.toml) signoff/regressions.toml $(SOURCES) galder/verify/cases.py | $(BIN)/galder
 	rm -rf build/regressions
-	$(BIN)/python -m galder.cases synth -j $(JOBS) --build build/regressions $(REGRESSION_NETLISTS)
+	$(BIN)/python -m galder.verify.cases synth -j $(JOBS) --build build/regressions $(REGRESSION_NETLISTS)
 
 # probe cells of the template's limits, judged beside library cells by probe-check
 PROBES := $(sort $(basename $(notdir $(wildcard tests/probes/*.spice))))
@@ -80,7 +80,7 @@ $(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CELLS:%=build/extracted/%.spice) $(CEL
 benchmark-characterise: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
 	$(BIN)/python benches/characterise/benchmark.py -j $(JOBS) $(CELLS)
 
-build/cdl/galder.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) galder/cdl.py | $(BIN)/galder
+build/cdl/galder.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) galder/views/cdl.py | $(BIN)/galder
 	mkdir -p $(@D)
 	$(BIN)/galder cdl $(CELLS:%=cells/%.spice) --output $@
 
@@ -92,19 +92,19 @@ signoff: all
 
 # reads the figures of the last signoff run, so that it never starts one
 margin-check:
-	$(BIN)/python -m galder.margins
+	$(BIN)/python -m galder.verify.margins
 
 # a run that cannot read its configuration exits 2 and leaves no report to grade; one that fails exits 1
 cases-check: cases build/gds/TAP.gds
 	began=$$(date +%s); signoff run signoff/cases.toml --only drc,lvs,pex,lef,original; status=$$?; \
 	    echo "signoff run of the cases: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
-	$(BIN)/python -m galder.cases grade
+	$(BIN)/python -m galder.verify.cases grade
 
 # graded case by case: every case that is not clean must stand on signoff/pending as plan:regression:CASE
 regression-check: regressions build/gds/TAP.gds
 	began=$$(date +%s); signoff run signoff/regressions.toml --only drc,lvs,pex,lef,original; status=$$?; \
 	    echo "signoff run of the regressions: $$(( $$(date +%s) - began )) s"; [ $$status -le 1 ] || exit $$status
-	$(BIN)/python -m galder.cases grade --each --config signoff/regressions.toml \
+	$(BIN)/python -m galder.verify.cases grade --each --config signoff/regressions.toml \
 	    --report build/signoff/regressions/report.json --summary build/regressions/synth/summary.csv
 
 # --only leaves the verdict PARTIAL, exit 0, when every check that it runs passes
@@ -113,7 +113,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 	    echo "signoff run of the probes: $$(( $$(date +%s) - began )) s"; exit $$status
 
 euler-check: | $(BIN)/galder
-	$(BIN)/python -m galder.brute
+	$(BIN)/python -m galder.verify.brute
 
 test: unit block-check block-tb completion-check signoff margin-check cases-check regression-check probe-check euler-check
 
@@ -129,7 +129,7 @@ KIT_RC ?= $(FLOW_HOME)/platforms/sky130hs/setRC.tcl
 
 platform: $(PLATFORM)/galder.tlef
 
-$(PLATFORM)/galder.tlef: $(CELLS:%=build/gds/%.gds) $(LIBS) $(wildcard block/platform/*) tech/template.toml galder/platform.py | $(BIN)/galder
+$(PLATFORM)/galder.tlef: $(CELLS:%=build/gds/%.gds) $(LIBS) $(wildcard block/platform/*) tech/template.toml galder/block/platform.py | $(BIN)/galder
 	test -f "$(KIT_TECH_LEF)" || { echo "no technology LEF at '$(KIT_TECH_LEF)'; is FLOW_HOME set?" >&2; exit 1; }
 	test -f "$(KIT_RC)" || { echo "no layer RC file at '$(KIT_RC)'; is FLOW_HOME set?" >&2; exit 1; }
 	rm -rf $(PLATFORM)
@@ -167,12 +167,12 @@ block-check:
 	        openroad -exit -no_init block/dump.tcl > $$dir/hand_dump.log 2>&1 || { tail -n 20 $$dir/hand_dump.log; exit 1; }; \
 	    DUMP_SOURCE=$$dir/6_final.odb DUMP_OUT=$$dir/final.dump \
 	        openroad -exit -no_init block/dump.tcl > $$dir/final_dump.log 2>&1 || { tail -n 20 $$dir/final_dump.log; exit 1; }; \
-	    $(PYTHON) -m galder.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
+	    $(PYTHON) -m galder.block.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
 	done
 
 # every output pair and every domino data input of the slice must feed the completion tree of done
 completion-check:
-	$(PYTHON) -m galder.completion block/ks4/ks4.v --lef $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m galder.block.completion block/ks4/ks4.v --lef $(CELLS:%=lef/%.lef)
 
 # the slice's testbench, on the library's models, runs on the hand netlist and on the netlist
 # written from the final database; it reads whatever database is there, as block-check does

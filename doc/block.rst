@@ -97,7 +97,7 @@ on the old operand. The slice therefore keeps one order:
    completion tree observes the eight operand pairs.
 5. req rises again only after done has fallen.
 
-``make completion-check`` runs ``python -m galder.completion`` on
+``make completion-check`` runs ``python -m galder.block.completion`` on
 ``ks4.v``. The completion tree of done is the part of its fan-in that
 drives nothing else. The check fails, naming the net, when an output
 port or a net on a data input of a cell with a CLK pin is not an input of
@@ -172,17 +172,17 @@ lefdef.map              KLayout LEF/DEF layer map to the kit's GDS layers
 
 ``tapcell.tcl`` puts a TAP at each end of every row and then one every 28
 sites, row by row, as the template requires. OpenROAD's ``tapcell`` command
-is not used, because its checkerboard treats alternate rows differently.
-On a floorplan of three 52-site rows, a distance of 13.44 um left the middle
-row with no TAP between its end taps, 51 sites apart. At 6.72 um every row
-met the spacing, but the outer rows got a TAP every 14 sites, which leaves
-no room for a 15-site cell.
+is not used, because its checkerboard spaces alternate rows differently,
+so that a distance that keeps the rows with the fewest taps within 28
+sites puts the taps of the others twice as close. Its trials were run in
+a scratch folder and are not committed.
 
 The cells' LEF views carry their mcon cuts, in the pin of their net or as
 obstructions. Without them the detailed router dropped its own mcon onto
-a cell's li1 0.07 um from the cell's mcon. In the first routing of the
-slice KLayout reported that as ct.2 in three places and Magic as mcon.2
-in six.
+a cell's li1 0.07 um from the cell's mcon. ``signoff run --only routed``
+found that as ct.2 (KLayout) and mcon.2 (Magic) in the slice routed with
+the earlier LEF views, a run on the working tree before commit
+``66e5dd6`` that is not committed.
 
 Flow
 ----
@@ -216,8 +216,9 @@ The plain flow is kept now that the cells have Liberty. Without Liberty,
 OpenROAD-flow-scripts stopped when it wrote the SDC, and with the kit's
 sky130hs Liberty loaded only to pass that step it stopped at
 ``repair_timing``, ``repair_design`` and clock tree synthesis, and reached
-a clean ``6_final.gds`` only after hooks redefined those procedures, in
-about 75 s against the plain flow's few seconds. The cells' own Liberty
+a clean ``6_final.gds`` only after hooks redefined those procedures.
+Those runs, on the seven-cell block that came before the slice, were made
+in a scratch folder and are not committed. The cells' own Liberty
 would take it past the SDC, but each of its repair, buffering and
 pin-swapping steps would then act on the slice and would have to be
 turned off one by one, while the plain flow has none of them. ORFS was

@@ -205,11 +205,18 @@ XMNO    output inverter             nfet_01v8      0.74  0.15
 Sizing
 ------
 
-Every cell is sized by SPICE at the slow corner, ss at 1.60 V, with the
-decks under ``benches/sizing/``. Each deck holds the candidate sizes as
-parametrised copies of the cell beside the netlist of ``cells/``, and its
-collector applies the choice rule and marks the candidate that the cell
-carries.
+The cells are sized in SPICE with the decks under ``benches/sizing/``.
+INVX1 has no deck. Its devices are one finger each at the largest width
+of their rows, 0.74 for the nfet and 1.12 for the pfet, and TAP and FILL1
+hold no device. The decks of INVX4, BUFX2 and INCL1W11OF2X2 and the study
+of DAND2X2 run at the slow corner, ss at 1.60 V. Each holds the candidate
+sizes as parametrised copies of the cell beside the netlist of
+``cells/``, and its collector applies the choice rule and marks the
+candidate that the cell carries. The deck of TIEHILO runs its one size.
+The decks of DAND2X1, RNCL2W11OF2X1 and NCL2W111OF3X1 hold no candidates.
+They run the margin vectors on the cell's own netlist at ss and tt
+(Margins below), and the rule of DAND2X1 and the NCL gates below is
+applied to those figures.
 The figures of the static cells and of DAND2X2 below come from ``make
 sizing-static`` and ``make sizing-study``, run on 2026-12-21 at commit
 65f0c71.
@@ -264,10 +271,9 @@ TIEHILO keeps the smallest devices, 0.42 by 0.15. Its deck loads HI and
 LO with ten INVX1 inputs and 3 fF each and ramps VPWR from 0 to 1.60 V in
 1 us. HI and LO settle within 1 % of their rails 0.99 us and 0.61 us
 after the ramp starts at 100 C, and 0.99 us and 0.94 us at -40 C, and
-then stay within 1 uV of them. While VPWR rises, both outputs sit near
-half of it, held there by their equal loads. They part once VPWR reaches
-0.98 V at 100 C and 1.50 V at -40 C, so a slower or lower supply ramp
-keeps them near mid-rail for longer.
+from 2 to 10 us they stay within 1 uV of them. In the first 2 us LO
+rises as far as 462 mV at 100 C and 652 mV at -40 C. The deck does not
+measure the supply level at which the two outputs part.
 
 DAND2X2
 ~~~~~~~
@@ -315,7 +321,9 @@ contention) is held within 80 % of its limit, 320 ps and 160 ps, at
 every point that the decks run, and every other row must meet its limit
 in both modes of the decks. Among the sizes that do, the narrowest cell
 is taken. The release of NCL2W111OF3X1 with A last is the exception: it
-takes 82 % of its limit, so that the cell stays 15 sites wide.
+takes 82 % of its limit at the sizes kept, which hold the cell at 15
+sites. The larger sizes tried for it were run on a tree that was not
+committed.
 
 Keepers and hold-low nfets are 0.42 wide. A gate of length L takes
 ceil((L + 0.33) / 0.48) columns, so 0.63 is the longest gate that fits
@@ -329,41 +337,17 @@ its slowest contention on the extracted netlist is already within 80 %
 of the limit.
 
 The release of NCL2W111OF3X1 with A falling last is the slowest row.
-XMPA first charges pa and pb, and XMPC then charges Z with its source at
-pb, which stayed near 1.3 V at ss and -40 C in the trials below. Until Q
-falls, XMNQ is on, so Z also carries hq and the channel of XMNQ. XMPA is therefore the
-device to widen, and it is drawn as two fingers of 0.8. From a total of
-1.7 on, the router needs two extra columns, and 2.24 in 17 sites is only
-a little faster in the trials below, so XMPA stays at 1.6 and the cell at
-15 sites. A second
-finger on XMPB or XMPC does not pay. With XMPA folded as well, every
-combination tried fails routing in every attempt. On its own, a folded
-XMPB adds to pa and pb, and a folded XMPC adds its drain to Z. The
+XMPA first charges pa and pb, and XMPC then charges Z from pb. Until Q
+falls, XMNQ is on, so Z also carries hq and the channel of XMNQ. XMPA is
+therefore the device that is widened, to 1.6 drawn as two fingers of
+0.8. XMPB and XMPC stay single fingers of 1.12, because a folded XMPB
+adds junctions to pa and pb and a folded XMPC adds its drain to Z. The
 output inverter loads Z, so XMPO is narrowed to 0.74, at the cost of
-drive on the rising Q. The evaluate nfets are at 0.55, because at 0.5
-the contention with B last comes close to its 160 ps and wider ones add
-junction capacitance to Z.
-
-The trials below ran the release and contention vectors of the
-extracted decks with the keeper at 0.63, on 2026-12-20 and 2026-12-21 on
-the working tree over commit 50b4343, except the last line, which is the
-run of the figures below. The release has A last at ss and -40 C, the
-contention B last at ss and 100 C, and both are in ps. The last line
-holds the sizes of this document.
-
-====  ====  ====  ========  ====  =====  =======  ==========
-XMPA  XMPB  XMPC  Evaluate  XMPO  Sites  Release  Contention
-====  ====  ====  ========  ====  =====  =======  ==========
-1.12  1.12  1.12  0.5       1.12  15     371      164
-1.6   1.12  1.12  0.5       1.12  15     341      152
-1.6   1.12  1.12  0.5       0.64  15     327      147
-1.12  2.24  1.12  0.55      0.74  17     380      162
-1.12  1.12  1.5   0.55      0.74  15     364      158
-2.24  1.12  1.12  0.55      1.12  17     327      147
-2.24  1.12  1.12  0.5       0.64  17     311      157
-2.24  1.12  1.12  0.55      0.74  17     317      144
-1.6   1.12  1.12  0.55      0.74  15     327      135
-====  ====  ====  ========  ====  =====  =======  ==========
+drive on the rising Q. The evaluate nfets are at 0.55, which keeps the
+contention with B last within 80 % of its limit without the junction
+capacitance that wider ones add to Z. The figures of these sizes are
+the extracted rows of NCL2W111OF3X1 under Margins. Other sizes were tried
+on a working tree that was not committed, and their figures are not kept.
 
 In RNCL2W11OF2X1, XMPR alone charges Z in the reset release, so it is
 widened to 0.64. The precharge pair is at 1.12, the largest single pfet

@@ -169,11 +169,8 @@ largest time step      the transition over 20, or 0.2 ps per fF of load over the
 =====================  ==========================================================
 
 The largest time step follows the output's edge as well as the input's,
-because a slow input into a small load still gives a fast output edge. In
-a study on DAND2X1's CLK-rise deck at tt, not kept in the repository, the
-61.0 ps slew at 1.5 ns and 0.5 fF came out 64.3 ps with steps of up to
-20 ps and 61.5 ps with steps of up to 10 ps, against a run with 0.2 ps
-steps.
+because a slow input into a small load still gives a fast output edge.
+No committed run sets the tables beside a run with finer steps.
 
 The characteriser refuses its own results where they cannot be right, and
 names the cell and corner:

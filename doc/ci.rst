@@ -29,9 +29,9 @@ were already installed, so that step only checked them, and pip
 downloaded every Python package afresh. The times of the spec and faults
 groups are those that ``signoff`` printed for them, the synthesis times
 of the cases and the regression cases are those that ``python -m
-galder.cases synth`` printed, the testbench times are those that ``make
+galder.verify.cases synth`` printed, the testbench times are those that ``make
 block-tb`` printed, and the brute-force line is the one that ``python -m
-galder.brute`` printed. The budgets are those of the plan's table (Build
+galder.verify.brute`` printed. The budgets are those of the plan's table (Build
 and CI), which are set for 21 cells, three Liberty corners and five
 margin corners; its synthesis line counts extraction too, which this
 build does in the characterisation step.
@@ -77,7 +77,7 @@ The synthesis step is close to the plan's budget. Its 227 s leave 13 s
 of the 240 s of the budget, before extraction, which the budget counts
 too, is added. FAX1 alone runs every attempt to its end, 40 rounds of
 rip-up each, because it is a listed miss on ``signoff/pending``.
-``python -m galder.cases synth`` starts the largest cases first, so that
+``python -m galder.verify.cases synth`` starts the largest cases first, so that
 FAX1 runs beside the other six instead of after them. On ``df9cea5`` the
 step took 255 s.
 

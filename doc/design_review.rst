@@ -3,9 +3,9 @@ Design review
 
 Each row of the architecture's design review is listed here with the
 project's fix and the test or run that covers it. A row whose part is not
-built yet names that part, and the part stands on ``signoff/pending``
-until it lands. Tests are under ``tests/``; "signoff run" means
-``signoff run signoff/galder.toml`` as CI runs it.
+built yet says so and names the row of ``signoff/pending`` that stands
+for that part, where the list has one. Tests are under ``tests/``;
+"signoff run" means ``signoff run signoff/galder.toml`` as CI runs it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - ``signoff/cases.toml`` runs with ``--only drc,lvs,pex,lef,original``
        and a project grader fails CI below 20 clean cells
      - ``make cases-check`` in CI: ``signoff run signoff/cases.toml``
-       with those five checks, graded by ``python -m galder.cases grade``
+       with those five checks, graded by ``python -m galder.verify.cases grade``
        (``doc/synthesiser.rst``), with unit tests in
        ``tests/test_cases.py`` (19 and 20 clean cases with and without
        the pending row, a report without its drc or lvs section, a
@@ -182,11 +182,10 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - minor
      - The plan quotes 7 to 14 s and the measured time goes into
        ``doc/ci.rst``
-     - A deck that loads the combined models and the extracted
-       NCL2W111OF3X1 and runs one operating point, timed with
-       ``/usr/bin/time`` on 2026-12-21 while the other core was busy,
-       took 4.7 s at tt and 5.7 s at ss, under the plan's range. The
-       whole characterisation's time is in ``doc/ci.rst``.
+     - No committed run times the model loading alone. Each ngspice
+       process of the characterisation prints its time, model loading
+       included, and CI times gives those of the CI run on commit
+       ``7cc2ef4``.
    * - 18
      - nf=2 or mult=2 would be read at the wrong size
      - minor
@@ -221,8 +220,189 @@ until it lands. Tests are under ``tests/``; "signoff run" means
      - Four-phase order: the request falls before the operands and
        rises only after completion has seen every domino data input and
        every output at 0; completion covers the domino inputs
-     - ``make completion-check`` (``python -m galder.completion``, unit
+     - ``make completion-check`` (``python -m galder.block.completion``, unit
        tests in ``tests/test_completion.py``) and the planted fault
        ``completion_fanin`` in signoff run; the testbench of
        ``make block-tb`` checks at every fall of done that each operand
        rail is at 0.
+   * - 22
+     - The FO4 bench sets a dynamic cell beside its hd neighbour, but
+       DAND2's precharge and NCL2W111OF3X1's reset have no edge in
+       and2_1 or maj3_1, and INCL1W11OF2X2 has no set edge, so a
+       datasheet build would stop or print a wrong figure
+     - serious
+     - Each figure names the neighbour's edge and side levels, or none.
+       Precharge and reset stand beside the neighbour's falling edge as
+       a different event, INCL1W11OF2X2 is benched as a static cell, the
+       neighbour's deck is built from its extracted ports, and a bench
+       that finds no named edge fails.
+     - Not built yet (``plan:fo4:benches`` and the ``plan:datasheet:*``
+       rows). The FO4 chains of ``make sizing-static`` time INVX4 and
+       INCL1W11OF2X2 on their schematics with no neighbour (Cells,
+       Sizing).
+   * - 23
+     - A sizing study could judge its points only by redoing signoff's
+       substitution and judging or by copies of the margin decks that
+       drift, and two corners alone miss the -40 C runs of hold_low and
+       release
+     - serious
+     - Each point's throw-away configuration carries the cell's bench
+       and spec rows and runs ``signoff run POINT.toml --only spec``,
+       and the study ranks the points from spec/values.csv at every
+       corner and temperature that the rows name.
+     - Not built yet (``plan:sizing:study``). The decks of ``make
+       sizing``, ``make sizing-extracted`` and ``make sizing-study`` are
+       the project's own copies of the margin vectors, run outside CI
+       (Cells, Sizing and Margins).
+   * - 24
+     - The FO4 benches, a two-point study and a second spec run for the
+       datasheets add about 94 ngspice starts and take the plan's total
+       past 60 minutes
+     - serious
+     - The FO4 decks of one corner share one ngspice process. The
+       committed datasheet lists the margin rows and limits without
+       their figures, so the spec group runs once in CI and the PDF
+       takes the figures afterwards. The study has a budget line of its
+       own.
+     - Not built yet (``plan:fo4:benches``, ``plan:sizing:study`` and
+       the ``plan:datasheet:*`` rows). CI times lists the FO4 benches
+       and the sizing study as steps that have no time yet.
+   * - 25
+     - Energy per cycle had no hand calculation or second simulation, so
+       a bench that integrated one edge only would halve every figure
+       and nothing would fail, because signoff's arcs check sees only
+       the Liberty energy
+     - serious
+     - Energy per cycle is set beside the hand figure (C_load + C_own)
+       V^2 within 25 %, which fails a factor of 2.
+     - ``test_hand_figures.py`` sets the Liberty energy of INVX1 at the
+       smallest load and fastest transition of the tt table beside that
+       hand figure
+       (``test_inverter_energy_matches_switched_capacitance``), and
+       fails an energy booked on the wrong edge
+       (``test_inverter_energy_edges_at_a_large_load``). The FO4 bench's
+       energy per cycle is not built yet (``plan:fo4:benches``).
+   * - 26
+     - The sizing study's mismatch clause pointed at rows that the
+       margin specification did not have
+     - minor
+     - The hold and contention rows of DAND2X1 with 30 mismatch samples
+       join the margin specification.
+     - Spec rows ``hold_mismatch_DAND2X1`` and
+       ``contention_mismatch_DAND2X1`` in signoff run (Margin benches,
+       Mismatch). The study that reads them is not built yet
+       (``plan:sizing:study``).
+   * - 27
+     - The two-point study in CI would overwrite the committed study
+       results
+     - minor
+     - The study in CI writes under ``build/``.
+     - Not built yet (``plan:sizing:study``). ``make sizing-study`` is a
+       design run outside CI and writes the committed
+       ``benches/sizing/results_dand2x2_study.txt``.
+   * - 28
+     - A datasheet written straight into ``doc/datasheets/`` would be
+       compared with itself by ``[[rebuilt]]``
+     - minor
+     - Datasheets are built into ``build/datasheets/`` and copied by
+       ``make views``.
+     - Not built yet (the ``plan:datasheet:*`` rows). The
+       ``[[rebuilt]]`` entries of ``signoff/galder.toml`` already
+       compare the LEF, Liberty, Verilog and CDL that ``make views``
+       copies with the views in ``build/`` (Characterisation).
+   * - 29
+     - FO4 loads held at their enabling levels never precharge after the
+       first evaluate
+     - minor
+     - The driver and the loads share the cell's CLK or RESET_B.
+     - Not built yet (``plan:fo4:benches``). The FO4 chains of ``make
+       sizing-static`` hold static cells only.
+   * - 30
+     - Set by a pfet gated by S in series with the precharge stack puts
+       four series pfets in the NULL wave of the 2-of-3 gate, whose
+       release at the slow-pfet corner then passes 400 ps at any
+       practical header width
+     - serious
+     - Set is taken at the output stage, Q = !(Z and SET_B), with a
+       NAND2 in place of the output inverter and nothing added to the
+       precharge path. The set row judges Q within 200 ps of both SET_B
+       edges.
+     - Not built yet (``plan:later:SNCL2W11OF2X1`` and
+       ``plan:later:SNCL2W111OF3X1``). The set row comes with those
+       cells.
+   * - 31
+     - SINCL1W11OF2X2 with its foot and its parallel pfet gated by S =
+       !SET_B is wrong in both modes: Q = 1 in every input state with
+       SET_B = 1, and Q = !(A or B) with SET_B = 0
+     - serious
+     - Both are gated by SET_B itself, Q = !((A or B) and SET_B), with
+       no inverter.
+     - Not built yet (``plan:later:SINCL1W11OF2X2``). The logic check of
+       the cell comes with it.
+   * - 32
+     - The skewed corners were named the wrong way round. In the kit's
+       combined models sf has the fast nfet and the slow pfet, so the
+       corner meant for contention was the easiest, and the worst hold
+       corner of the NCL gates was not run.
+     - minor
+     - The skewed corners are sf_100C_1v95 for hold and fs_100C_1v60 for
+       contention, each named by the section of the models that it
+       loads.
+     - Not built yet (``plan:corner:sf_100C_1v95`` and
+       ``plan:corner:fs_100C_1v60``). The signoff configuration has the
+       corners tt_025C_1v80 and ss_100C_1v60 only.
+   * - 33
+     - An NCL+ gate drawn as the exact dual has its threshold network in
+       pfet_01v8_lvt, which has no model or legal drawing under L 0.35,
+       its nfet keeper at the pfet keeper's size is 4 to 10 times
+       stronger, and with the NCL gate's sizes Z never switches
+     - serious
+     - The threshold network is pfet_01v8 and the keeper an nfet
+       lengthened to 1.0 as a start, with the sizes from the sizing
+       study.
+     - Not built yet (``plan:later:NCLP2W111OF3X1``, with its sizes from
+       ``plan:sizing:study``). Its margin rows and the keeper-removed
+       fault on NCLP2W111OF3X1 come with the cell. The least length of
+       an lvt pfet gate is in Row template, Threshold implants.
+   * - 34
+     - A third Liberty corner, five margin corners and 21 cells take
+       characterisation to 17 to 24 minutes at one ngspice process per
+       cell and corner, and the plan's CI table past 60 minutes
+     - serious
+     - One ngspice process serves several cells of a corner, and the
+       table is redone from lines measured on two cores, each new line
+       in the issue that first runs it.
+     - CI times sets the plan's budgets beside the lines measured on two
+       cores in the CI run on commit ``7cc2ef4``, in which
+       characterisation still runs one ngspice process per cell and
+       corner. The third Liberty corner and the skewed margin corners
+       are not built yet (``plan:corner:ff_n40C_1v95``,
+       ``plan:corner:sf_100C_1v95``, ``plan:corner:fs_100C_1v60``), nor
+       are the shared processes, and the later cells stand on
+       ``signoff/pending`` as the ``plan:later:*`` rows.
+   * - 35
+     - A figure of the plan set the release at the slow-pfet corner
+       beside the wrong baseline, so that the corner seemed to add far
+       more than it does
+     - minor
+     - Corrected in the margin specification.
+     - None. The row corrects a figure of the plan, and the skewed
+       corners are not built yet (row 32).
+   * - 36
+     - An X4 output inverter on the precharge stack of X1 takes the
+       release of NCL2W111OF3X1 past its limit at the slow-pfet corner
+     - minor
+     - The X4 cells are sized again by the study, with the precharge
+       widths on its grid.
+     - Not built yet (``plan:later:DAND2X4``,
+       ``plan:later:RNCL2W11OF2X4`` and ``plan:later:NCL2W111OF3X4``,
+       with their sizes from ``plan:sizing:study``). The release rows of
+       the X4 NCL gates come with those cells.
+   * - 37
+     - hold_high of an NCL+ gate with its hold path removed fails only
+       at -40 C, because at 25 and 100 C the off pfets hold Z up by
+       themselves
+     - minor
+     - The row keeps its run at -40 C, and the plan says why.
+     - Not built yet (``plan:later:NCLP2W111OF3X1``). The hold_high row
+       comes with the NCL+ gates.

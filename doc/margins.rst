@@ -181,7 +181,7 @@ Hand comparisons
 ``signoff`` judges these figures but does not say whether a bench
 measures what its row means. ``make margin-check``, which CI runs after
 ``signoff run``, therefore sets one figure of each kind beside a hand
-calculation or a second simulation (``galder/margins.py``, decks in
+calculation or a second simulation (``galder/verify/margins.py``, decks in
 ``benches/margins/``). It reads the figure from
 ``build/signoff/galder/spec/values.csv``, simulates the extracted
 netlists in ``build/extracted/`` with the combined models in
@@ -199,21 +199,20 @@ release_RNCL2W11OF2X1      ss, -40 C              248.4 ps    249.1 ps    30 %  
                                                                                       from 0 to 0.5 VDD over the precharge stack's current
 =========================  =====================  ==========  ==========  ==========  =================================================
 
-The hold tolerance is set by the CLK edge, which lifted Z by 0.018 VDD
-in a one-off run of the hold deck's circuit at ss and 100 C, so a bench
-that took the greatest Z for the least would fail, as would a halved or
-complemented figure. The same operating points without the keeper settle
-Z at 0.025 V (0.016 VDD), far under the limit, as the keeper-removed
-fault does. That level is printed but not compared, because the fault's
-layout is not the intact one.
+A halved or complemented hold figure lies far outside the tolerance.
+The tolerance is also meant to fail a bench that took the greatest Z for
+the least, which holds only while the CLK edge lifts Z by more than the
+tolerance, and no committed run measures that lift. The same operating
+points without the keeper settle Z at 0.025 V (0.016 VDD), far under the
+limit, as the keeper-removed fault does. That level is printed but not
+compared, because the fault's layout is not the intact one.
 
 The release calculation integrates C(V)/I(V) over Z from 0 to 0.5 VDD,
 with C from an AC run at 1 MHz and I from an operating point at each of
 17 forced voltages, A = B = 0, RESET_B = 1 and Q held at 1. It takes the
 stack as off until the input reaches 0 and leaves out the charge of the
-inner node pa. In a one-off run of the same deck at the other five
-points of the row, on the same extracted netlist and not part of CI,
-the hand figure lay 4 to 26 % above the bench, most at tt and 100 C,
-where the pfets conduct earliest in the input ramp.
+inner node pa. The comparison runs at ss and -40 C only, and no
+committed run sets the calculation beside the bench at the other five
+points of the row.
 
 The figures of the table are those that the CI run above printed.

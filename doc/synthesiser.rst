@@ -8,52 +8,52 @@ its own module, and the stages run in the order below. An attempt fixes
 the largest finger of each row and the number of extra columns; the
 stages from fold to route run once per attempt until one routes.
 
-=======  ======================  ==============================================
-Stage    Module                  Work
-=======  ======================  ==============================================
-Read     ``galder/netlist.py``   One ``.subckt`` with its ports and its
-                                 sky130_fd_pr devices (w, l, m, SPICE unit
-                                 suffixes). Supply ports in any case take the
-                                 kit's spelling (VGND, VPWR, VNB, VPB). A
-                                 floating gate, an unknown device, a size
-                                 under the floor, a width that folds into no
-                                 legal fingers (``doc/template.rst``), nf or
-                                 mult other than 1, a port with no device, a
-                                 ``.subckt`` with no ports, a cell without a
-                                 VGND or VPWR port and a malformed line are
-                                 refused with the file and line.
-Fold     ``galder/fold.py``      A device wider than the attempt's largest
-                                 finger is split into n equal fingers of at
-                                 least 0.42, snapped to 5 nm within 1% of its
-                                 width. An attempt in which some device has no
-                                 legal n is infeasible.
-Order    ``galder/order.py``     Each row's fingers, one implant at a time,
-                                 form a multigraph with nets as vertices. Its
-                                 Euler trail covers are opened at virtual
-                                 edges (k - 1 breaks for 2k odd vertices, one
-                                 more per component), and the two rows are
-                                 aligned together, fewest columns first, then
-                                 most gates that share a poly contact. Row
-                                 orders that end alike share the best way on
-                                 from each point of the alignment.
-Place    ``galder/place.py``     The columns become nmos, pmos, contact and
-                                 implant instances, drawn through laygo2
-                                 placement grids or plain gdstk with the same
-                                 shapes.
-Route    ``galder/route.py``     A maze router on li1 and met1 tracks joins
-                                 each net, with up to 40 rounds of rip-up
-                                 whose history cost grows where nets cross.
-                                 Each signal port then takes two li1 vertices
-                                 that two met1 tracks can reach. A vertex that
-                                 meets its own net's pad or strap only corner
-                                 to corner, closer than li.3, is joined to it
-                                 through the free vertex beside it; where none
-                                 is free, or met1 meets itself so, the attempt
-                                 fails.
-Write    ``galder/write.py``     GDS with a label on every port, a Magic
-                                 ``.mag`` written by ``tech/gds2mag.tcl``, and
-                                 the LEF abstract.
-=======  ======================  ==============================================
+=======  =============================  ==============================================
+Stage    Module                         Work
+=======  =============================  ==============================================
+Read     ``galder/netlist.py``          One ``.subckt`` with its ports and its
+                                        sky130_fd_pr devices (w, l, m, SPICE unit
+                                        suffixes). Supply ports in any case take the
+                                        kit's spelling (VGND, VPWR, VNB, VPB). A
+                                        floating gate, an unknown device, a size
+                                        under the floor, a width that folds into no
+                                        legal fingers (``doc/template.rst``), nf or
+                                        mult other than 1, a port with no device, a
+                                        ``.subckt`` with no ports, a cell without a
+                                        VGND or VPWR port and a malformed line are
+                                        refused with the file and line.
+Fold     ``galder/layout/fold.py``      A device wider than the attempt's largest
+                                        finger is split into n equal fingers of at
+                                        least 0.42, snapped to 5 nm within 1% of its
+                                        width. An attempt in which some device has no
+                                        legal n is infeasible.
+Order    ``galder/layout/order.py``     Each row's fingers, one implant at a time,
+                                        form a multigraph with nets as vertices. Its
+                                        Euler trail covers are opened at virtual
+                                        edges (k - 1 breaks for 2k odd vertices, one
+                                        more per component), and the two rows are
+                                        aligned together, fewest columns first, then
+                                        most gates that share a poly contact. Row
+                                        orders that end alike share the best way on
+                                        from each point of the alignment.
+Place    ``galder/layout/place.py``     The columns become nmos, pmos, contact and
+                                        implant instances, drawn through laygo2
+                                        placement grids or plain gdstk with the same
+                                        shapes.
+Route    ``galder/layout/route.py``     A maze router on li1 and met1 tracks joins
+                                        each net, with up to 40 rounds of rip-up
+                                        whose history cost grows where nets cross.
+                                        Each signal port then takes two li1 vertices
+                                        that two met1 tracks can reach. A vertex that
+                                        meets its own net's pad or strap only corner
+                                        to corner, closer than li.3, is joined to it
+                                        through the free vertex beside it; where none
+                                        is free, or met1 meets itself so, the attempt
+                                        fails.
+Write    ``galder/layout/write.py``     GDS with a label on every port, a Magic
+                                        ``.mag`` written by ``tech/gds2mag.tcl``, and
+                                        the LEF abstract.
+=======  =============================  ==============================================
 
 A cell that fails every attempt exits 1 with the list of attempts, writes
 nothing and removes its stale GDS, LEF and ``.mag``.
@@ -123,7 +123,7 @@ that list and writes nothing.
 Euler ordering against brute force
 ----------------------------------
 
-``python -m galder.brute`` (``make euler-check``) sets the Euler ordering
+``python -m galder.verify.brute`` (``make euler-check``) sets the Euler ordering
 beside a brute force that tries every order and both orientations of the
 transistors of a network, n! 2^n sequences, and counts the diffusion
 breaks (neighbours that share no net) of each. The Euler side is the row
@@ -138,18 +138,19 @@ check fails below a match rate of 90% unless ``signoff/pending`` holds
 that row stands once the rate is met. A netlist that cannot be read,
 folded or ordered fails the check with its file.
 
-The first run, on the uncommitted tree before commit ``1e4694e``, which
-holds the change below, matched 154 of 155 rows. The n row of DOR2X1
-came out with a break where brute force found none, because two placements of six
-columns tied on shared gates and the first found, with the break, was
-kept. Placements that tie on width and shared gates are now ranked by the
-summed width of their rows laid out alone, which counts a break as two
-columns and an implant change as one. That moved only DOR2X1, whose lvt
-network and standard inverter nfet now meet at VGND, and every row
-matches (155 of 155 in the CI run of commit ``b0c656a``). ``tests/test_brute.py`` works out
-the breaks of a lone transistor (0), three transistors meeting at one net
-(1), two transistors with no common net (1) and the bridge of BRIDGE5X1
-(0), and checks the brute force and the Euler side against them.
+Placements that tie on width and shared gates are ranked by the summed
+width of their rows laid out alone, which counts a break as two columns
+and an implant change as one. ``test_tie_goes_to_the_order_without_a_break``
+in ``tests/test_order.py`` holds the network of DOR2X1, in which two
+placements of six columns tie on shared gates, and checks that its n row,
+whose lvt network and standard inverter nfet meet at VGND, comes out
+without a break. In the CI run of commit ``7cc2ef4``, a clean clone run
+with ``taskset -c 2,3 bash .ci/run``, ``python -m galder.verify.brute`` printed
+``overall: 165 of 165 rows match, 100.0%, against a bar of 90%``.
+``tests/test_brute.py`` works out the breaks of a lone transistor (0),
+three transistors meeting at one net (1), two transistors with no common
+net (1) and the bridge of BRIDGE5X1 (0), and checks the brute force and
+the Euler side against them.
 
 Test cases
 ----------
@@ -195,12 +196,12 @@ AND2MVX1           lvt NAND2 (lvt pfets at 0.35 long) and a standard output
                    inverter, so that both rows mix lvt and standard devices
 =================  ==========================================================
 
-``make cases`` lays out every case with ``python -m galder.cases synth``,
+``make cases`` lays out every case with ``python -m galder.verify.cases synth``,
 each in a process of its own, so that one that fails or crashes costs only
 itself. It writes ``build/cases/`` and ``build/cases/synth/summary.csv``
 with the status, width, attempts, time and largest resident memory of each
 case. ``make cases-check`` runs ``signoff run signoff/cases.toml --only
-drc,lvs,pex,lef,original`` and ``python -m galder.cases grade``, which
+drc,lvs,pex,lef,original`` and ``python -m galder.verify.cases grade``, which
 reads ``build/signoff/cases/report.json``. A case is clean when it has
 items in drc and lvs and all of them pass. Every failing item of a case,
 in any of the five checks, is printed under it, and a case that did not
@@ -285,7 +286,7 @@ FAX1               28       mirror full adder: a carry stage and a sum stage,
 cases, each in a process of its own, and prints each case's time as it
 ends. ``make regression-check`` runs ``signoff run
 signoff/regressions.toml --only drc,lvs,pex,lef,original`` and ``python
--m galder.cases grade --each``. A case is clean when it was laid out and
+-m galder.verify.cases grade --each``. A case is clean when it was laid out and
 every item of it passes in all five checks. One that is not clean fails
 the step unless ``signoff/pending`` holds the row
 ``plan:regression:CASE`` with its reason, and the row of a clean case
@@ -357,7 +358,8 @@ every other pair whose rows end alike (``order.Alignments``), and the
 router keeps count of the nets that hold each resource as it rips up and
 routes, instead of searching every net for each step of its maze. Laid
 out after them, the eleven cells and the 24 cases came out the same,
-polygon for polygon, as before them. The times below are wall-clock
+polygon for polygon, as before them, in a comparison of the GDS run on
+the working tree before commit ``1354482`` and not committed. The times below are wall-clock
 seconds of ``galder synth``, one case at a time on one core each
 (``taskset``), the synthesiser of commit ``3522895`` on core 6 and the
 working tree later committed as ``1354482`` on core 7 (the same router
@@ -381,12 +383,13 @@ seconds and one that needs extra columns takes tens.
 Mutants
 -------
 
-The review's seeded draw of 30 mutants of ``galder/*.py`` (comparisons, bounds,
-and/or, min/max) left six alive that the unit tests did not catch. Four
-now have a test in ``tests/test_mutants.py`` that kills them. Each mutant
-is a patch under ``tests/mutants/``, and ``test_mutant_is_killed`` copies
-the package, runs the killing test on the copy, applies the patch and
-runs the test again, which must then fail.
+Each mutant is a patch under ``tests/mutants/`` whose second line names
+the test that kills it, and ``test_mutant_is_killed`` in
+``tests/test_mutants.py`` copies the package, runs the killing test on
+the copy, applies the patch and runs the test again, which must then
+fail. The first four came from a draw of 30 mutants of ``galder/*.py``
+(comparisons, bounds, and/or, min/max) whose seed and list are not
+committed, and each now has a test that kills it:
 
 ======================  =====================================  ==============================================
 Mutant                  Change                                 Killed by
@@ -404,36 +407,29 @@ threshold_suffix        ``template.threshold`` gives hvtp      ``test_hvt_pfet_l
                         ``_hvt`` and ``_lvt``
 ======================  =====================================  ==============================================
 
-The other two are equivalent, because no layout that the synthesiser
-draws can tell them apart:
+Two more mutants of that draw have no patch. Each turns comparisons at
+the row edge from ``<`` and ``>`` into ``<=`` and ``>=``, and by the
+template's dimensions no shape that the synthesiser draws lies where the
+two differ:
 
-- ``pin_shapes_rail_edge`` takes the rail-edge comparisons of
-  ``synth.pin_shapes`` as ``<=`` and ``>=``. They differ only for a VGND
-  or VPWR met1 shape that ends exactly on the row edge. The met1 rails
-  run from -0.24 to 0.24 and from 3.09 to 3.57, routed met1 lies
-  between 0.44 and 2.89, and the 0.20 gap between a rail and track 1 or
-  7 is wider than the 0.14 that ``route.closed`` fills, so no such shape
-  is drawn.
-- ``rail_ownership_edge`` takes the comparisons of ``Grid.terminals``
-  that join an li1 shape to its rail as ``<=`` and ``>=``. They differ
-  only for an li1 shape that ends exactly at y = 0 or 3.33. The router
-  sees the li1 rails (each 0.17 across the row edge), contact straps that
-  stay at or above 0.255 in the n row and at or below 3.075 in the p row,
-  and gate pads in the middle of the row. TAP, whose straps do end on the
-  row edges, is never routed.
+- In ``synth.pin_shapes`` the comparisons differ only for a VGND or VPWR
+  met1 shape that ends exactly on the row edge. The met1 rails run from
+  -0.24 to 0.24 and from 3.09 to 3.57, routed met1 lies between 0.44 and
+  2.89, and the 0.20 gap between a rail and track 1 or 7 is wider than
+  the 0.14 that ``route.closed`` fills.
+- In ``Grid.terminals``, where they join an li1 shape to its rail, they
+  differ only for an li1 shape that ends exactly at y = 0 or 3.33. The
+  router sees the li1 rails (each 0.17 across the row edge), contact
+  straps that stay at or above 0.255 in the n row and at or below 3.075
+  in the p row, and gate pads in the middle of the row. TAP, whose straps
+  do end on the row edges, is never routed.
 
-In both cases, with each mutant applied to a scratch copy of the
-uncommitted tree before commit ``1e4694e``, all 29 layouts of
-``cells/`` and ``tests/cases/`` came out the same as without it. The other variant of the first
-mutant, the search loop's range one short, is equivalent too. It only
-loses the entry from a vertex to the li1 or met1 run that starts at the
-next column, and such a run is only ever used together with both of its
-end vertices, which the search still finds.
+No committed run builds the layouts with either mutant applied.
 
 A second draw, with seed 20261221, took 40 mutants over every module of
 ``galder/`` at commit ``f0126ac``. Twelve outlived both the unit tests
 and a rebuild judged by ``signoff``. Eight of them now have a patch under
-``tests/mutants/``, whose second line names the test that kills it:
+``tests/mutants/``:
 
 =========================  ===================================  ==================================================
 Mutant                     Change                               Killed by
@@ -463,14 +459,15 @@ it, because the short reach still ends 0.085 past the shared contact's
 centre. Each finger's own rectangle in the GDS is what changes: neither
 encloses the shared contact by the 0.06 of licon.5c on its own.
 
-The other four cannot change any output:
+The other four, of which the two step clamps are two, cannot change any
+output:
 
-- ``Arc`` in ``galder/logic.py`` made mutable. No code mutates, hashes or
+- ``Arc`` in ``galder/views/logic.py`` made mutable. No code mutates, hashes or
   orders an ``Arc``, and its equality is the same either way.
-- The step clamps of ``galder/characterise.py`` with ``<=`` for ``<`` and
+- The step clamps of ``galder/views/characterise.py`` with ``<=`` for ``<`` and
   ``>=`` for ``>``. Each clamp sets ``tmax`` to the bound that it compares
   with, so a tie gives the same step under either comparison.
-- The default of ``Options.tap`` in ``galder/synth.py`` made true. The
+- The default of ``Options.tap`` in ``galder/layout/synth.py`` made true. The
   only caller, ``options_for``, always passes ``tap`` from the options
   file, where it defaults to false.
 

@@ -4,7 +4,9 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import blockcheck, cdl, characterise, completion, platform, synth, write
+from .block import blockcheck, completion, platform
+from .layout import synth, write
+from .views import cdl, characterise
 from .netlist import SynthError
 
 
@@ -21,9 +23,9 @@ def main(argv=None):
     block.add_argument("kit", help="the kit's 3.33 um technology LEF")
     block.add_argument("folder")
     check = commands.add_parser("blockcheck", help="compare a routed block's database with its hand netlist")
-    check.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.blockcheck")
+    check.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.block.blockcheck")
     fanin = commands.add_parser("completion", help="check that a block's completion tree sees every output and domino input")
-    fanin.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.completion")
+    fanin.add_argument("arguments", nargs=argparse.REMAINDER, help="as for python -m galder.block.completion")
     timing = commands.add_parser("characterise", help="write Liberty and Verilog from ngspice runs on the extracted cells")
     timing.add_argument("cells", nargs="+")
     timing.add_argument("--corner", action="append", dest="corners", required=True)

@@ -1,7 +1,7 @@
 import pytest
 
-from galder import blockcheck
-from galder.blockcheck import DumpError, compare, read_dump, tap_faults
+from galder.block import blockcheck
+from galder.block.blockcheck import DumpError, compare, read_dump, tap_faults
 
 HAND = """\
 port a input a

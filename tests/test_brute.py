@@ -2,9 +2,9 @@ import shutil
 
 import pytest
 
-from galder import brute
-from galder.fold import Finger
-from galder.order import Slot
+from galder.verify import brute
+from galder.layout.fold import Finger
+from galder.layout.order import Slot
 
 NFET = "sky130_fd_pr__nfet_01v8"
 ROW = "plan:euler:brute_force                       "

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from galder import cases
-from galder.cases import CaseError
+from galder.verify import cases
+from galder.verify.cases import CaseError
 
 NAMES = [f"CASE{number:02d}" for number in range(1, 25)]
 

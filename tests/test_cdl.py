@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from galder.cdl import folded, options, write_cdl
+from galder.views.cdl import folded, options, write_cdl
 from galder.netlist import SynthError, read
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from galder import characterise
-from galder.characterise import Cell, CharacteriseError, Corner, Measured, check_grid, grid, jobs_of, parse
-from galder.logic import Logic
+from galder.views import characterise
+from galder.views.characterise import Cell, CharacteriseError, Corner, Measured, check_grid, grid, jobs_of, parse
+from galder.views.logic import Logic
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = Corner.parse("tt_025C_1v80")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from galder import completion
-from galder.completion import ReadError, check, read_lef, read_netlist
+from galder.block import completion
+from galder.block.completion import ReadError, check, read_lef, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))

@@ -3,8 +3,9 @@ import math
 import gdstk
 import pytest
 
-from galder import netlist, order, place, synth
-from galder.fold import fold, gate_span, legal_widths
+from galder import netlist
+from galder.layout import order, place, synth
+from galder.layout.fold import fold, gate_span, legal_widths
 from galder.template import load
 
 NFET = "sky130_fd_pr__nfet_01v8"

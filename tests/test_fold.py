@@ -1,6 +1,6 @@
 import pytest
 
-from galder.fold import Infeasible, finger_count, fold, legal_widths
+from galder.layout.fold import Infeasible, finger_count, fold, legal_widths
 from galder.netlist import Device
 from galder.template import drawable_widths, implant_headroom, largest_finger
 

@@ -1,6 +1,6 @@
 import pytest
 
-from galder.logic import Expression, Logic, LogicError, cover
+from galder.views.logic import Expression, Logic, LogicError, cover
 
 NCL2OF2 = ["- - L : L", "H H H : H", "L L H : L", "H L H : N", "L H H : N"]
 DOMINO = ["L - - : L", "H H H : H", "H L - : N", "H - L : N"]

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from galder import margins
-from galder.margins import Comparison, MarginError
+from galder.verify import margins
+from galder.verify.margins import Comparison, MarginError
 
 VALUES = ("row,where,value,unit,netlist\n"
           "hold_DAND2X1,tt_025C_1v80,0.99984,VDD,layout\n"

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from galder.fold import Infeasible
-from galder.route import ROUNDS, Grid, Router, contains, distance, spacing
+from galder.layout.fold import Infeasible
+from galder.layout.route import ROUNDS, Grid, Router, contains, distance, spacing
 from galder.template import load
 from test_dynamic import NFET, cell, gates, layout, rects
 

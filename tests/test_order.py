@@ -1,8 +1,8 @@
 import pytest
 
-from galder.fold import Finger, fold
+from galder.layout.fold import Finger, fold
 from galder.netlist import Device
-from galder.order import (Alignments, Column, Slot, align, density, fewest_breaks, gate_spans, network, order,
+from galder.layout.order import (Alignments, Column, Slot, align, density, fewest_breaks, gate_spans, network, order,
                           orders, row_candidates, separate_order, shared)
 
 NFET = "sky130_fd_pr__nfet_01v8"

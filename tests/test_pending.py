@@ -1,6 +1,6 @@
 import pytest
 
-from galder.pending import PendingError, judge, rows
+from galder.verify.pending import PendingError, judge, rows
 
 
 def listing(tmp_path, text):

@@ -4,8 +4,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from galder import netlist, synth
-from galder.place import Attempt, rect_distance, tracks_over
+from galder import netlist
+from galder.layout import synth
+from galder.layout.place import Attempt, rect_distance, tracks_over
 from galder.template import load
 from test_dynamic import NFET, PFET, cell, layout, rects
 

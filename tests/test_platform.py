@@ -1,7 +1,7 @@
 import pytest
 
-from galder import platform
-from galder.platform import PlatformError, tech_lef, template_tcl
+from galder.block import platform
+from galder.block.platform import PlatformError, tech_lef, template_tcl
 from galder.template import Template, load
 
 KIT = """\

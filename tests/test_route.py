@@ -3,12 +3,13 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from galder import netlist, synth
-from galder.fold import fold
-from galder.place import Shape
-from galder.fold import Infeasible
-from galder.place import pad_span
-from galder.route import (Grid, Router, bridge, closed, connections, corner_gaps, cuts_clash, filled, lost,
+from galder import netlist
+from galder.layout import synth
+from galder.layout.fold import fold
+from galder.layout.place import Shape
+from galder.layout.fold import Infeasible
+from galder.layout.place import pad_span
+from galder.layout.route import (Grid, Router, bridge, closed, connections, corner_gaps, cuts_clash, filled, lost,
                           place_pins, reserve_pins, too_close)
 from galder.template import load
 

@@ -1,7 +1,7 @@
-from galder import liberty, verilog
-from galder.characterise import Corner, grid
-from galder.liberty import CellView, Group
-from galder.logic import Logic
+from galder.views import liberty, verilog
+from galder.views.characterise import Corner, grid
+from galder.views.liberty import CellView, Group
+from galder.views.logic import Logic
 
 MAJORITY = ["H H - : H", "H - H : H", "- H H : H", "L L L : L", "H L L : N", "L H L : N", "L L H : N"]
 PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Q"]

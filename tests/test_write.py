@@ -5,7 +5,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from galder import cli, netlist, synth
+from galder import cli, netlist
+from galder.layout import synth
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from .fold import Infeasible
 from .order import Column, pad_offset
-from .template import diagonal_space, gate_contact_y, implant_inset, load, snap
+from ..template import diagonal_space, gate_contact_y, implant_inset, load, snap
 
 
 @dataclass(frozen=True)

@@ -8,7 +8,7 @@ import gdstk
 
 from .fold import Infeasible
 from .place import Shape
-from .template import load
+from ..template import load
 
 ROUTING_LAYERS = ("li1", "mcon", "met1")
 POWER = ("VGND", "VPWR")

@@ -236,7 +236,7 @@ def judge_each(config, report, summary, pending_list=pending.PENDING, out=sys.st
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galder.cases")
+    parser = argparse.ArgumentParser(prog="python -m galder.verify.cases")
     steps = parser.add_subparsers(dest="step", required=True)
     lay = steps.add_parser("synth", help="lay out every case, one process each")
     lay.add_argument("netlists", nargs="+")

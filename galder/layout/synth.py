@@ -2,10 +2,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import fold, netlist, order, place, route, write
+from .. import netlist
+from ..netlist import SynthError
+from ..template import ROOT, load
+from . import fold, order, place, route, write
 from .fold import Infeasible
-from .netlist import SynthError
-from .template import ROOT, load
 
 POWER_PORTS = tuple(netlist.SUPPLIES.values())
 OUTPUTS = (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag"))

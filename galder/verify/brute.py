@@ -7,10 +7,12 @@ from fractions import Fraction
 from functools import cache
 from pathlib import Path
 
-from . import fold, netlist, pending, synth
-from .fold import Infeasible
-from .netlist import Device, SynthError
-from .order import Slot
+from .. import netlist
+from ..layout import fold, synth
+from ..layout.fold import Infeasible
+from ..layout.order import Slot
+from ..netlist import Device, SynthError
+from . import pending
 
 KEY = "plan:euler:brute_force"
 BAR = Fraction(9, 10)
@@ -237,7 +239,7 @@ def verdict(matched, total, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galder.brute",
+    parser = argparse.ArgumentParser(prog="python -m galder.verify.brute",
                                      description="Euler ordering against brute force on diffusion breaks")
     parser.add_argument("--pending", default=str(pending.PENDING))
     parser.add_argument("folders", nargs="*", default=list(FOLDERS))

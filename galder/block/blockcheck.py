@@ -10,7 +10,7 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 
-from .template import load
+from ..template import load
 
 SUPPLIES = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 SUPPLY_TYPES = {"power", "ground"}

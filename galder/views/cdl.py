@@ -1,8 +1,8 @@
 import tomllib
 from pathlib import Path
 
-from . import netlist
-from .netlist import SynthError
+from .. import netlist
+from ..netlist import SynthError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 DIRECTIONS = {"input": "I", "output": "O"}

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import CharacteriseError, Corner
+from ..views.characterise import CharacteriseError, Corner
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -337,7 +337,7 @@ def check_release(values, pdk_root, netlists, folder, deck):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galder.margins",
+    parser = argparse.ArgumentParser(prog="python -m galder.verify.margins",
                                      description="compare margin figures of a signoff run with hand figures")
     parser.add_argument("--values", default="build/signoff/galder/spec/values.csv")
     parser.add_argument("--netlists", default="build/extracted")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import cache
 
-from .template import largest_finger, load, threshold
+from ..template import largest_finger, load, threshold
 
 
 class Infeasible(Exception):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .template import LAYERS, ROOT, load
+from ..template import LAYERS, ROOT, load
 
 POWER_PINS = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER"}
 # the cuts go into the abstract too, so that a router's own mcon keeps clear of the cell's

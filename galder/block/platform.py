@@ -8,8 +8,8 @@ pwell MASTERSLICE layers that the cells' VPB and VNB pins are drawn on, which th
 import re
 from pathlib import Path
 
-from .template import load
-from .write import site_block
+from ..layout.write import site_block
+from ..template import load
 
 WELLS = ("nwell", "pwell")
 
