@@ -7,7 +7,7 @@ CHARACTERISER := $(filter-out galder/views/cdl.py,$(wildcard galder/views/*.py))
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise platform block block-check block-tb completion-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl block
@@ -64,7 +64,7 @@ views: all
 	cp build/cdl/galder.cdl cdl/
 
 # characterisation on the netlists that signoff extracts, one ngspice process per cell and corner
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS := $(CORNERS:%=build/lib/galder_%.lib)
 JOBS ?= $(shell nproc)
 
@@ -79,6 +79,10 @@ $(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CELLS:%=build/extracted/%.spice) $(CEL
 # not a test: prints the time and peak memory of characterising every cell at both corners
 benchmark-characterise: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
 	$(BIN)/python benches/characterise/benchmark.py -j $(JOBS) $(CELLS)
+
+# not a test: prints where an ngspice process spends its time on the models, and what a cell beside idle cells costs
+benchmark-models: build/extracted/INVX1.spice build/extracted/NCL2W111OF3X1.spice build/extracted/RNCL2W11OF2X1.spice
+	$(PYTHON) benches/characterise/models.py
 
 build/cdl/galder.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) galder/views/cdl.py | $(BIN)/galder
 	mkdir -p $(@D)
@@ -115,7 +119,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-sta signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -169,6 +173,27 @@ block-check:
 	        openroad -exit -no_init block/dump.tcl > $$dir/final_dump.log 2>&1 || { tail -n 20 $$dir/final_dump.log; exit 1; }; \
 	    $(PYTHON) -m galder.block.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
 	done
+
+# FO4 delay of INVX1 from its Liberty beside the kit's inv_1 from the kit's Liberty, at each Liberty corner
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+fo4-sta: $(LIBS)
+	mkdir -p build/fo4
+	for corner in $(CORNERS); do \
+	    for pair in "galder INVX1 build/lib/galder_$$corner.lib" \
+	                "hd sky130_fd_sc_hd__inv_1 $(HD_LIB)/sky130_fd_sc_hd__$$corner.lib"; do \
+	        set -- $$pair; \
+	        test -f $$3 || { echo "no Liberty at $$3" >&2; exit 1; }; \
+	        FO4_RUN=build/fo4 FO4_LABEL=$${1}_$$corner FO4_CELL=$$2 FO4_LIBERTY=$$3 \
+	            sta -exit benches/fo4/inverter_sta.tcl > build/fo4/$${1}_$$corner.log 2>&1 \
+	            || { tail -n 5 build/fo4/$${1}_$$corner.log; exit 1; }; \
+	        grep '^fo4 ' build/fo4/$${1}_$$corner.log || exit 1; \
+	    done; \
+	done
+
+# the same FO4 chain on both inverters' schematics in ngspice, with the combined models
+fo4-schematic:
+	$(PYTHON) benches/fo4/inverter_schematic.py
 
 # every output pair and every domino data input of the slice must feed the completion tree of done
 completion-check:

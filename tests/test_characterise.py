@@ -199,7 +199,7 @@ def test_failed_ngspice_run(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(CharacteriseError, match="INVX1 at tt_025C_1v80: ngspice exited with 1"):
-        characterise.run(cell, TYPICAL, tmp_path / "run", "/nonexistent")
+        characterise.run(cell, TYPICAL, tmp_path / "run", os.environ["PDK_ROOT"])
 
 
 def test_slowest_side_state_in_both_orders():
@@ -275,3 +275,43 @@ def test_each_finished_run_prints_a_line(tmp_path, monkeypatch):
                                                            "characterised INVX1 at ss_100C_1v60"}
     assert [line.split(", ")[-1] for line in printed] == ["1 left", "0 left"]
     assert all(line.split(" in ")[1].split(" s,")[0].isdigit() for line in printed)
+
+
+def test_corner_name_that_does_not_parse_is_named():
+    with pytest.raises(CharacteriseError, match="'ff_n40C_195' is not a corner name"):
+        Corner.parse("ff_n40C_195")
+
+
+def test_corner_without_a_models_section(tmp_path):
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n.lib ss\n.endl ss\n")
+    assert characterise.models_section(tmp_path, TYPICAL) == combined / "sky130.lib.spice"
+    with pytest.raises(CharacteriseError, match="ff_n40C_1v95: the combined models .* have no section ff"):
+        characterise.models_section(tmp_path, Corner.parse("ff_n40C_1v95"))
+    with pytest.raises(CharacteriseError, match="ff_n40C_1v95: the combined models .* have no section ff"):
+        characterise.run(None, Corner.parse("ff_n40C_1v95"), tmp_path / "run", tmp_path)
+
+
+def fast_header(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nom_voltage : 1.95;", "nom_voltage : 1.8;", "nom_voltage is 1.8, not the corner's 1.95"),
+    ("nom_temperature : -40;", "nom_temperature : 25;", "nom_temperature is 25, not the corner's -40"),
+    ("    temperature : -40;", "    temperature : 27;", "operating temperature is 27, not the corner's -40"),
+    ("voltage_map (VPB, 1.95);", "voltage_map (VPB, 1.8);", "VPB is 1.8, not the corner's 1.95"),
+    ("voltage_map (VPWR, 1.95);", "", "the header has no VPWR"),
+])
+def test_liberty_header_against_its_corner(tmp_path, old, new, message):
+    from galder.views import liberty
+    corner = Corner.parse("ff_n40C_1v95")
+    path = tmp_path / "galder_ff_n40C_1v95.lib"
+    text = liberty.header("galder_ff_n40C_1v95", corner, "test") + "}\n"
+    path.write_text(text)
+    characterise.check_liberty(path)
+    path.write_text(fast_header(text, old, new))
+    with pytest.raises(CharacteriseError, match=f"ff_n40C_1v95: {message}"):
+        characterise.check_liberty(path)

@@ -27,15 +27,16 @@ source {ROOT / "block" / "latency.tcl"}
     return run, report.read_text().splitlines() if report.exists() else None
 
 
-def test_both_waves_at_both_corners(tmp_path):
+def test_both_waves_at_every_corner(tmp_path):
     run, lines = latency(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert [line.split()[:2] for line in lines] == [
-        ["ss_100C_1v60", "data"], ["ss_100C_1v60", "null"], ["tt_025C_1v80", "data"], ["tt_025C_1v80", "null"]]
+        [corner, wave] for corner in ("ff_n40C_1v95", "ss_100C_1v60", "tt_025C_1v80") for wave in ("data", "null")]
     figures = {tuple(line.split()[:2]): float(line.split()[2]) for line in lines}
-    # the slow corner is the slower, and no figure is off by a unit
+    # fast, typical and slow in that order, and no figure off by a unit
     for wave in ("data", "null"):
-        assert 1000 < figures[("tt_025C_1v80", wave)] < figures[("ss_100C_1v60", wave)] < 10000
+        assert 1000 < figures[("ff_n40C_1v95", wave)] < figures[("tt_025C_1v80", wave)] \
+            < figures[("ss_100C_1v60", wave)] < 10000
 
 
 def test_platform_without_liberty_fails(tmp_path):
@@ -50,4 +51,4 @@ def test_platform_without_liberty_fails(tmp_path):
 def test_output_without_path_fails(tmp_path):
     run, _ = latency(tmp_path, completion="reset_b")
     assert run.returncode != 0
-    assert "no rise path to reset_b at ss_100C_1v60" in run.stdout + run.stderr
+    assert "no rise path to reset_b at ff_n40C_1v95" in run.stdout + run.stderr

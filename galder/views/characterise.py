@@ -56,6 +56,29 @@ class Corner:
         return cls(name, process, float(f"{volts}.{hundredths}"), -int(degrees) if negative else int(degrees))
 
 
+def models_section(pdk_root, corner):
+    """The kit's combined models, which must hold a section for the corner's process."""
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{corner.name}: cannot read the combined models {path}: {error.strerror}") from None
+    if not re.search(rf"^\.lib\s+{corner.process}\s*$", text, re.M | re.I):
+        raise CharacteriseError(f"{corner.name}: the combined models {path} have no section {corner.process}")
+    return path
+
+
+def check_liberty(path):
+    """A written Liberty file whose header does not hold the supply and temperature of its name fails."""
+    text = Path(path).read_text()
+    match = re.search(r"^\s*library\s*\(\s*galder_(\S+?)\s*\)", text, re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no line library (galder_CORNER)")
+    faults = liberty.header_faults(text, Corner.parse(match[1]))
+    if faults:
+        raise CharacteriseError(f"{path}: " + "; ".join(faults))
+
+
 def geometric(first, last, count=POINTS):
     return [float(f"{first * (last / first) ** (k / (count - 1)):.6g}") for k in range(count)]
 
@@ -351,6 +374,7 @@ def _check_state(where, logic, state, figures, number):
 
 def run(cell, corner, folder, pdk_root):
     """One ngspice process for the cell at the corner, in its own folder."""
+    models_section(pdk_root, corner)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -541,6 +565,7 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(".partial")
         liberty.write(partial, f"galder_{corner.name}", corner, cell_views, command)
+        check_liberty(partial)
         partial.replace(path)
         if corner == typical:
             source = f"galder_{corner.name}.lib"

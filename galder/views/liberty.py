@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 
 from .logic import cover
@@ -165,6 +166,36 @@ def _group(group, view):
             text += _table(f"{edge}_power", "energy_template", view.transitions, view.loads,
                            group.edges[edge]["energy"], 8)
     return lines + [text.rstrip("\n"), "      }"]
+
+
+HEADER_FIGURES = (
+    ("nom_voltage", r"^\s*nom_voltage\s*:\s*(\S+?)\s*;", "vdd"),
+    ("nom_temperature", r"^\s*nom_temperature\s*:\s*(\S+?)\s*;", "temperature"),
+    ("operating voltage", r"operating_conditions\s*\(\s*\w+\s*\)\s*\{[^}]*?voltage\s*:\s*(\S+?)\s*;", "vdd"),
+    ("operating temperature", r"operating_conditions\s*\(\s*\w+\s*\)\s*\{[^}]*?temperature\s*:\s*(\S+?)\s*;",
+     "temperature"),
+    ("VPWR", r"voltage_map\s*\(\s*VPWR\s*,\s*(\S+?)\s*\)", "vdd"),
+    ("VPB", r"voltage_map\s*\(\s*VPB\s*,\s*(\S+?)\s*\)", "vdd"),
+)
+
+
+def header_faults(text, corner):
+    """Where a Liberty header's supply or temperature is not that of its corner, one line each."""
+    faults = []
+    for label, pattern, attribute in HEADER_FIGURES:
+        match = re.search(pattern, text, re.M | re.S)
+        want = getattr(corner, attribute)
+        if not match:
+            faults.append(f"{corner.name}: the header has no {label}")
+            continue
+        try:
+            found = float(match[1])
+        except ValueError:
+            faults.append(f"{corner.name}: cannot read {label} '{match[1]}'")
+            continue
+        if abs(found - want) > 1e-9:
+            faults.append(f"{corner.name}: {label} is {found:g}, not the corner's {want:g}")
+    return faults
 
 
 def write(path, name, corner, views, command):
