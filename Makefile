@@ -119,7 +119,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-sta signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-sta fo4-schematic signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef

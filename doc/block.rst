@@ -200,7 +200,7 @@ threads:
    the detailed router leaves any violation.
 5. Write ``6_final.odb``, ``6_final.def``, ``6_final.v`` and the figures in
    ``block.txt``.
-6. Read the Liberty of both corners, estimate the parasitics from the
+6. Read the Liberty of every corner, estimate the parasitics from the
    global routes with the layer values of ``rc.tcl``, and write the
    latency to done in ``latency.txt`` (``block/latency.tcl``).
 
@@ -287,6 +287,11 @@ tt_025C_1v80   NULL       2547.8 ps   req, 17 cells
 ss_100C_1v60   DATA       3711.0 ps   req, 17 cells
 ss_100C_1v60   NULL       3716.8 ps   req, 17 cells
 =============  =========  ==========  ===================================
+
+With the fast corner's Liberty added, the CI run on commit ``e9f7d72``
+gave the same tt and ss figures, and at ff_n40C_1v95 1822.8 ps for the
+DATA wave (from a_t[2]) and 1922.3 ps for the NULL wave (from req), each
+through 17 cells.
 
 The testbench gives a second figure of the same kind. Its specify
 delays are the tt Liberty's at transition index 3 and load index 3

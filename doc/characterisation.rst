@@ -18,6 +18,7 @@ Output                           Contents
 ===============================  ============================================
 ``lib/galder_tt_025C_1v80.lib``  typical corner: tt, 1.80 V, 25 C
 ``lib/galder_ss_100C_1v60.lib``  slow corner: ss, 1.60 V, 100 C
+``lib/galder_ff_n40C_1v95.lib``  fast corner: ff, 1.95 V, -40 C
 ``verilog/CELL.v``               a UDP for each output and ``specify``
                                  delays from the typical Liberty file
 ``cdl/galder.cdl``               every cell's netlist in the kit's CDL
@@ -27,6 +28,34 @@ Output                           Contents
 Each file starts with a line that names the command that wrote it. The
 ``[[rebuilt]]`` entries of ``signoff/galder.toml`` compare the committed
 copies with the ones that the build writes.
+
+Corners
+-------
+
+A corner's name gives the section of the kit's combined models that it
+loads, its temperature and its supply (``ff_n40C_1v95``: section ff,
+-40 C, 1.95 V). ``signoff/galder.toml`` lists five corners. Three of them
+carry Liberty, and every check of ``signoff`` runs at all five, except
+that the liberty and arcs checks need a Liberty file and the mismatch
+rows run at tt only.
+
+=============  =======  =======  ===========  ======================================
+Corner         Section  Supply   Temperature  Liberty
+=============  =======  =======  ===========  ======================================
+tt_025C_1v80   tt       1.80 V   25 C         ``lib/galder_tt_025C_1v80.lib``
+ss_100C_1v60   ss       1.60 V   100 C        ``lib/galder_ss_100C_1v60.lib``
+ff_n40C_1v95   ff       1.95 V   -40 C        ``lib/galder_ff_n40C_1v95.lib``
+sf_100C_1v95   sf       1.95 V   100 C        none, logic and margin rows only
+fs_100C_1v60   fs       1.60 V   100 C        none, logic and margin rows only
+=============  =======  =======  ===========  ======================================
+
+The kit's section sf holds the fast nfet and the slow pfet, and fs the
+slow nfet and the fast pfet, so sf_100C_1v95 is where a keeper is weakest
+against a leaky stack and fs_100C_1v60 where a stack is weakest against
+its keeper (``doc/margins.rst``). The fast corner is the kit's own for hold
+analysis in a block. The three corners that are not in the locked
+``signoff/galder.limits.toml`` are given with their section, supply and
+temperature in ``signoff/galder.toml`` until the lock holds them.
 
 Cell logic
 ----------
@@ -150,8 +179,8 @@ Decks
 
 One ngspice process serves one cell at one corner, with ``set
 num_threads=1`` and its own run folder under
-``build/characterise/CORNER/CELL/``. Loading the models is paid once, and
-a ``.control`` script runs the leakage operating points and then, for each
+``build/characterise/CORNER/CELL/``. Loading the models is paid once per
+process, and a ``.control`` script runs the leakage operating points and then, for each
 arc and side state, a loop over the loads and transitions that sets the
 sources' PWL vectors and the load with ``alter`` and runs one transient.
 A pool of worker threads (``-j``, by default the cores that the process
@@ -172,6 +201,33 @@ The largest time step follows the output's edge as well as the input's,
 because a slow input into a small load still gives a fast output edge.
 No committed run sets the tables beside a run with finer steps.
 
+Processes
+~~~~~~~~~
+
+The plan has one ngspice process serve several cells of a corner, so
+that the models load once for them. ngspice offers two ways to do that,
+and neither saves time. ``make benchmark-models``
+(``benches/characterise/models.py``) times them. It was run on one core
+(``taskset -c 0``), with nothing else running, on the tree committed as
+``e9f7d72``:
+
+===================================================  ========
+Deck                                                 Time
+===================================================  ========
+INVX1, models loaded once, operating point           7.3 s
+INVX1, models loaded twice in one process            27.8 s
+INVX1 alone, 20 ns transient                         6.7 s
+INVX1 beside four idle NCL gates, 20 ns transient    13.8 s
+===================================================  ========
+
+A second circuit sourced into the same process loads the models again,
+and here took longer than two processes would. A circuit that holds
+several cells simulates every one of them at every step, so a cell beside
+idle ones runs as slowly as the whole circuit. Each process therefore
+still serves one cell at one corner, and the plan's shared process stands
+on ``signoff/pending`` as ``plan:characterise:shared_processes``. With
+three corners the step takes the time given in ``doc/ci.rst``.
+
 The characteriser refuses its own results where they cannot be right, and
 names the cell and corner:
 
@@ -186,7 +242,13 @@ names the cell and corner:
 - a table transition outside 0.01 to 1.5 ns or a load outside the X1 range
   times the drive;
 - a cell with more than one output that holds, because the statetable
-  writer takes one internal node.
+  writer takes one internal node;
+- a corner whose name does not parse, or whose section the kit's combined
+  models do not have;
+- a Liberty file whose header (``nom_voltage``, ``nom_temperature``, the
+  operating conditions and the VPWR and VPB voltage maps) does not hold
+  the supply and temperature of the corner in its library name, checked
+  on every file as it is written.
 
 An extracted netlist that is missing, empty or without the cell's
 ``.subckt`` stops the run before any simulation, and the Liberty files and
@@ -222,6 +284,42 @@ same files, liberty, logic and arcs passed every item of the nine cells
 with logic at both corners; each arc was simulated again at one table
 point, with three leakage states, the pin capacitances and one energy sum
 per output.
+
+FO4 beside the kit
+------------------
+
+``make fo4-sta`` checks each Liberty corner against the kit's. OpenSTA
+(``benches/fo4/inverter_sta.tcl``) takes the FO4 delay of INVX1 from the
+project's Liberty file and of sky130_fd_sc_hd__inv_1 from the kit's file
+of the same corner. A driver of the same cell feeds the cell under test and
+three more of it, and the cell under test drives four. ``make
+fo4-schematic`` (``benches/fo4/inverter_schematic.py``) runs the same chain
+on both cells' schematics in ngspice with the combined models, so that
+the two cells are compared on one set of models. The figures are the mean
+of the rising and falling delay. The Liberty figures come from the CI run
+on commit ``e9f7d72``, and the schematic figures from ``make
+fo4-schematic`` run on the same commit's tree, which CI then did not run:
+
+=============  ==============  ==============  =====  ==============  ==============  =====
+Corner         INVX1,          inv_1,          Ratio  INVX1,          inv_1,          Ratio
+               Liberty         kit's Liberty          schematic       schematic
+=============  ==============  ==============  =====  ==============  ==============  =====
+tt_025C_1v80   79.4 ps         79.7 ps         1.00   68.9 ps         81.3 ps         0.85
+ss_100C_1v60   112.0 ps        136.4 ps        0.82   97.5 ps         119.8 ps        0.81
+ff_n40C_1v95   63.3 ps         54.0 ps         1.17   54.5 ps         65.0 ps         0.84
+=============  ==============  ==============  =====  ==============  ==============  =====
+
+The ratio at ff_n40C_1v95 does not sit near the tt ratio, and the cause
+is in the kit's Liberty files rather than in the new corner. On one set of
+models the two schematics keep a ratio of 0.81 to 0.85 at all three
+corners. INVX1's Liberty delay, characterised on the extracted netlist,
+stays 15 to 16% above its schematic delay at every corner. The kit's Liberty delay of
+inv_1 is 2% below its schematic delay at tt, 14% above it at ss and 17%
+below it at ff. The rising edge, which inv_1 drives through a
+pfet_01v8_hvt, gives most of that: 64.5 ps in the kit's ff file against
+85.7 ps on the schematic. The kit's Liberty corners therefore spread
+wider than the combined models' sections do, and a ratio to the kit's
+Liberty moves with the corner for that reason alone.
 
 Verilog and CDL
 ---------------

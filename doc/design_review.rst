@@ -348,9 +348,9 @@ for that part, where the list has one. Tests are under ``tests/``;
      - The skewed corners are sf_100C_1v95 for hold and fs_100C_1v60 for
        contention, each named by the section of the models that it
        loads.
-     - Not built yet (``plan:corner:sf_100C_1v95`` and
-       ``plan:corner:fs_100C_1v60``). The signoff configuration has the
-       corners tt_025C_1v80 and ss_100C_1v60 only.
+     - Every spec row at sf_100C_1v95 and fs_100C_1v60 in signoff run,
+       and logic there; the worst corner of each row is in Margin
+       benches, Worst corner.
    * - 33
      - An NCL+ gate drawn as the exact dual has its threshold network in
        pfet_01v8_lvt, which has no model or legal drawing under L 0.35,
@@ -373,21 +373,20 @@ for that part, where the list has one. Tests are under ``tests/``;
        table is redone from lines measured on two cores, each new line
        in the issue that first runs it.
      - CI times sets the plan's budgets beside the lines measured on two
-       cores in the CI run on commit ``7cc2ef4``, in which
-       characterisation still runs one ngspice process per cell and
-       corner. The third Liberty corner and the skewed margin corners
-       are not built yet (``plan:corner:ff_n40C_1v95``,
-       ``plan:corner:sf_100C_1v95``, ``plan:corner:fs_100C_1v60``), nor
-       are the shared processes, and the later cells stand on
-       ``signoff/pending`` as the ``plan:later:*`` rows.
+       cores in the CI run on commit ``e9f7d72``, with three Liberty
+       corners and five margin corners, in which characterisation still
+       runs one ngspice process per cell and corner. The shared processes are not built
+       (``plan:characterise:shared_processes``, with the benchmark that
+       shows why in Characterisation, Processes), and the later cells
+       stand on ``signoff/pending`` as the ``plan:later:*`` rows.
    * - 35
      - A figure of the plan set the release at the slow-pfet corner
        beside the wrong baseline, so that the corner seemed to add far
        more than it does
      - minor
      - Corrected in the margin specification.
-     - None. The row corrects a figure of the plan, and the skewed
-       corners are not built yet (row 32).
+     - None. The row corrects a figure of the plan. The skewed corners
+       run in signoff run (row 32).
    * - 36
      - An X4 output inverter on the precharge stack of X1 takes the
        release of NCL2W111OF3X1 past its limit at the slow-pfet corner

@@ -6,8 +6,8 @@ specification, judged by ``signoff`` on the netlists that ``signoff
 extract`` writes from the layouts. Each row of each cell has its own deck,
 ``benches/ROW_CELL.sp``, named by the ``[[bench]]`` entries of
 ``signoff/galder.toml``. The rows and their limits are in the locked
-``signoff/galder.limits.toml``, and ``signoff`` runs every deck at both
-corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C), and hold_low and
+``signoff/galder.limits.toml``, and ``signoff`` runs every deck at the
+five corners of ``doc/characterisation.rst`` (Corners), and hold_low and
 release also at -40, 25 and 100 C at each corner.
 
 A deck instantiates the cell by name, supplies it from ``{vdd}`` and
@@ -123,6 +123,47 @@ because the stack's inner nodes are then still low and charge together
 with Z. At ss the slowest input to rise last is the one lower in the
 evaluate stack, which must also pull down the inner node above it, charged
 from Z when the upper input rose.
+
+Worst corner
+------------
+
+Every row holds at all five corners. The worst corner of each row below
+is read from ``build/signoff/galder/spec/values.csv`` of the CI run on
+commit ``e9f7d72`` (the least figure of a row with a lower limit, the
+greatest of one with an upper limit, over every corner and temperature;
+the mismatch rows run at tt only and are left out).
+
+==================================  ==================  ===========  ==========
+Row                                 Worst corner        Figure       Limit
+==================================  ==================  ===========  ==========
+hold_DAND2X1                        sf_100C_1v95        0.99880 VDD  >= 0.9
+hold_DAND2X2                        sf_100C_1v95        0.99799 VDD  >= 0.9
+hold_RNCL2W11OF2X1                  sf_100C_1v95        0.99060 VDD  >= 0.9
+hold_NCL2W111OF3X1                  sf_100C_1v95        0.98308 VDD  >= 0.9
+hold_low_RNCL2W11OF2X1              ss_100C_1v60 -40 C  0.0048 VDD   <= 0.1
+hold_low_NCL2W111OF3X1              ss_100C_1v60 100 C  0.0439 VDD   <= 0.1
+release_RNCL2W11OF2X1               ss_100C_1v60 -40 C  248.4 ps     <= 400
+release_NCL2W111OF3X1               ss_100C_1v60 -40 C  326.7 ps     <= 400
+release_reset_RNCL2W11OF2X1         ss_100C_1v60 -40 C  250.9 ps     <= 400
+charge_sharing_z_DAND2X1            ss_100C_1v60        0.97572 VDD  >= 0.7
+charge_sharing_out_DAND2X1          ss_100C_1v60        0.0020 VDD   <= 0.1
+charge_sharing_z_DAND2X2            fs_100C_1v60        0.97279 VDD  >= 0.7
+charge_sharing_out_DAND2X2          ss_100C_1v60        0.0015 VDD   <= 0.1
+charge_sharing_z_RNCL2W11OF2X1      fs_100C_1v60        0.99870 VDD  >= 0.7
+charge_sharing_out_RNCL2W11OF2X1    ss_100C_1v60        0.0029 VDD   <= 0.1
+charge_sharing_z_NCL2W111OF3X1      fs_100C_1v60        0.99585 VDD  >= 0.7
+charge_sharing_out_NCL2W111OF3X1    ss_100C_1v60        0.0031 VDD   <= 0.1
+contention_DAND2X1                  fs_100C_1v60        135.4 ps     <= 200
+contention_DAND2X2                  ss_100C_1v60        119.2 ps     <= 200
+contention_RNCL2W11OF2X1            ss_100C_1v60        144.4 ps     <= 200
+contention_NCL2W111OF3X1            ss_100C_1v60        135.2 ps     <= 200
+==================================  ==================  ===========  ==========
+
+The weakest keeper against a leaky stack is at sf_100C_1v95, where hold is
+lowest for all four cells, 0.983 VDD for NCL2W111OF3X1. The release rows
+stay slowest at ss and -40 C. Contention of DAND2X1 and the charge
+sharing of three cells are worst at fs_100C_1v60, where the stack is
+weakest against the keeper and the precharge.
 
 Mismatch
 --------
