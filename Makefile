@@ -2,12 +2,12 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
-CHARACTERISER := $(filter-out galder/views/cdl.py,$(wildcard galder/views/*.py))
+CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.py logic.py verilog.py)
 # the modules that lay out a cell; the views, block tools and checks do not change a layout
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic fo4-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl block
@@ -119,7 +119,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-sta fo4-schematic signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-sta fo4-schematic fo4-check signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -194,6 +194,16 @@ fo4-sta: $(LIBS)
 # the same FO4 chain on both inverters' schematics in ngspice, with the combined models
 fo4-schematic:
 	$(PYTHON) benches/fo4/inverter_schematic.py
+
+# the FO4 bench of every cell and its hd neighbour at tt and ss, one ngspice process a corner, with its hand checks
+HD_NEIGHBOURS := inv_1 inv_4 buf_2 nor2_2 and2_1 and2_2 maj3_1
+HD_EXTRACTED := $(HD_NEIGHBOURS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+
+$(HD_EXTRACTED) &: signoff/reference.toml
+	signoff extract signoff/reference.toml
+
+fo4-check: $(CELLS:%=build/extracted/%.spice) $(HD_EXTRACTED) $(LIBS) | $(BIN)/galder
+	$(BIN)/python -m galder.verify.fo4check --corner tt_025C_1v80 --corner ss_100C_1v60 -j $(JOBS)
 
 # every output pair and every domino data input of the slice must feed the completion tree of done
 completion-check:

@@ -236,10 +236,10 @@ for that part, where the list has one. Tests are under ``tests/``;
        a different event, INCL1W11OF2X2 is benched as a static cell, the
        neighbour's deck is built from its extracted ports, and a bench
        that finds no named edge fails.
-     - Not built yet (``plan:fo4:benches`` and the ``plan:datasheet:*``
-       rows). The FO4 chains of ``make sizing-static`` time INVX4 and
-       INCL1W11OF2X2 on their schematics with no neighbour (Cells,
-       Sizing).
+     - ``make fo4-check`` runs the bench described in FO4 bench, with the table's
+       neighbours and edges, and ``tests/test_fo4.py`` fails a bench
+       that finds no named edge and names the cell, edge and corner. The
+       datasheets are not built yet (the ``plan:datasheet:*`` rows).
    * - 23
      - A sizing study could judge its points only by redoing signoff's
        substitution and judging or by copies of the margin decks that
@@ -280,8 +280,10 @@ for that part, where the list has one. Tests are under ``tests/``;
        hand figure
        (``test_inverter_energy_matches_switched_capacitance``), and
        fails an energy booked on the wrong edge
-       (``test_inverter_energy_edges_at_a_large_load``). The FO4 bench's
-       energy per cycle is not built yet (``plan:fo4:benches``).
+       (``test_inverter_energy_edges_at_a_large_load``). ``make
+       fo4-check`` sets the bench's energy per cycle of INVX1 beside the
+       same hand figure (FO4 bench, Checks), with the tolerance just
+       either side tested in ``tests/test_fo4.py``.
    * - 26
      - The sizing study's mismatch clause pointed at rows that the
        margin specification did not have
@@ -315,8 +317,8 @@ for that part, where the list has one. Tests are under ``tests/``;
        first evaluate
      - minor
      - The driver and the loads share the cell's CLK or RESET_B.
-     - Not built yet (``plan:fo4:benches``). The FO4 chains of ``make
-       sizing-static`` hold static cells only.
+     - The FO4 bench of ``make fo4-check``;
+       ``tests/test_fo4.py::test_deck_chains_share_their_clock_and_reset``.
    * - 30
      - Set by a pfet gated by S in series with the precharge stack puts
        four series pfets in the NULL wave of the 2-of-3 gate, whose

@@ -1,0 +1,76 @@
+FO4 bench
+=========
+
+The FO4 bench times every cell with logic in a chain of its own kind, on
+the netlists that ``signoff extract`` writes, and sets each figure beside
+the nearest sky130_fd_sc_hd cell timed on the same bench. A copy of the
+cell drives the input of the cell under test, and the cell under test
+drives the same input of four more copies. Side inputs sit at their
+enabling levels, and every copy of a dynamic cell shares its CLK or
+RESET_B, so that the chain precharges and evaluates together. The cell
+under test has a supply source of its own, whose charge over one rising
+and one falling output edge, times VDD, is the energy per cycle.
+
+``make fo4-check`` runs ``python -m galder.verify.fo4check``, which runs
+the bench (``galder/views/fo4.py``) at tt_025C_1v80 and ss_100C_1v60 and
+writes ``build/fo4/fo4.csv``. Every chain of a corner, the library's and
+the neighbours', is one circuit in one ngspice process and one transient
+with a largest step of 5 ps. The neighbours are extracted by ``signoff
+extract signoff/reference.toml``, a configuration that lists only those
+kit cells, read where the kit holds them, and that no check runs on.
+
+=============  ====================================  ================  ====================================
+Cell           Figures                               hd neighbour      Its figure beside each
+=============  ====================================  ================  ====================================
+INVX1, INVX4   A to Y, rise and fall                 inv_1, inv_4      the same edges
+BUFX2          A to X, rise and fall                 buf_2             the same edges
+INCL1W11OF2X2  A to Q, rise and fall, B = 0          nor2_2            the same edges, B = 0
+DAND2X1,       evaluate: A rising, CLK = B = 1, X    and2_1, and2_2    A rising and A falling, B = 1; the
+DAND2X2        rising; precharge: CLK falling, X                       fall is a different event
+               falling
+NCL2W111OF3X1  set: A rising last, B = 1, C = 0;     maj3_1            A rising and A falling, B = 1,
+               reset: A falling last, B = C = 0                        C = 0; the fall is a different
+                                                                       event
+RNCL2W11OF2X1  set and reset, A last                 none
+=============  ====================================  ================  ====================================
+
+A figure that ngspice does not measure, or a delay, slew or energy of
+zero or less, fails the bench and names the cell, the edge and the
+corner.
+
+Results
+-------
+
+FO4_RESULTS
+
+Checks
+------
+
+Each kind of figure is set beside a second source at one point, the
+typical corner:
+
+- the delay of INVX1 (both edges) and the evaluate of DAND2X1 beside the
+  cell's own Liberty table, looked up at the 20 to 80 % slew of the
+  bench's input edge and at four times the input's Liberty capacitance,
+  within 10 %;
+- the delay of inv_1 beside the kit's Liberty, the same way, within
+  10 %;
+- the energy per cycle of INVX1 beside (C_load + C_own) V^2, within
+  25 %, with C_load four times the input's Liberty capacitance and C_own
+  one input's, the self-load of an inverter taken as equal to its input
+  capacitance.
+
+A check that misses passes only while ``signoff/pending`` holds its row,
+``plan:fo4:check:CELL:FIGURE``, stating how far apart the two figures
+are, and a row of a check that is met fails.
+
+FO4_CHECKS
+
+The rise of inv_1 is the listed miss. Its fall agrees with the kit's
+Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. On its
+schematic with the combined models its FO4 rise is 95.4 ps at tt
+(``doc/characterisation.rst``, FO4 beside the kit), close to the bench,
+so the kit's Liberty and the combined models disagree on that device.
+The Liberty files through OpenSTA for every cell, the bench at
+ff_n40C_1v95 and the datasheets are not built yet, and stand on
+``signoff/pending``.
