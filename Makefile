@@ -10,7 +10,7 @@ SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
 .PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic fo4-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
-all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl block
+all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
 
 venv: $(BIN)/galder
 
@@ -62,6 +62,8 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/cdl/galder.cdl cdl/
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.rst doc/datasheets/
 
 # characterisation on the netlists that signoff extracts, one ngspice process per cell and corner
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
@@ -202,8 +204,21 @@ HD_EXTRACTED := $(HD_NEIGHBOURS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 $(HD_EXTRACTED) &: signoff/reference.toml
 	signoff extract signoff/reference.toml
 
-fo4-check: $(CELLS:%=build/extracted/%.spice) $(HD_EXTRACTED) $(LIBS) | $(BIN)/galder
-	$(BIN)/python -m galder.verify.fo4check --corner tt_025C_1v80 --corner ss_100C_1v60 -j $(JOBS)
+FO4_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+# one page per cell and the summary, from the cells' files, LEF, Liberty and the FO4 bench; no sign-off figures
+build/datasheets/index.rst: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(CELLS:%=build/lef/%.lef) $(LIBS) \
+        build/fo4/fo4.csv signoff/galder.limits.toml signoff/galder.toml galder/views/datasheet.py | $(BIN)/galder
+	rm -rf build/datasheets
+	$(BIN)/python -m galder.views.datasheet $(CELLS)
+
+build/fo4/fo4.csv: $(CELLS:%=build/extracted/%.spice) $(HD_EXTRACTED) galder/views/fo4.py | $(BIN)/galder
+	$(BIN)/python -m galder.views.fo4 $(FO4_CORNERS:%=--corner %) -j $(JOBS) > build/fo4.log 2>&1 \
+	    || { tail -n 20 build/fo4.log; exit 1; }
+
+# reads whatever bench figures are there, as block-check reads its database
+fo4-check: | $(BIN)/galder
+	$(BIN)/python -m galder.verify.fo4check
 
 # every output pair and every domino data input of the slice must feed the completion tree of done
 completion-check:

@@ -140,8 +140,8 @@ for that part, where the list has one. Tests are under ``tests/``;
      - No area limit; widths are measured and set beside the hs cells
      - Widths of all eleven cells from the committed LEF beside the hs
        cells, with the summed ratio, in ``doc/cells.rst``, held to both
-       LEFs by ``test_widths.py``. The datasheets are pending
-       (``plan:datasheet:*``).
+       LEFs by ``test_widths.py``. Each datasheet page in
+       ``doc/datasheets/`` gives the cell's width beside its hs twin.
    * - 13
      - Release against an unconditional hold-low is slow at tt and never
        happens at -40 C
@@ -238,8 +238,9 @@ for that part, where the list has one. Tests are under ``tests/``;
        that finds no named edge fails.
      - ``make fo4-check`` runs the bench described in FO4 bench, with the table's
        neighbours and edges, and ``tests/test_fo4.py`` fails a bench
-       that finds no named edge and names the cell, edge and corner. The
-       datasheets are not built yet (the ``plan:datasheet:*`` rows).
+       that finds no named edge and names the cell, edge and corner. Each
+       datasheet page in ``doc/datasheets/`` shows the figures beside the
+       neighbour's.
    * - 23
      - A sizing study could judge its points only by redoing signoff's
        substitution and judging or by copies of the margin decks that
@@ -264,9 +265,11 @@ for that part, where the list has one. Tests are under ``tests/``;
        their figures, so the spec group runs once in CI and the PDF
        takes the figures afterwards. The study has a budget line of its
        own.
-     - Not built yet (``plan:fo4:benches``, ``plan:sizing:study`` and
-       the ``plan:datasheet:*`` rows). CI times lists the FO4 benches
-       and the sizing study as steps that have no time yet.
+     - The FO4 benches of a corner run in one ngspice process, and the
+       datasheet pages list margin rows and limits without figures; CI
+       times gives the bench its measured line. The PDF and the sizing
+       study are not built yet (``plan:datasheet:pdf``,
+       ``plan:sizing:study``).
    * - 25
      - Energy per cycle had no hand calculation or second simulation, so
        a bench that integrated one edge only would halve every figure
@@ -308,10 +311,9 @@ for that part, where the list has one. Tests are under ``tests/``;
      - minor
      - Datasheets are built into ``build/datasheets/`` and copied by
        ``make views``.
-     - Not built yet (the ``plan:datasheet:*`` rows). The
-       ``[[rebuilt]]`` entries of ``signoff/galder.toml`` already
-       compare the LEF, Liberty, Verilog and CDL that ``make views``
-       copies with the views in ``build/`` (Characterisation).
+     - The ``[[rebuilt]]`` entry of ``doc/datasheets/*.rst`` against
+       ``build/datasheets/*.rst`` in signoff run. The PDF of ``make
+       datasheets`` is not built yet (``plan:datasheet:pdf``).
    * - 29
      - FO4 loads held at their enabling levels never precharge after the
        first evaluate

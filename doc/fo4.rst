@@ -41,7 +41,15 @@ corner.
 Results
 -------
 
-FO4_RESULTS
+The figures of every cell at tt and ss, beside its hd neighbour, are on
+the cell's datasheet page in ``doc/datasheets/``, and ``doc/datasheets/
+index.rst`` sums them up. ``python -m galder.views.datasheet`` writes
+the pages from ``build/fo4/fo4.csv``, the cells' files, their LEF and
+their Liberty, and ``make views`` copies them, so that the
+``[[rebuilt]]`` entry of ``signoff/galder.toml`` holds the committed
+pages equal to a fresh build. A page lists the cell's margin rows with
+their limits and benches but not their figures, so that no sign-off run
+is needed to write it.
 
 Checks
 ------
@@ -71,6 +79,7 @@ Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. On its
 schematic with the combined models its FO4 rise is 95.4 ps at tt
 (``doc/characterisation.rst``, FO4 beside the kit), close to the bench,
 so the kit's Liberty and the combined models disagree on that device.
-The Liberty files through OpenSTA for every cell, the bench at
-ff_n40C_1v95 and the datasheets are not built yet, and stand on
-``signoff/pending``.
+The same FO4 point from the Liberty files through OpenSTA for every cell,
+the bench at ff_n40C_1v95, and the PDF of ``make datasheets`` with the
+margin figures, the layout and a plot of delay against load are not
+built yet, and stand on ``signoff/pending``.

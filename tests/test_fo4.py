@@ -196,18 +196,27 @@ def test_misses_pass_only_while_listed(tmp_path):
     assert "plan:fo4:check:BUFX2:rise, which names no check" in verdicts[-1][1]
 
 
-def test_table_of_a_cell_without_neighbour(tmp_path):
+def test_figures_read_back_as_written(tmp_path):
     result = Result("tt_025C_1v80")
-    for cell, (neighbour, pairs) in fo4.NEIGHBOURS.items():
-        for name in [cell] + ([neighbour] if neighbour else []):
-            for figure in BENCHES[name].figures:
-                result.delays[(name, figure.name)] = 1e-10
-                result.slews[(name, figure.name)] = 3e-11
-            result.energy[name] = 4e-14
+    result.delays[("INVX1", "rise")], result.slews[("INVX1", "rise")] = 71.04e-12, 16.5e-12
+    result.energy["INVX1"] = 43.71e-15
     fo4.write_csv(tmp_path / "fo4.csv", [result])
-    rows = (tmp_path / "fo4.csv").read_text().splitlines()
-    assert "tt_025C_1v80,RNCL2W11OF2X1,set,100.0,30.0,40.00,none,,,," in rows
-    assert "tt_025C_1v80,DAND2X1,precharge,100.0,30.0,40.00,sky130_fd_sc_hd__and2_1,fall,different,100.0,40.00" in rows
+    back = fo4.read_csv(tmp_path / "fo4.csv")["tt_025C_1v80"]
+    assert back.delays[("INVX1", "rise")] == pytest.approx(71.04e-12)
+    assert back.energy["INVX1"] == pytest.approx(43.71e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("corner,cell\n", "the first line is not"),
+    (fo4.COLUMNS + "\ntt_025C_1v80,INVX1,rise,7x,16.5,43.7\n", "fo4.csv:2: cannot read"),
+    (fo4.COLUMNS + "\ntt_025C_1v80,INVX1,rise,71.0\n", "fo4.csv:2: cannot read"),
+])
+def test_missing_or_garbled_figures_fail(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "fo4.csv").write_text(text)
+    with pytest.raises(BenchError, match=message):
+        fo4.read_csv(tmp_path / "fo4.csv")
 
 
 def test_every_figure_has_its_neighbour_figure():

@@ -5,13 +5,12 @@ row, plan:fo4:check:CELL:FIGURE, stating how far apart the two figures are."""
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..views import libread
 from ..views.characterise import CharacteriseError, Corner
-from ..views.fo4 import BENCHES, LOADS, BenchError, run, write_csv
+from ..views.fo4 import BENCHES, LOADS, BenchError, read_csv
 from . import pending
 
 # one point of each kind of figure set beside a second source: the cell's own Liberty, the kit's, and the hand
@@ -101,45 +100,36 @@ def energy_line(result, library, vdd, cell=ENERGY_CELL, tolerance=ENERGY_TOLERAN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galder.verify.fo4check")
-    parser.add_argument("--corner", action="append", required=True, help="a Liberty corner, such as tt_025C_1v80")
-    parser.add_argument("--build", default="build", help="the build folder, with extracted/ and lib/")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--build", default="build", help="the build folder, with fo4/fo4.csv and lib/")
+    parser.add_argument("--corner", default="tt_025C_1v80", help="the corner of the checks")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         print("fo4: PDK_ROOT is not set", file=sys.stderr)
         return 1
     build = Path(args.build)
-    cells = list(BENCHES)
-    netlists = {cell: build / "extracted" / f"{cell}.spice" for cell in cells}
     try:
-        corners = [Corner.parse(name) for name in args.corner]
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda corner: run(cells, netlists, corner.name, build / "fo4" / corner.name,
-                                                       pdk_root), corners))
-        write_csv(build / "fo4" / "fo4.csv", results)
-        typical = next((result for result, corner in zip(results, corners) if corner.process == "tt"), None)
-        if typical is None:
-            raise BenchError("the checks need the typical corner tt_025C_1v80")
-        own = libread.read(build / "lib" / f"galder_{typical.corner}.lib")
+        corner = Corner.parse(args.corner)
+        results = read_csv(build / "fo4" / "fo4.csv")
+        if corner.name not in results:
+            raise BenchError(f"{build / 'fo4' / 'fo4.csv'} has no figures at {corner.name}")
+        typical = results[corner.name]
+        own = libread.read(build / "lib" / f"galder_{corner.name}.lib")
         kit = libread.read(Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-                           / f"sky130_fd_sc_hd__{typical.corner}.lib")
+                           / f"sky130_fd_sc_hd__{corner.name}.lib")
         checks = liberty_lines(typical, own, OWN_CHECKS) + liberty_lines(typical, kit, KIT_CHECKS)
-        checks.append(energy_line(typical, own, Corner.parse(typical.corner).vdd))
+        checks.append(energy_line(typical, own, corner.vdd))
         verdicts = judged(checks)
     except (BenchError, CharacteriseError, libread.LibertyReadError, pending.PendingError) as error:
         print(f"fo4: {error}", file=sys.stderr)
         return 1
-    for result in results:
-        for (cell, figure), delay in sorted(result.delays.items()):
-            print(f"fo4 {result.corner} {cell} {figure} {delay * 1e12:.1f} ps")
     for _, line in verdicts:
         print(f"fo4 check {line}")
     failed = sum(1 for passed, _ in verdicts if not passed)
     met = sum(1 for check in checks if check.met)
-    print(f"fo4: {met} of {len(checks)} checks met, {failed} failing; figures in {build / 'fo4' / 'fo4.csv'}")
+    print(f"fo4: {met} of {len(checks)} checks met, {failed} failing")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    sys.exit(main())

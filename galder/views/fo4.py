@@ -258,23 +258,78 @@ def run(cells, netlists, corner_name, folder, pdk_root):
     return parse(text, benches, corner)
 
 
+COLUMNS = "corner,cell,figure,delay_ps,input_slew_ps,energy_fJ"
+
+
 def write_csv(path, results):
-    rows = ["corner,cell,figure,delay_ps,input_slew_ps,energy_fJ,neighbour,neighbour_figure,relation,"
-            "neighbour_delay_ps,neighbour_energy_fJ"]
+    """Every figure of every bench, the neighbours' too, one row each."""
+    rows = [COLUMNS]
     for result in results:
-        for cell, (neighbour, pairs) in NEIGHBOURS.items():
-            for figure in BENCHES[cell].figures:
-                delay, slew = result.delays[(cell, figure.name)], result.slews[(cell, figure.name)]
-                row = [result.corner, cell, figure.name, f"{delay * 1e12:.1f}", f"{slew * 1e12:.1f}",
-                       f"{result.energy[cell] * 1e15:.2f}"]
-                if neighbour is None:
-                    row += ["none", "", "", "", ""]
-                else:
-                    other, relation = pairs[figure.name]
-                    row += [neighbour, other, relation, f"{result.delays[(neighbour, other)] * 1e12:.1f}",
-                            f"{result.energy[neighbour] * 1e15:.2f}"]
-                rows.append(",".join(row))
+        for (cell, figure), delay in sorted(result.delays.items()):
+            rows.append(f"{result.corner},{cell},{figure},{delay * 1e12:.2f},{result.slews[(cell, figure)] * 1e12:.2f},"
+                        f"{result.energy[cell] * 1e15:.3f}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(rows) + "\n")
 
+
+def read_csv(path):
+    """The results that write_csv wrote, by corner; a missing file or a row it cannot read fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != COLUMNS:
+        raise BenchError(f"{path}: the first line is not '{COLUMNS}'")
+    results = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        try:
+            corner, cell, figure = words[:3]
+            delay, slew, energy = (float(word) for word in words[3:])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read '{line}'") from None
+        result = results.setdefault(corner, Result(corner))
+        result.delays[(cell, figure)] = delay * 1e-12
+        result.slews[(cell, figure)] = slew * 1e-12
+        result.energy[cell] = energy * 1e-15
+    return results
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import sys
+    from concurrent.futures import ThreadPoolExecutor
+
+    parser = argparse.ArgumentParser(prog="python -m galder.views.fo4")
+    parser.add_argument("--corner", action="append", required=True, help="a corner, such as tt_025C_1v80")
+    parser.add_argument("--build", default="build", help="the build folder, with extracted/")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("fo4: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    build = Path(args.build)
+    cells = list(BENCHES)
+    netlists = {cell: build / "extracted" / f"{cell}.spice" for cell in cells}
+    output = build / "fo4" / "fo4.csv"
+    output.unlink(missing_ok=True)
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = list(pool.map(lambda name: run(cells, netlists, name, build / "fo4" / name, pdk_root),
+                                    args.corner))
+    except (BenchError, CharacteriseError) as error:
+        print(f"fo4: {error}", file=sys.stderr)
+        return 1
+    write_csv(output, results)
+    for result in results:
+        for (cell, figure), delay in sorted(result.delays.items()):
+            print(f"fo4 {result.corner} {cell} {figure} {delay * 1e12:.1f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
