@@ -215,6 +215,7 @@ build/datasheets/index.rst: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(C
 build/fo4/fo4.csv: $(CELLS:%=build/extracted/%.spice) $(HD_EXTRACTED) galder/views/fo4.py | $(BIN)/galder
 	$(BIN)/python -m galder.views.fo4 $(FO4_CORNERS:%=--corner %) -j $(JOBS) > build/fo4.log 2>&1 \
 	    || { tail -n 20 build/fo4.log; exit 1; }
+	tail -n 1 build/fo4.log
 
 # reads whatever bench figures are there, as block-check reads its database
 fo4-check: | $(BIN)/galder

@@ -8,6 +8,7 @@ runs in one circuit and one transient, so that the models load once for the corn
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -317,6 +318,7 @@ def main(argv=None):
     netlists = {cell: build / "extracted" / f"{cell}.spice" for cell in cells}
     output = build / "fo4" / "fo4.csv"
     output.unlink(missing_ok=True)
+    began = time.monotonic()
     try:
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(lambda name: run(cells, netlists, name, build / "fo4" / name, pdk_root),
@@ -328,6 +330,8 @@ def main(argv=None):
     for result in results:
         for (cell, figure), delay in sorted(result.delays.items()):
             print(f"fo4 {result.corner} {cell} {figure} {delay * 1e12:.1f} ps")
+    print(f"fo4: {len(cells)} benches at {len(results)} corners in {time.monotonic() - began:.1f} s, "
+          f"one ngspice process a corner")
     return 0
 
 
