@@ -5,8 +5,10 @@ CI times
 it is missing) and the virtual environment, builds the cells, the
 synthesiser's test cases, the regression cases and the probe cells,
 characterises the cells, places and routes the adder slice, runs ``make
-test`` (the unit tests, the slice's netlist comparison, its testbench and
-its completion fan-in test, ``signoff run signoff/galder.toml`` whole, the
+test`` (which first runs the FO4 bench and writes the datasheets, then
+the unit tests, the slice's netlist comparison, its testbench and
+its completion fan-in test, the FO4 comparisons and checks, ``signoff run
+signoff/galder.toml`` whole, the
 margin comparison, the graded runs of ``signoff/cases.toml`` and
 ``signoff/regressions.toml``, the run of ``signoff/probes.toml`` and the
 Euler comparison) and prints ``signoff/pending``. It prints the time of
@@ -136,8 +138,12 @@ The benchmark took 24 s longer than the CI step of that run (121 s). The differe
 looked into; the benchmark's own sampler, which reads ``/proc`` ten times
 a second, runs on the same two cores.
 
-The steps of the plan that do not exist yet have no time: the FO4
-benches and the sizing study. Each is measured on two cores in the
-change that first runs it. ``make sizing``, ``make sizing-extracted``, ``make
+The FO4 bench came after that run. In the CI run on commit ``0d285f5``,
+on two cores in the same way, it took 60.4 s for its 15 benches at tt
+and ss, one ngspice process a corner, against the plan's 2 min, and the
+whole run took 1083 s. It runs in the unit-test and signoff step, because
+``make`` builds the datasheets from it. The sizing study does not exist
+yet and has no time; it is measured on two cores in the change that
+first runs it. ``make sizing``, ``make sizing-extracted``, ``make
 sizing-static`` and ``make sizing-study`` are design runs and not part of
 CI.

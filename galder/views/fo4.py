@@ -5,10 +5,14 @@ at their enabling levels, and the copies of a dynamic cell share its CLK or RESE
 runs in one circuit and one transient, so that the models load once for the corner.
 """
 
+import argparse
+import os
 import re
 import shutil
 import subprocess
+import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -299,11 +303,6 @@ def read_csv(path):
 
 
 def main(argv=None):
-    import argparse
-    import os
-    import sys
-    from concurrent.futures import ThreadPoolExecutor
-
     parser = argparse.ArgumentParser(prog="python -m galder.views.fo4")
     parser.add_argument("--corner", action="append", required=True, help="a corner, such as tt_025C_1v80")
     parser.add_argument("--build", default="build", help="the build folder, with extracted/")
