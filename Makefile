@@ -7,7 +7,7 @@ CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.p
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic fo4-check unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
@@ -121,7 +121,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-sta fo4-schematic fo4-check signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-sta fo4-schematic fo4-check fo4-liberty signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -192,6 +192,10 @@ fo4-sta: $(LIBS)
 	        grep '^fo4 ' build/fo4/$${1}_$$corner.log || exit 1; \
 	    done; \
 	done
+
+# the FO4 point of every cell from its Liberty through OpenSTA, beside its neighbour from the kit's, at tt and ss
+fo4-liberty: $(LIBS) | $(BIN)/galder
+	$(BIN)/python -m galder.verify.fo4sta
 
 # the same FO4 chain on both inverters' schematics in ngspice, with the combined models
 fo4-schematic:

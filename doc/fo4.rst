@@ -91,7 +91,18 @@ Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. On its
 schematic with the combined models its FO4 rise is 95.4 ps at tt
 (``doc/characterisation.rst``, FO4 beside the kit), close to the bench,
 so the kit's Liberty and the combined models disagree on that device.
-The same FO4 point from the Liberty files through OpenSTA for every cell,
-the bench at ff_n40C_1v95, and the PDF of ``make datasheets`` with the
+The bench at ff_n40C_1v95 and the PDF of ``make datasheets`` with the
 margin figures, the layout and a plot of delay against load are not
 built yet, and stand on ``signoff/pending``.
+
+From the Liberty files
+----------------------
+
+``make fo4-liberty`` (``python -m galder.verify.fo4sta``) takes the same
+FO4 point from the Liberty files through OpenSTA, each cell from the
+project's Liberty and its neighbour from the kit's Liberty of the same
+corner, because that is the delay that a block sees. The chain is the
+bench's, the side inputs are held by case analysis, and each figure is
+the delay that OpenSTA computes for one arc of the cell under test. An
+arc that OpenSTA does not report fails and names the cell, the edge and
+the corner.
