@@ -208,7 +208,7 @@ HD_EXTRACTED := $(HD_NEIGHBOURS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 $(HD_EXTRACTED) &: signoff/reference.toml
 	signoff extract signoff/reference.toml
 
-FO4_CORNERS := tt_025C_1v80 ss_100C_1v60
+FO4_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 # one page per cell and the summary, from the cells' files, LEF, Liberty and the FO4 bench; no sign-off figures
 build/datasheets/index.rst: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(CELLS:%=build/lef/%.lef) $(LIBS) \

@@ -141,7 +141,8 @@ a second, runs on the same two cores.
 The FO4 bench came after that run. In the CI run on commit ``0d285f5``,
 on two cores in the same way, it took 60.4 s for its 15 benches at tt
 and ss, one ngspice process a corner, against the plan's 2 min, and the
-whole run took 1083 s. It runs in the unit-test and signoff step, because
+whole run took 1083 s. The fast corner was added to the bench after that
+run. It runs in the unit-test and signoff step, because
 ``make`` builds the datasheets from it. The sizing study does not exist
 yet and has no time; it is measured on two cores in the change that
 first runs it. ``make sizing``, ``make sizing-extracted``, ``make

@@ -11,8 +11,8 @@ RESET_B, so that the chain precharges and evaluates together. The cell
 under test has a supply source of its own, whose charge over one rising
 and one falling output edge, times VDD, is the energy per cycle.
 
-``make`` runs the bench, ``python -m galder.views.fo4``, at tt_025C_1v80
-and ss_100C_1v60 and writes ``build/fo4/fo4.csv``, and ``make fo4-check``
+``make`` runs the bench, ``python -m galder.views.fo4``, at tt_025C_1v80,
+ss_100C_1v60 and ff_n40C_1v95 and writes ``build/fo4/fo4.csv``, and ``make fo4-check``
 (``python -m galder.verify.fo4check``) sets its figures beside their
 second sources. Every chain of a corner, the library's and
 the neighbours', is one circuit in one ngspice process and one transient
@@ -42,7 +42,7 @@ corner.
 Results
 -------
 
-The figures of every cell at tt and ss, beside its hd neighbour, are on
+The figures of every cell at the three corners, beside its hd neighbour, are on
 the cell's datasheet page in ``doc/datasheets/``, and ``doc/datasheets/
 index.rst`` sums them up. ``python -m galder.views.datasheet`` writes
 the pages from ``build/fo4/fo4.csv``, the cells' files, their LEF and
@@ -91,9 +91,9 @@ Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. On its
 schematic with the combined models its FO4 rise is 95.4 ps at tt
 (``doc/characterisation.rst``, FO4 beside the kit), close to the bench,
 so the kit's Liberty and the combined models disagree on that device.
-The bench at ff_n40C_1v95 and the PDF of ``make datasheets`` with the
-margin figures, the layout and a plot of delay against load are not
-built yet, and stand on ``signoff/pending``.
+The PDF of ``make datasheets``, with the margin figures, the layout and
+a plot of delay against load, is not built yet and stands on
+``signoff/pending``.
 
 From the Liberty files
 ----------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..views.fo4 import BENCHES, LOADS, NEIGHBOURS
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 SHARED_SLEW = 0.03
 ARC = re.compile(r"^(\w+) ([v^]) -> (\w+) ([v^])\s*$", re.M)
 DELAY = re.compile(r"^Delay = ([-\d.]+)\s*$", re.M)

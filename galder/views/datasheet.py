@@ -12,7 +12,8 @@ from pathlib import Path
 from . import libread
 from .fo4 import BENCHES, NEIGHBOURS, BenchError, read_csv
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+SHORT = tuple(corner.split("_")[0] for corner in CORNERS)
 SITE = 0.48
 HEIGHT = 3.33
 HS_TWINS = {"INVX1": "inv_1", "INVX4": "inv_4", "BUFX2": "buf_2", "TIEHILO": "conb_1", "TAP": "tapvpwrvgnd_1",
@@ -91,13 +92,13 @@ def margin_rows(cell, limits, config):
 
 
 def fo4_rows(cell, results):
-    """(figure, tt, ss, neighbour and figure, its tt, ss, ratio at tt and ss) of each figure of the cell."""
+    """(figure, delay at each corner, neighbour and figure, its delays, ratio at each corner) of each figure."""
     neighbour, pairs = NEIGHBOURS.get(cell, (None, {}))
     rows = []
     for figure in BENCHES[cell].figures:
         ours = [results[corner].delays[(cell, figure.name)] * 1e12 for corner in CORNERS]
         if neighbour is None:
-            rows.append((figure.name, *(f"{value:.1f}" for value in ours), "none", "", "", "", ""))
+            rows.append((figure.name, *(f"{value:.1f}" for value in ours), "none", *([""] * 2 * len(CORNERS))))
             continue
         other, relation = pairs[figure.name]
         theirs = [results[corner].delays[(neighbour, other)] * 1e12 for corner in CORNERS]
@@ -146,7 +147,7 @@ def page(cell, sources):
             caps = [f"{libread.capacitance(libraries[corner], pin) * 1e3:.2f}" if direction == "input" and libraries
                     else "" for corner in CORNERS]
             rows.append((pin, direction, *caps))
-        lines += table(("Pin", "Direction", "C tt (fF)", "C ss (fF)"), rows)
+        lines += table(("Pin", "Direction", *(f"C {short} (fF)" for short in SHORT)), rows)
 
     found = devices(netlist)
     if found:
@@ -164,15 +165,15 @@ def page(cell, sources):
         lines += heading("FO4", "-")
         lines += ["Delays in ps on the FO4 bench (FO4 bench in the manual), beside the nearest hd cell on the same "
                   "bench.", ""]
-        lines += table(("Figure", "tt", "ss", "hd cell", "tt", "ss", "Ratio tt", "Ratio ss"), fo4_rows(cell, sources["fo4"]))
+        lines += table(("Figure", *SHORT, "hd cell", *SHORT, *(f"Ratio {short}" for short in SHORT)),
+                       fo4_rows(cell, sources["fo4"]))
         neighbour = NEIGHBOURS[cell][0]
-        energy = [(f"{sources['fo4'][corner].energy[cell] * 1e15:.2f}",
-                   f"{sources['fo4'][corner].energy[neighbour] * 1e15:.2f}" if neighbour else "")
-                  for corner in CORNERS]
-        lines += table(("Energy per cycle (fJ)", "tt", "ss"),
-                       [("cell", energy[0][0], energy[1][0]), ("hd cell", energy[0][1], energy[1][1])])
+        rows = [("cell", *(f"{sources['fo4'][corner].energy[cell] * 1e15:.2f}" for corner in CORNERS))]
+        if neighbour:
+            rows.append(("hd cell", *(f"{sources['fo4'][corner].energy[neighbour] * 1e15:.2f}" for corner in CORNERS)))
+        lines += table(("Energy per cycle (fJ)", *SHORT), rows)
     if libraries:
-        lines += table(("Leakage, mean over states (nW)", "tt", "ss"),
+        lines += table(("Leakage, mean over states (nW)", *SHORT),
                        [("cell", *(f"{leakage(libraries[corner]):.3g}" for corner in CORNERS))])
 
     rows = margin_rows(cell, sources["limits"], sources["config"])
@@ -194,7 +195,7 @@ def index(cells, sources):
         row = [cell, sites, f"{sites * SITE * HEIGHT:.2f}", twin_sites or "none"]
         if cell in BENCHES:
             neighbour = NEIGHBOURS[cell][0]
-            for corner in CORNERS:
+            for corner in CORNERS[:2]:
                 result = sources["fo4"][corner]
                 mine = sum(result.delays[(cell, figure.name)] for figure in BENCHES[cell].figures) / 2
                 row.append(f"{mine * 1e12:.1f}")
