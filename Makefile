@@ -7,7 +7,7 @@ CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.p
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-sta fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
@@ -121,7 +121,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-sta fo4-schematic fo4-check fo4-liberty signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty signoff margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -176,24 +176,7 @@ block-check:
 	    $(PYTHON) -m galder.block.blockcheck $(PHYSICAL_CELLS:%=--physical=%) $$dir/hand.dump $$dir/final.dump || exit 1; \
 	done
 
-# FO4 delay of INVX1 from its Liberty beside the kit's inv_1 from the kit's Liberty, at each Liberty corner
-HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-
-fo4-sta: $(LIBS)
-	mkdir -p build/fo4
-	for corner in $(CORNERS); do \
-	    for pair in "galder INVX1 build/lib/galder_$$corner.lib" \
-	                "hd sky130_fd_sc_hd__inv_1 $(HD_LIB)/sky130_fd_sc_hd__$$corner.lib"; do \
-	        set -- $$pair; \
-	        test -f $$3 || { echo "no Liberty at $$3" >&2; exit 1; }; \
-	        FO4_RUN=build/fo4 FO4_LABEL=$${1}_$$corner FO4_CELL=$$2 FO4_LIBERTY=$$3 \
-	            sta -exit benches/fo4/inverter_sta.tcl > build/fo4/$${1}_$$corner.log 2>&1 \
-	            || { tail -n 5 build/fo4/$${1}_$$corner.log; exit 1; }; \
-	        grep '^fo4 ' build/fo4/$${1}_$$corner.log || exit 1; \
-	    done; \
-	done
-
-# the FO4 point of every cell from its Liberty through OpenSTA, beside its neighbour from the kit's, at tt and ss
+# the FO4 point of every cell from its Liberty through OpenSTA, beside its neighbour from the kit's, at each corner
 fo4-liberty: $(LIBS) | $(BIN)/galder
 	$(BIN)/python -m galder.verify.fo4sta
 
@@ -201,7 +184,7 @@ fo4-liberty: $(LIBS) | $(BIN)/galder
 fo4-schematic:
 	$(PYTHON) benches/fo4/inverter_schematic.py
 
-# the FO4 bench of every cell and its hd neighbour at tt and ss, one ngspice process a corner, with its hand checks
+# the FO4 bench of every cell and its hd neighbour, one ngspice process a corner, and its hand checks
 HD_NEIGHBOURS := inv_1 inv_4 buf_2 nor2_2 and2_1 and2_2 maj3_1
 HD_EXTRACTED := $(HD_NEIGHBOURS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 

@@ -1,5 +1,5 @@
 """FO4 delay of INVX1 and of the kit's inv_1 on their schematics in ngspice, with the combined models at each
-Liberty corner: the same chain as inverter_sta.tcl, so that the two cells are compared on the same models."""
+Liberty corner: the chain of the FO4 bench, so that the two cells are compared on the same models."""
 import os
 import re
 import subprocess
@@ -25,7 +25,6 @@ def kit_inverter(pdk):
 def deck(pdk, corner, cell, netlist):
     process, vdd, temperature = CORNERS[corner]
     stages = ["x0 in 0 0 vpwr vpwr a0", "xdrv a0 0 0 vpwr vpwr n1", "xdut n1 0 0 vpwr vpwr n2"]
-    stages += [f"xs{number} n1 0 0 vpwr vpwr s{number}" for number in range(1, 4)]
     stages += [f"xl{number} n2 0 0 vpwr vpwr l{number}" for number in range(1, 5)]
     half = vdd / 2
     return "\n".join([

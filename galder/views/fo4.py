@@ -44,7 +44,6 @@ class Bench:
     cell: str
     input: str          # the input that the driver feeds
     output: str
-    inverting: bool
     sides: tuple        # (pin, level or shared net) for every other input
     schedule: tuple     # (net, level) per step; the driver's input is the net "source"
     figures: tuple
@@ -54,20 +53,20 @@ class Bench:
 def _static(cell, output, inverting, sides=()):
     # the driver's input rises at step 0 and falls at step 1, so its output moves the other way in an inverter
     rising, falling = ("fall", "rise") if inverting else ("rise", "fall")
-    return Bench(cell, "A", output, inverting, tuple(sides), (("source", 1), ("source", 0)),
+    return Bench(cell, "A", output, tuple(sides), (("source", 1), ("source", 0)),
                  (Figure("rise", "A", rising, "rise", 0), Figure("fall", "A", falling, "fall", 1)),
                  ("rise", "fall"))
 
 
 def _domino(cell):
-    return Bench(cell, "A", "X", False, (("B", 1), ("CLK", "clk")),
+    return Bench(cell, "A", "X", (("B", 1), ("CLK", "clk")),
                  (("clk", 1), ("source", 1), ("clk", 0), ("source", 0)),
                  (Figure("evaluate", "A", "rise", "rise", 1), Figure("precharge", "CLK", "fall", "fall", 2)),
                  ("evaluate", "precharge"))
 
 
 def _kit_and(cell):
-    return Bench(cell, "A", "X", False, (("B", 1),), (("source", 1), ("source", 0)),
+    return Bench(cell, "A", "X", (("B", 1),), (("source", 1), ("source", 0)),
                  (Figure("rise", "A", "rise", "rise", 0), Figure("fall", "A", "fall", "fall", 1)), ("rise", "fall"))
 
 
@@ -79,11 +78,11 @@ BENCHES = {
     "INCL1W11OF2X2": _static("INCL1W11OF2X2", "Q", True, (("B", 0),)),
     "DAND2X1": _domino("DAND2X1"),
     "DAND2X2": _domino("DAND2X2"),
-    "NCL2W111OF3X1": Bench("NCL2W111OF3X1", "A", "Q", False, (("B", "side_b"), ("C", 0)),
+    "NCL2W111OF3X1": Bench("NCL2W111OF3X1", "A", "Q", (("B", "side_b"), ("C", 0)),
                            (("side_b", 1), ("source", 1), ("side_b", 0), ("source", 0)),
                            (Figure("set", "A", "rise", "rise", 1), Figure("reset", "A", "fall", "fall", 3)),
                            ("set", "reset")),
-    "RNCL2W11OF2X1": Bench("RNCL2W11OF2X1", "A", "Q", False, (("B", "side_b"), ("RESET_B", "reset_b")),
+    "RNCL2W11OF2X1": Bench("RNCL2W11OF2X1", "A", "Q", (("B", "side_b"), ("RESET_B", "reset_b")),
                            (("reset_b", 1), ("side_b", 1), ("source", 1), ("side_b", 0), ("source", 0)),
                            (Figure("set", "A", "rise", "rise", 2), Figure("reset", "A", "fall", "fall", 4)),
                            ("set", "reset")),
@@ -93,7 +92,7 @@ BENCHES = {
     "sky130_fd_sc_hd__nor2_2": _static("sky130_fd_sc_hd__nor2_2", "Y", True, (("B", 0),)),
     "sky130_fd_sc_hd__and2_1": _kit_and("sky130_fd_sc_hd__and2_1"),
     "sky130_fd_sc_hd__and2_2": _kit_and("sky130_fd_sc_hd__and2_2"),
-    "sky130_fd_sc_hd__maj3_1": Bench("sky130_fd_sc_hd__maj3_1", "A", "X", False, (("B", 1), ("C", 0)),
+    "sky130_fd_sc_hd__maj3_1": Bench("sky130_fd_sc_hd__maj3_1", "A", "X", (("B", 1), ("C", 0)),
                                      (("source", 1), ("source", 0)),
                                      (Figure("rise", "A", "rise", "rise", 0), Figure("fall", "A", "fall", "fall", 1)),
                                      ("rise", "fall")),
