@@ -288,38 +288,36 @@ per output.
 FO4 beside the kit
 ------------------
 
-``make fo4-sta`` checks each Liberty corner against the kit's. OpenSTA
-(``benches/fo4/inverter_sta.tcl``) takes the FO4 delay of INVX1 from the
-project's Liberty file and of sky130_fd_sc_hd__inv_1 from the kit's file
-of the same corner. A driver of the same cell feeds the cell under test and
-three more of it, and the cell under test drives four. ``make
-fo4-schematic`` (``benches/fo4/inverter_schematic.py``) runs the same chain
-on both cells' schematics in ngspice with the combined models, so that
-the two cells are compared on one set of models. The figures are the mean
-of the rising and falling delay. The Liberty figures come from the CI run
-on commit ``e9f7d72``, and the schematic figures from ``make
-fo4-schematic`` run on the same commit's tree, which CI then did not run:
+``make fo4-liberty`` (``doc/fo4.rst``, From the Liberty files) checks each
+Liberty corner against the kit's. OpenSTA takes the FO4 delay of INVX1
+from the project's Liberty file and of sky130_fd_sc_hd__inv_1 from the
+kit's file of the same corner, on the chain of the FO4 bench. ``make
+fo4-schematic`` (``benches/fo4/inverter_schematic.py``) runs the same
+chain on both cells' schematics in ngspice with the combined models, so
+that the two cells are compared on one set of models. The figures are the
+mean of the rising and falling delay, from both targets run on the tree
+of commit ``4ea8fcd``:
 
 =============  ==============  ==============  =====  ==============  ==============  =====
 Corner         INVX1,          inv_1,          Ratio  INVX1,          inv_1,          Ratio
                Liberty         kit's Liberty          schematic       schematic
 =============  ==============  ==============  =====  ==============  ==============  =====
-tt_025C_1v80   79.4 ps         79.7 ps         1.00   68.9 ps         81.3 ps         0.85
-ss_100C_1v60   112.0 ps        136.4 ps        0.82   97.5 ps         119.8 ps        0.81
-ff_n40C_1v95   63.3 ps         54.0 ps         1.17   54.5 ps         65.0 ps         0.84
+tt_025C_1v80   64.5 ps         64.5 ps         1.00   49.9 ps         59.4 ps         0.84
+ss_100C_1v60   87.6 ps         105.3 ps        0.83   67.2 ps         82.6 ps         0.81
+ff_n40C_1v95   53.6 ps         46.3 ps         1.16   42.5 ps         52.7 ps         0.81
 =============  ==============  ==============  =====  ==============  ==============  =====
 
 The ratio at ff_n40C_1v95 does not sit near the tt ratio, and the cause
 is in the kit's Liberty files rather than in the new corner. On one set of
-models the two schematics keep a ratio of 0.81 to 0.85 at all three
+models the two schematics keep a ratio of 0.81 to 0.84 at all three
 corners. INVX1's Liberty delay, characterised on the extracted netlist,
-stays 15 to 16% above its schematic delay at every corner. The kit's Liberty delay of
-inv_1 is 2% below its schematic delay at tt, 14% above it at ss and 17%
-below it at ff. The rising edge, which inv_1 drives through a
-pfet_01v8_hvt, gives most of that: 64.5 ps in the kit's ff file against
-85.7 ps on the schematic. The kit's Liberty corners therefore spread
-wider than the combined models' sections do, and a ratio to the kit's
-Liberty moves with the corner for that reason alone.
+stays 26 to 30% above its schematic delay at every corner. The kit's
+Liberty delay of inv_1 is 9% above its schematic delay at tt, 27% above
+it at ss and 12% below it at ff. The rising edge, which inv_1 drives
+through a pfet_01v8_hvt, gives most of that: 58.2 ps in the kit's ff file
+against 76.3 ps on the schematic. The kit's Liberty corners therefore
+spread wider than the combined models' sections do, and a ratio to the
+kit's Liberty moves with the corner for that reason alone.
 
 Verilog and CDL
 ---------------

@@ -87,10 +87,12 @@ INVX1 energy per cycle  43.71 fJ  (C_load + C_own) V^2  45.02 fJ    2.9%   pass
 ======================  ========  ====================  ==========  =====  ===========
 
 The rise of inv_1 is the listed miss. Its fall agrees with the kit's
-Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. On its
-schematic with the combined models its FO4 rise is 95.4 ps at tt
-(``doc/characterisation.rst``, FO4 beside the kit), close to the bench,
-so the kit's Liberty and the combined models disagree on that device.
+Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. Even its
+schematic with the combined models and no wiring rises in 78.8 ps at tt
+on the same chain (``doc/characterisation.rst``, FO4 beside the kit),
+slower than the 73.8 ps of the kit's Liberty at the bench's point, so
+the kit's Liberty and the combined models part on that pull-up.
+
 The PDF of ``make datasheets``, with the margin figures, the layout and
 a plot of delay against load, is not built yet and stands on
 ``signoff/pending``.
