@@ -195,7 +195,8 @@ FO4_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 # one page per cell and the summary, from the cells' files, LEF, Liberty and the FO4 bench; no sign-off figures
 build/datasheets/index.rst: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(CELLS:%=build/lef/%.lef) $(LIBS) \
-        build/fo4/fo4.csv signoff/galder.limits.toml signoff/galder.toml galder/views/datasheet.py | $(BIN)/galder
+        build/fo4/fo4.csv signoff/galder.limits.toml signoff/galder.toml galder/views/datasheet.py galder/views/fo4.py \
+        | $(BIN)/galder
 	rm -rf build/datasheets
 	$(BIN)/python -m galder.views.datasheet $(CELLS)
 

@@ -75,10 +75,15 @@ total          138                1091
 
 The 1091 sites of 0.48 x 3.33 um are 1743.85 um2, the cell area that the
 flow reports. The longest path from an input to done passes 18 cells, as
-``make completion-check`` prints: u_ptf2, u_p2n and u_p2 (p2), u_pk21,
-u_k21n and u_k21 (K21), u_c2fn and u_c2f (c2_f), u_st3p, u_st3n and u_st3
-(s_t[3]), u_vs3n and u_vs3 (its valid signal), and u_ds23, u_ds, u_dout,
-u_droot and u_done of the completion tree.
+``make completion-check`` printed on a clean clone of commit ``0ff5bdb``.
+In ``ks4.v`` they are u_ptf2, u_p2n and u_p2 (p2), u_pk21, u_k21n and
+u_k21 (K21), u_c2fn and u_c2f (c2_f), u_st3p, u_st3n and u_st3 (s_t[3]),
+u_vs3n and u_vs3 (its valid signal), and u_ds23, u_ds, u_dout, u_droot
+and u_done of the completion tree. The latency table under Results
+gives 17 cells because ``block/latency.tcl`` counts the cells of the
+path that OpenSTA finds slowest, while the completion check counts the
+path with the most cells whatever its delay, and the two are different
+paths.
 
 Four-phase order
 ----------------

@@ -320,10 +320,10 @@ The sizes are set on the extracted netlist. Each delay (release and
 contention) is held within 80 % of its limit, 320 ps and 160 ps, at
 every point that the decks run, and every other row must meet its limit
 in both modes of the decks. Among the sizes that do, the narrowest cell
-is taken. The release of NCL2W111OF3X1 with A last is the exception: it
-takes 82 % of its limit at the sizes kept, which hold the cell at 15
-sites. The larger sizes tried for it were run on a tree that was not
-committed.
+is taken. The release of NCL2W111OF3X1 with A last is the exception. At
+the sizes kept, which hold the cell at 15 sites, it takes 82 % of its
+limit at ss and -40 C in the run of ``make sizing-extracted`` at commit
+``65f0c71`` (``benches/sizing/results_extracted.txt``).
 
 Keepers and hold-low nfets are 0.42 wide. A gate of length L takes
 ceil((L + 0.33) / 0.48) columns, so 0.63 is the longest gate that fits
@@ -346,8 +346,7 @@ output inverter loads Z, so XMPO is narrowed to 0.74, at the cost of
 drive on the rising Q. The evaluate nfets are at 0.55, which keeps the
 contention with B last within 80 % of its limit without the junction
 capacitance that wider ones add to Z. The figures of these sizes are
-the extracted rows of NCL2W111OF3X1 under Margins. Other sizes were tried
-on a working tree that was not committed, and their figures are not kept.
+the extracted rows of NCL2W111OF3X1 under Margins.
 
 In RNCL2W11OF2X1, XMPR alone charges Z in the reset release, so it is
 widened to 0.64. The precharge pair is at 1.12, the largest single pfet

@@ -204,9 +204,9 @@ No committed run sets the tables beside a run with finer steps.
 Processes
 ~~~~~~~~~
 
-The plan has one ngspice process serve several cells of a corner, so
-that the models load once for them. ngspice offers two ways to do that,
-and neither saves time. ``make benchmark-models``
+One ngspice process serves one cell at one corner. A process shared by
+several cells of a corner would load the models once for them, but
+ngspice offers two ways to do that and neither saves time. ``make benchmark-models``
 (``benches/characterise/models.py``) times them. It was run on one core
 (``taskset -c 0``), with nothing else running, on the tree committed as
 ``e9f7d72``:
@@ -223,10 +223,8 @@ INVX1 beside four idle NCL gates, 20 ns transient    13.8 s
 A second circuit sourced into the same process loads the models again,
 and here took longer than two processes would. A circuit that holds
 several cells simulates every one of them at every step, so a cell beside
-idle ones runs as slowly as the whole circuit. Each process therefore
-still serves one cell at one corner, and the plan's shared process stands
-on ``signoff/pending`` as ``plan:characterise:shared_processes``. With
-three corners the step takes the time given in ``doc/ci.rst``.
+idle ones runs as slowly as the whole circuit. With three corners the
+step takes the time given in ``doc/ci.rst``.
 
 The characteriser refuses its own results where they cannot be right, and
 names the cell and corner:

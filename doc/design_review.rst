@@ -185,7 +185,7 @@ for that part, where the list has one. Tests are under ``tests/``;
      - No committed run times the model loading alone. Each ngspice
        process of the characterisation prints its time, model loading
        included, and CI times gives those of the CI run on commit
-       ``7cc2ef4``.
+       ``e9f7d72``.
    * - 18
      - nf=2 or mult=2 would be read at the wrong size
      - minor
@@ -236,7 +236,7 @@ for that part, where the list has one. Tests are under ``tests/``;
        a different event, INCL1W11OF2X2 is benched as a static cell, the
        neighbour's deck is built from its extracted ports, and a bench
        that finds no named edge fails.
-     - ``make fo4-check`` runs the bench described in FO4 bench, with the table's
+     - ``make`` runs the bench described in FO4 bench, with the table's
        neighbours and edges, and ``tests/test_fo4.py`` fails a bench
        that finds no named edge and names the cell, edge and corner. Each
        datasheet page in ``doc/datasheets/`` shows the figures beside the
@@ -312,14 +312,14 @@ for that part, where the list has one. Tests are under ``tests/``;
      - Datasheets are built into ``build/datasheets/`` and copied by
        ``make views``.
      - The ``[[rebuilt]]`` entry of ``doc/datasheets/*.rst`` against
-       ``build/datasheets/*.rst`` in signoff run. The PDF of ``make
-       datasheets`` is not built yet (``plan:datasheet:pdf``).
+       ``build/datasheets/*.rst`` in signoff run. The datasheets' PDF is
+       not built yet (``plan:datasheet:pdf``).
    * - 29
      - FO4 loads held at their enabling levels never precharge after the
        first evaluate
      - minor
      - The driver and the loads share the cell's CLK or RESET_B.
-     - The FO4 bench of ``make fo4-check``;
+     - The FO4 bench, which ``make`` runs, and
        ``tests/test_fo4.py::test_deck_chains_share_their_clock_and_reset``.
    * - 30
      - Set by a pfet gated by S in series with the precharge stack puts
@@ -375,14 +375,16 @@ for that part, where the list has one. Tests are under ``tests/``;
      - serious
      - One ngspice process serves several cells of a corner, and the
        table is redone from lines measured on two cores, each new line
-       in the issue that first runs it.
+       in the issue that first runs it. The plan has since gone back to
+       one process per cell and corner (Characterisation).
      - CI times sets the plan's budgets beside the lines measured on two
        cores in the CI run on commit ``e9f7d72``, with three Liberty
        corners and five margin corners, in which characterisation still
-       runs one ngspice process per cell and corner. The shared processes are not built
-       (``plan:characterise:shared_processes``, with the benchmark that
-       shows why in Characterisation, Processes), and the later cells
-       stand on ``signoff/pending`` as the ``plan:later:*`` rows.
+       runs one ngspice process per cell and corner. The plan now keeps
+       one process per cell and corner, on the benchmark in
+       Characterisation, Processes, which found that sharing a process
+       saves nothing, and the later cells stand on ``signoff/pending`` as
+       the ``plan:later:*`` rows.
    * - 35
      - A figure of the plan set the release at the slow-pfet corner
        beside the wrong baseline, so that the corner seemed to add far
@@ -409,3 +411,19 @@ for that part, where the list has one. Tests are under ``tests/``;
      - The row keeps its run at -40 C, and the plan says why.
      - Not built yet (``plan:later:NCLP2W111OF3X1``). The hold_high row
        comes with the NCL+ gates.
+   * - 40
+     - The index's slower edge of a static cell would put the NULL edge of
+       INCL1W11OF2X2 (Q rising, 0.71 x nor2_2) first and hide its DATA
+       edge (Q falling, 1.05 x), and a mean of the two edges hides a
+       slow set behind a fast reset
+     - serious
+     - The DATA edge follows the wave: inputs rising in an NCL gate,
+       falling in an NCL+ gate, evaluate in a domino cell. Only INVX1,
+       INVX4, BUFX2 and TIEHILO show their slower edge first.
+     - The index ``doc/datasheets/index.rst`` gives each edge on its own
+       with its ratio, the DATA edge first (FO4 bench, Results).
+       ``tests/test_datasheet.py::test_index_puts_a_slow_data_edge_first``
+       gives NCL2W111OF3X1 a set at 1.2 x maj3_1 and a reset at 0.6 x,
+       with the two edges in both orders, and
+       ``test_slower_edge_of_a_cell_without_a_wave`` picks INVX1's slower
+       edge in both orders.

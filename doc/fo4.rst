@@ -44,7 +44,16 @@ Results
 
 The figures of every cell at the three corners, beside its hd neighbour, are on
 the cell's datasheet page in ``doc/datasheets/``, and ``doc/datasheets/
-index.rst`` sums them up. ``python -m galder.views.datasheet`` writes
+index.rst`` sums them up. The index gives each edge on its own with its
+ratio to the neighbour's, never a mean of the two, because a fast NULL
+edge would hide a slow DATA edge. The DATA edge comes first: evaluate in
+a domino cell, and the edge that follows the inputs rising in an NCL
+gate, which is Q rising in NCL2W111OF3X1 and RNCL2W11OF2X1 and Q
+falling in INCL1W11OF2X2. INVX1, INVX4 and BUFX2 carry no wave of their
+own and show their slower edge at tt first. Beside each cell's leakage
+the index gives its neighbour's, from the kit's Liberty of the same
+corner, because inv_1 and the other hd cells pull up through
+pfet_01v8_hvt and leak far less than the cells of this library. ``python -m galder.views.datasheet`` writes
 the pages from ``build/fo4/fo4.csv``, the cells' files, their LEF and
 their Liberty, and ``make views`` copies them, so that the
 ``[[rebuilt]]`` entry of ``signoff/galder.toml`` holds the committed
@@ -79,7 +88,7 @@ From the CI run on commit ``0d285f5``:
 Figure                  Bench     Second source         Its figure  Apart  Verdict
 ======================  ========  ====================  ==========  =====  ===========
 INVX1 rise              71.1 ps   own Liberty           74.6 ps     4.6%   pass
-INVX1 fall              51.8 ps   own Liberty           50.8 ps     1.9%   pass
+INVX1 fall              51.7 ps   own Liberty           50.8 ps     1.9%   pass
 DAND2X1 evaluate        131.7 ps  own Liberty           135.9 ps    3.1%   pass
 inv_1 rise              95.2 ps   kit's Liberty         73.8 ps     29.0%  listed miss
 inv_1 fall              52.8 ps   kit's Liberty         54.7 ps     3.3%   pass
@@ -87,15 +96,15 @@ INVX1 energy per cycle  43.71 fJ  (C_load + C_own) V^2  45.02 fJ    2.9%   pass
 ======================  ========  ====================  ==========  =====  ===========
 
 The rise of inv_1 is the listed miss. Its fall agrees with the kit's
-Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. Even its
-schematic with the combined models and no wiring rises in 78.8 ps at tt
-on the same chain (``doc/characterisation.rst``, FO4 beside the kit),
-slower than the 73.8 ps of the kit's Liberty at the bench's point, so
-the kit's Liberty and the combined models part on that pull-up.
+Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. In
+``make fo4-schematic``, run on a clean clone of commit ``0ff5bdb``, even
+its schematic with the combined models and no wiring rises in 78.8 ps at
+tt on the same chain, slower than the 73.8 ps of the kit's Liberty at
+the bench's point, so the kit's Liberty and the combined models part on
+that pull-up.
 
-The PDF of ``make datasheets``, with the margin figures, the layout and
-a plot of delay against load, is not built yet and stands on
-``signoff/pending``.
+The datasheets' PDF, with the margin figures, the layout and a plot of
+delay against load, is not built yet and stands on ``signoff/pending``.
 
 From the Liberty files
 ----------------------

@@ -115,9 +115,28 @@ Attempt  Largest n       Largest p       Channel tracks   Extra columns
 =======  ==============  ==============  ===============  =============
 
 A 0.74 n finger has no shorter legal value, because 0.74 / 2 is under
-0.42. Each attempt and the reason it failed go to
-``build/synth/CELL.log``, and a cell whose every attempt fails ends with
-that list and writes nothing.
+0.42. Each attempt is a line of ``build/synth/CELL.log``, and a cell
+whose every attempt fails ends with that list and writes nothing. The
+line of the attempt that routes gives its rounds of rip-up and its
+sites. The line of a failed attempt gives the reason of the closest of
+its column orders, the one whose router gave up with the fewest nets
+still crossing, the first tried among equals. An order that failed for
+another reason, such as a net with no path, ranks behind every order
+with crossing nets. After the reason come the nets still crossing,
+gathered by nets, layer (li, m1 or mcon) and place, each place given by
+its x in um and its tracks. An attempt that fails before routing, in the
+fold or where no column order aligns the rows, gives that reason alone.
+In the log of the full adder FAX1 of ``tests/regressions/``, attempt 13
+ends as follows.
+
+::
+
+    column order 2 of 2 (the closest): nets still cross after 40 rounds of rip-up: A, CI;
+    A and CI on m1 at x = 6 to 6.72 um, tracks 2 to 3
+
+The log wraps no line; the example is broken in two here. The new column
+of a wider attempt still goes where the narrowest order failed,
+whichever order the log names.
 
 
 Euler ordering against brute force
@@ -144,9 +163,9 @@ and an implant change as one. ``test_tie_goes_to_the_order_without_a_break``
 in ``tests/test_order.py`` holds the network of DOR2X1, in which two
 placements of six columns tie on shared gates, and checks that its n row,
 whose lvt network and standard inverter nfet meet at VGND, comes out
-without a break. In the CI run of commit ``7cc2ef4``, a clean clone run
-with ``taskset -c 2,3 bash .ci/run``, ``python -m galder.verify.brute`` printed
-``overall: 165 of 165 rows match, 100.0%, against a bar of 90%``.
+without a break. On a clean clone of commit ``0ff5bdb``, ``python -m
+galder.verify.brute`` printed ``overall: 165 of 165 rows match, 100.0%,
+against a bar of 90%``.
 ``tests/test_brute.py`` works out the breaks of a lone transistor (0),
 three transistors meeting at one net (1), two transistors with no common
 net (1) and the bridge of BRIDGE5X1 (0), and checks the brute force and
@@ -311,47 +330,44 @@ FAX1               miss                      16    175.9
 =================  ===========  =====  ========  =======
 
 DFFTX1 routes only with three extra columns, which is why three is now
-the default. No attempt routes FAX1. Its nearest, the ninth (two extra
-columns at the tallest rows), leaves only B and sb crossing. Every gate
-column holds a poly contact in the middle band, and li1 of another net
-cannot pass the contact column beside one (0.07 from its pad), so a net
-that crosses between the rows does so in met1, where A, B and CI also
-run along the cell to the pads of both stages. With ``extra_columns =
-6`` in its options file it routes, at the 25th attempt, in 24 sites (a
-run on the working tree before commit ``1354482``); the regression case
-keeps the default.
+the default. No attempt routes FAX1. The nearest leave two nets
+crossing at the tallest rows: in the ninth and tenth (two extra columns)
+B and sb on li1 at x = 3.6 to 4.08 um, tracks 3 to 4, and in the 13th
+and 14th (three extra columns) A and CI on met1 at x = 6 to 6.72 um,
+tracks 2 to 3. Every gate column holds a poly contact in the middle
+band, and li1 of another net cannot pass the contact column beside one
+(0.07 from its pad), so most nets that cross between the rows do so in
+met1, where A, B and CI also run along the cell to the pads of both
+stages. An edited copy of its
+options file with ``extra_columns = 6``, laid out by ``galder synth`` on
+a clean clone of commit ``0ff5bdb``, routes at the 25th attempt in 24
+sites. The regression case keeps the default.
 
 The spacing error came from a net that meets its own gate pad corner to
-corner. Laid out by the working tree of ``3522895``, whose uncommitted
-changes then left every layout as it was, DFFX1 came out with two li.3
-errors in signoff's drc (KLayout and Magic) at x = 3.0, y = 1.54: a net joins its gate pads in two
-neighbouring gate columns on track 3, and leaves upward from the contact
-column between them on track 4. The second pad's li1 ends at y = 1.495
-and the wire's starts at 1.58, so their corners are 0.07 apart in x and
-0.085 in y, 0.11 in all. The router kept nets apart but not a net from itself, and
+corner. DFFX1's netlist and options file, copied from
+``tests/regressions/`` and laid out by ``galder synth`` on a clean clone
+of commit ``3522895``, before the fix, give one such gap in li1, closer
+than li.3, at x = 3.0, y = 1.54. It is the only one that
+``route.corner_gaps`` of commit ``0ff5bdb`` finds in the merged li1 of
+that GDS. There a net joins its gate pads in two neighbouring gate
+columns on track 3, and leaves upward from the contact column between
+them on track 4. The second pad's li1 ends at y = 1.495 and the wire's
+starts at 1.58, so their corners are 0.07 apart in x and 0.085 in y,
+0.11 in all. The router kept nets apart but not a net from itself, and
 the fill of each net's wiring grows it by half the spacing and shrinks
 it again, which parts two corners that face each other on a diagonal
 as it found them. The router now joins such a vertex to its pad through
 the free vertex beside it, and ``route.corner_gaps`` fails the attempt
-where no vertex is free (Route in the table above). The tests of
-``tests/test_route.py`` hold the gap of DFFX1 and the corners just
-either side of li.3.
-
-No other netlist of the review's class showed the gap: the three above
-and 14 more majority, AOI and OAI gates at X2 (other widths, and every
-device written twice), laid out before the bridge and judged by
-signoff's drc; 20 of 60 drawn at random with seed 1, laid out at
-``9308a3b`` and judged by drc before that search was stopped; and 34
-drawn at random with seeds 11 to 13, laid out with the bridge taken out
-and searched with ``route.corner_gaps``. The search scripts were not
-kept. DFFX1, with 24 devices, is the smallest netlist found that shows
-it.
+where no vertex is free (Route in the table above).
+``test_corner_gap_within_one_polygon`` in ``tests/test_route.py`` holds
+these shapes of DFFX1 and the gap between the two corners, and
+``test_corner_gap_counts_the_diagonal`` holds the corners just either
+side of li.3.
 
 Synthesis time
 --------------
 
-The plan's aim is a cell in seconds. The review timed a 28-transistor
-full adder at 40 s on a loaded machine. Two changes that leave every
+The plan's aim is a cell in seconds. Two changes that leave every
 layout as it was cut the time of the larger cells by three to four:
 the alignment of two row orders shares what it has worked out with
 every other pair whose rows end alike (``order.Alignments``), and the
@@ -506,3 +522,34 @@ template_mutable                      ``Template`` is declared mutable, so  ``te
 
 The twelfth, ``>=`` for ``>`` in the CDL line wrap, is the mutant that
 ``cdl_wrap_at_width`` already holds.
+
+The review's third draw, with seed 20261223, took 40 mutants over every
+module of ``galder/`` at commit ``0ff5bdb``. The unit tests killed 26.
+Eight of the survivors change only a comment, a message, a docstring,
+the frozen flag of a dataclass that is never hashed, or the size of a
+worker pool. Two more survived ``make all`` and ``make test`` as well,
+and four were caught only there. Each of those six now has a patch and
+a unit test:
+
+====================================  ====================================  ==================================================
+Mutant                                Change                                Killed by
+====================================  ====================================  ==================================================
+netlist_control_line_inside_subckt    a ``.param`` or ``.include`` inside   ``test_read.py::test_control_line_inside_``
+                                      a ``.subckt`` is taken in silence     ``subckt_is_refused``
+template_floor_finger_empty           a row whose largest finger is the     ``test_finger_floor.py::test_largest_finger_at_``
+                                      width floor draws no width            ``the_width_floor_gives_that_one_width``
+fo4_energy_window_other_figure        the FO4 bench's charge window opens   ``test_fo4.py::test_charge_window_spans_the_``
+                                      and closes at one instant             ``cycle_of_the_two_energy_edges``
+place_gate_left_max                   a long gate is pushed to the right    ``test_place.py::test_long_gate_stays_inside_``
+                                      of its span, off its poly contact     ``its_span_over_its_poly_contact``
+margins_ngspice_status_equal          the margin comparison's deck run      ``test_margins.py::test_deck_run_fails_when_``
+                                      fails on exit 0 and passes an error   ``ngspice_exits_non_zero``
+fo4check_invx1_fall_as_rise           INVX1's fall check reads the          ``test_fo4.py::test_own_inverter_checks_read_``
+                                      ``cell_rise`` table                   ``each_edge_from_its_own_table``
+====================================  ====================================  ==================================================
+
+The test of ``template_floor_finger_empty`` found that a template whose
+largest finger equals the width floor sent ``template.drawable_widths``
+into an endless loop. It now gives that one width, and a wider device
+in such a row is refused, although whole multiples of the floor would
+fold.

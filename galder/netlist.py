@@ -11,6 +11,8 @@ DEVICES = {
     "sky130_fd_pr__pfet_01v8_lvt": "p",
     "sky130_fd_pr__pfet_01v8_hvt": "p",
 }
+# the prefix of the kit's primitive devices
+PRIMITIVES = "sky130_fd_pr__"
 SUPPLIES = {name.lower(): name for name in ("VGND", "VNB", "VPB", "VPWR")}
 SIZE_KEYS = {"w", "l", "m", "nf", "mult"}
 IGNORED_KEYS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
@@ -85,8 +87,7 @@ def read(path, devices_expected=True):
     if not path.is_file():
         raise SynthError(f"{path}: no such netlist")
     rules = load().rule
-    circuit = None
-    finished = False
+    cell = circuit = None
     for number, text in _logical_lines(path):
         words = text.split()
         head = words[0].lower()
@@ -99,12 +100,15 @@ def read(path, devices_expected=True):
             if len(words) < 3:
                 raise SynthError(f"{where}: .subckt {words[1]} has no ports; a row cell names its pins and the "
                                  f"supplies VGND, VNB, VPB and VPWR on its .subckt line")
-            circuit = Circuit(words[1], words[2:], path=path, line=number)
+            if cell:
+                raise SynthError(f"{where}: .subckt {words[1]} follows .subckt {cell.name}, but galder reads one "
+                                 f"subcircuit per file; flatten a helper into the cell that uses it and give each "
+                                 f"cell a file of its own")
+            cell = circuit = Circuit(words[1], words[2:], path=path, line=number)
         elif head == ".ends":
             if not circuit:
                 raise SynthError(f"{where}: .ends without .subckt")
-            finished = True
-            break
+            circuit = None
         elif head in (".end", ".global", ".param", ".option", ".options", ".include", ".lib"):
             if head != ".end" and circuit:
                 raise SynthError(f"{where}: {words[0]} inside .subckt {circuit.name} is not supported")
@@ -114,22 +118,28 @@ def read(path, devices_expected=True):
             circuit.devices.append(_device(words, where, number, rules))
         else:
             raise SynthError(f"{where}: cannot read '{text[:60]}'")
-    if not circuit:
+    if not cell:
         raise SynthError(f"{path}: no .subckt")
-    if not finished:
+    if circuit:
         raise SynthError(f"{path}:{circuit.line}: .subckt {circuit.name} has no .ends")
-    _check_connections(circuit, devices_expected)
+    _check_connections(cell, devices_expected)
     for rail in ("VGND", "VPWR"):
-        if rail not in circuit.ports:
-            raise SynthError(f"{path}:{circuit.line}: .subckt {circuit.name} has no {rail} port; the rails of a "
+        if rail not in cell.ports:
+            raise SynthError(f"{path}:{cell.line}: .subckt {cell.name} has no {rail} port; the rails of a "
                              f"row cell are VGND and VPWR, with the bodies VNB and VPB")
-    return circuit
+    return cell
 
 
 def _device(words, where, number, rules):
     name = words[0]
     positional = [word for word in words[1:] if "=" not in word]
     pairs = [word for word in words[1:] if "=" in word]
+    # an X line with at least a device's words that names no device of the kit calls a subcircuit; a shorter
+    # one is read as a garbled device
+    primitive = any(word.lower().startswith(PRIMITIVES) for word in positional)
+    if name[0] in "xX" and len(positional) >= 5 and not primitive:
+        raise SynthError(f"{where}: hierarchical netlists are not read: flatten {name}, an instance of "
+                         f"{positional[-1]}, into the transistors of its subcircuit")
     if len(positional) != 5:
         raise SynthError(f"{where}: {name} needs drain, gate, source, bulk and a model, found '{' '.join(words[1:])}'")
     drain, gate, source, bulk, model = positional

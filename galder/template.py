@@ -148,6 +148,10 @@ def drawable_widths(kind, implanted):
     floor, limit = load().rule["width_floor"], largest_finger(kind, implanted)
     if limit < floor:
         return []
+    # fingers of the floor alone fold only its whole multiples, a list of ranges without end, so the one finger
+    # is given and a wider device is refused
+    if limit == floor:
+        return [(floor, floor)]
     ranges, count = [(floor, limit)], 2
     while count * floor > ranges[-1][1]:
         ranges.append((count * floor, count * limit))

@@ -228,3 +228,39 @@ def test_every_figure_has_its_neighbour_figure():
         assert set(pairs) == names, cell
         assert {other for other, _ in pairs.values()} <= {figure.name for figure in BENCHES[neighbour].figures}
     assert fo4check.ENERGY_CELL in BENCHES
+
+
+def charge_window(bench):
+    line = fo4.measures(bench, TYPICAL.vdd)[-1]
+    assert line.startswith(f"meas tran fo4_{bench.cell.lower()}_charge integ "), line
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    return float(words["from"]), float(words["to"])
+
+
+def test_charge_window_spans_the_cycle_of_the_two_energy_edges():
+    assert charge_window(BENCHES["INVX1"]) == pytest.approx((1.95e-9, 5.95e-9))
+    assert charge_window(BENCHES["DAND2X1"]) == pytest.approx((3.95e-9, 7.95e-9))
+
+    # it opens before the first edge's input moves and closes after the second's, before the next step
+    for cell, bench in BENCHES.items():
+        by_name = {figure.name: figure for figure in bench.figures}
+        first, second = (by_name[name] for name in bench.energy)
+        start, end = charge_window(bench)
+        assert start < (first.step + 1) * fo4.SETTLE, cell
+        assert (second.step + 1) * fo4.SETTLE + fo4.RAMP < end <= (second.step + 2) * fo4.SETTLE, cell
+
+
+def test_own_inverter_checks_read_each_edge_from_its_own_table(tmp_path):
+    own = library(tmp_path)
+    group = libread.cell(own, "INVX1")
+    load = fo4.LOADS * libread.capacitance(group, "A")
+    result = Result("tt_025C_1v80")
+    for edge in ("rise", "fall"):
+        result.delays[("INVX1", edge)] = libread.delay_table(group, "Y", "A", edge).at(0.055, load) * 1e-9
+        result.slews[("INVX1", edge)] = 0.055e-9
+    assert result.delays[("INVX1", "rise")] > 1.2 * result.delays[("INVX1", "fall")]
+
+    checks = [check for check in fo4check.OWN_CHECKS if check[0] == "INVX1"]
+    lines = liberty_lines(result, own, checks)
+    assert [(line.key, line.met, line.reached) for line in lines] == [
+        ("plan:fo4:check:INVX1:rise", True, "0.0% apart"), ("plan:fo4:check:INVX1:fall", True, "0.0% apart")]

@@ -1,4 +1,6 @@
 import math
+import os
+import re
 
 import pytest
 
@@ -193,3 +195,25 @@ def test_run_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     assert "PDK_ROOT is not set" in capsys.readouterr().err
     with pytest.raises(MarginError, match="DAND2X1.spice is missing"):
         margins.extracted(tmp_path, "DAND2X1")
+
+
+@pytest.mark.parametrize("status", [0, 3])
+def test_deck_run_fails_when_ngspice_exits_non_zero(tmp_path, monkeypatch, status):
+    # a stand-in ngspice on PATH prints a figure and exits with the status under test
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\necho 'fall_ps = 135.4'\nexit {status}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+
+    folder = tmp_path / "run"
+    message = f"ngspice exited with 3 on {deck}; see {folder / 'ngspice.log'}"
+    if status:
+        with pytest.raises(MarginError, match=re.escape(message)):
+            margins.run_deck(folder, deck, ["* setup"])
+    else:
+        assert margins.printed(margins.run_deck(folder, deck, ["* setup"]), ["fall_ps"]) == {"fall_ps": 135.4}
+    assert (folder / "ngspice.log").read_text() == "fall_ps = 135.4\n"
+    assert (folder / "setup.inc").read_text() == "* setup\n"

@@ -6,7 +6,9 @@ import pytest
 
 from galder import netlist
 from galder.layout import synth
-from galder.layout.place import Attempt, rect_distance, tracks_over
+from galder.layout.fold import gate_span
+from galder.layout.order import pad_offset
+from galder.layout.place import Attempt, gate_left, rect_distance, tracks_over
 from galder.template import load
 from test_dynamic import NFET, PFET, cell, layout, rects
 
@@ -93,6 +95,22 @@ def test_bad_cell_option_refused(tmp_path, cell, message):
 def test_rect_distance_is_the_shortest_gap(first, second, gap):
     assert rect_distance(first, second) == gap
     assert rect_distance(second, first) == gap
+
+
+def test_long_gate_stays_inside_its_span_over_its_poly_contact():
+    # the 0.5 um keeper of DAND2X1 takes two columns, and its gate starts at the left clearance to cover the contact
+    assert gate_left(gate_span(500), 500) == 165
+
+    template, rules = load(), load().rule
+    half = rules["poly_width"] // 2
+    clearance = (template.site_width - rules["poly_width"]) // 2
+    for length in range(155, 4005, 5):
+        span = gate_span(length)
+        if span == 1:
+            continue
+        left, pad = gate_left(span, length), template.gate_x(pad_offset(span))
+        assert clearance <= left and left + length <= span * template.site_width - clearance, length
+        assert left <= pad - half and pad + half <= left + length, length
 
 
 def test_track_on_the_strap_edge_is_covered():

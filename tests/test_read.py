@@ -36,6 +36,7 @@ def nfet_of(tmp_path, text):
 @pytest.mark.parametrize("line, words", [
     ("%% not a netlist line", "cannot read"),
     ("X0 Y A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "needs drain, gate, source, bulk"),
+    ("X0 Y A", "needs drain, gate, source, bulk"),
     ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=", "unreadable value"),
 ])
 def test_garbled_line(tmp_path, line, words):
@@ -193,3 +194,40 @@ def test_cell_without_a_rail_is_refused(tmp_path, ground, supply, rail):
             f"X1 Y A {supply} VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
             f"X0 Y A {ground} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     assert_error(tmp_path, text, 1, f".subckt inv has no {rail} port")
+
+
+INVH = (".subckt INVH A Y VGND VPWR VNB VPB\n"
+        "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+        ".ends\n")
+
+
+@pytest.mark.parametrize("first, second, line", [("inv", "INVH", 6), ("INVH", "inv", 5)])
+def test_second_subckt_is_refused(tmp_path, first, second, line):
+    text = inverter() + INVH if first == "inv" else INVH + inverter().removeprefix("* inverter\n")
+    assert_error(tmp_path, text, line, f".subckt {second} follows .subckt {first}, but galder reads one "
+                                       f"subcircuit per file")
+
+
+@pytest.mark.parametrize("instance", ["XI1 A Y VGND VPWR VNB VPB INVH", "XI1 Y A VGND VNB INVH w=0.42 l=0.15"])
+def test_instance_of_a_subcircuit_is_refused(tmp_path, instance):
+    assert_error(tmp_path, inverter(nfet=instance), 4,
+                 "hierarchical netlists are not read: flatten XI1, an instance of INVH, into the transistors")
+
+
+@pytest.mark.parametrize("line", [NFET, NFET.replace("X0", "M0"), NFET.upper()])
+def test_kit_device_is_read(tmp_path, line):
+    nfet = nfet_of(tmp_path, inverter(nfet=line))[0]
+    assert (nfet.model, nfet.drain, nfet.gate, nfet.source, nfet.bulk) == ("sky130_fd_pr__nfet_01v8", "Y", "A",
+                                                                           "VGND", "VNB")
+
+
+@pytest.mark.parametrize("control", [".param size=0.42", ".include models.spice"])
+def test_control_line_inside_subckt_is_refused(tmp_path, control):
+    assert_error(tmp_path, inverter(nfet=f"{control}\n{NFET}"), 4,
+                 f"{control.split()[0]} inside .subckt inv is not supported")
+
+
+def test_end_after_ends_is_read(tmp_path):
+    circuit = read(write(tmp_path, inverter(ends=".ends\n.end\n")))
+    assert circuit.name == "inv" and len(circuit.devices) == 2

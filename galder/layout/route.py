@@ -14,6 +14,7 @@ ROUTING_LAYERS = ("li1", "mcon", "met1")
 POWER = ("VGND", "VPWR")
 BODIES = ("VNB", "VPB")
 ROUNDS = 40
+LAYERS = {"li": "li", "lih": "li", "liv": "li", "drop": "li", "m1": "m1", "m1h": "m1", "m1v": "m1", "via": "mcon"}
 COST = {"li": 1.0, "lih": 1.0, "liv": 1.5, "drop": 1.0, "m1": 2.0, "m1h": 2.0, "m1v": 3.0, "via": 4.0}
 
 
@@ -286,7 +287,29 @@ class Router:
                 self.history[key] += 1.0
             self.present *= 1.6
         nets = ", ".join(sorted({net for net, keys in self.used.items() if keys & crossed}))
-        raise Infeasible(f"nets still cross after {ROUNDS} rounds of rip-up: {nets}", where=places(crossed))
+        raise Crossing(f"nets still cross after {ROUNDS} rounds of rip-up: {nets}", places(crossed),
+                       crossings(self.grid, crossed, held))
+
+
+class Crossing(Infeasible):
+    """Nets that still cross when the rounds run out, with (nets, layer, x in nm, track) for each place in spots."""
+
+    def __init__(self, message, where, spots):
+        super().__init__(message, where)
+        self.spots = spots
+
+
+def crossings(grid, crossed, held):
+    """The spots of the crossed resources. A segment takes the place of its left or lower end, and a drop to a
+    rail that of the track it leaves."""
+    step, rows = grid.template["tracks.li1_step"], grid.rows
+    spots = set()
+    for key in crossed:
+        kind, column, track = key
+        if kind == "drop":
+            track = rows[0] if track == "VGND" else rows[-1]
+        spots.add((tuple(sorted(held[key])), LAYERS[kind], column * step, track))
+    return sorted(spots)
 
 
 def lost(grid, net, taken):

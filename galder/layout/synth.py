@@ -5,6 +5,7 @@ from pathlib import Path
 from .. import netlist
 from ..netlist import SynthError
 from ..template import ROOT, load
+from ..views.logic import Expression, LogicError
 from . import fold, order, place, route, write
 from .fold import Infeasible
 
@@ -55,12 +56,13 @@ def options_for(spice):
         values = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SynthError(f"{path}: {error}") from None
-    cell, pins = values.get("cell", {}), values.get("pins", {})
-    for table, found in (("cell", cell), ("pins", pins)):
+    cell, pins, logic = values.get("cell", {}), values.get("pins", {}), values.get("logic", {})
+    for table, found in (("cell", cell), ("pins", pins), ("logic", logic)):
         if not isinstance(found, dict):
             raise SynthError(f"{path}: [{table}] must be a table")
     unknown = (set(values) - {"cell", "pins", "logic"}) | (set(cell) - {"class", "tap", "extra_columns", "probes",
-                                                                        "sites"})
+                                                                        "sites"}) \
+        | (set(logic) - {"inputs", "function", "table", "precharge"})
     if unknown:
         raise SynthError(f"{path}: unknown option {sorted(unknown)[0]}")
     for pin, direction in pins.items():
@@ -85,6 +87,25 @@ def options_for(spice):
     if not isinstance(probes, list) or not all(isinstance(net, str) for net in probes):
         raise SynthError(f"{path}: probes must be a list of net names")
     return Options(CLASSES[kind], tap, extra, pins, probes, sites)
+
+
+def logic_pins(spice):
+    """Every pin that the [logic] table of a cell's options names, as it spells it."""
+    path = Path(spice).with_suffix(".toml")
+    logic = tomllib.loads(path.read_text()).get("logic", {})
+    inputs, functions, tables = logic.get("inputs", []), logic.get("function", {}), logic.get("table", {})
+    if not (isinstance(inputs, list) and isinstance(functions, dict) and isinstance(tables, dict)):
+        raise SynthError(f"{path}: [logic] takes inputs as a list, and function and table as tables")
+    expressions = [*functions.values(), logic.get("precharge", "")]
+    if not all(isinstance(entry, str) for entry in [*inputs, *expressions]):
+        raise SynthError(f"{path}: [logic] spells its pins and functions as strings")
+    named = [*inputs, *functions, *tables]
+    for text in filter(None, expressions):
+        try:
+            named += Expression(text).names
+        except LogicError as error:
+            raise SynthError(f"{path}: [logic] {error}") from None
+    return named
 
 
 def schedule(devices, extra_columns):
@@ -136,19 +157,56 @@ def column_orders(fingers, height):
 
 
 def arrange(circuit, candidates, spots, backend):
-    """Place, draw and route the first of the column orders that routes. Where none does, the failure of the
-    narrowest stands, and the wider attempts take their columns where it failed."""
-    failure = None
+    """Place, draw and route the first of the column orders that routes. Where none does, the failure names the
+    closest order and its reason, and the wider attempts take their columns where the narrowest failed."""
+    failures = []
     for columns in candidates:
         placement = place.plan(circuit.name, place.widen(columns, spots), set(circuit.ports))
         shapes = place.draw(placement, backend)
         try:
             return placement, shapes, route.route(shapes, placement.sites, circuit.ports)
         except Infeasible as error:
-            failure = failure or error
-    if len(candidates) > 1:
-        raise Infeasible(f"{failure} (and in {len(candidates) - 1} other column order)", failure.where)
-    raise failure
+            failures.append(error)
+    closest = min(range(len(failures)), key=lambda index: (closeness(failures[index]), index))
+    reason = reported(failures[closest])
+    if len(failures) > 1:
+        reason = f"column order {closest + 1} of {len(failures)} (the closest): {reason}"
+    raise Infeasible(reason, failures[0].where)
+
+
+def closeness(error):
+    """The fewer nets still cross when the router gives up, the closer the order came. A failure that names no
+    crossing nets, such as a net with no path, gives no count to compare and ranks behind every one that does."""
+    if isinstance(error, route.Crossing):
+        return 0, len({net for nets, *_ in error.spots for net in nets})
+    return 1, 0
+
+
+def reported(error):
+    """The reason of a failure, then the nets that still cross, with their layer and place."""
+    spots = error.spots if isinstance(error, route.Crossing) else ()
+    return "; ".join([str(error), *(crossing(*group) for group in crossing_groups(spots))])
+
+
+def crossing_groups(spots):
+    """Spots of the same nets on the same layer, gathered where they touch, a column or a track apart at most."""
+    step = load()["tracks.li1_step"]
+    groups = []
+    for nets, layer, x, track in spots:
+        touching = [group for group in groups if group[:2] == (nets, layer)
+                    and any(abs(x - other_x) <= step and abs(track - other_track) <= 1
+                            for other_x, other_track in group[2])]
+        merged = (nets, layer, [(x, track)] + [spot for group in touching for spot in group[2]])
+        groups = [group for group in groups if group not in touching] + [merged]
+    return sorted(groups, key=lambda group: (group[0], group[1], min(group[2])))
+
+
+def crossing(nets, layer, places):
+    names = " and ".join(nets) if len(nets) < 3 else f"{', '.join(nets[:-1])} and {nets[-1]}"
+    xs, tracks = [x for x, _ in places], [track for _, track in places]
+    at = f"x = {min(xs) / 1000:g} um" if min(xs) == max(xs) else f"x = {min(xs) / 1000:g} to {max(xs) / 1000:g} um"
+    on = f"track {min(tracks)}" if min(tracks) == max(tracks) else f"tracks {min(tracks)} to {max(tracks)}"
+    return f"{names} on {layer} at {at}, {on}"
 
 
 def described(attempt, inserted):
@@ -232,6 +290,8 @@ def synthesise(spice, build="build", backend="auto", command=None):
     log = Path(build) / "synth" / f"{name}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.unlink(missing_ok=True)
+    if not spice.is_file():
+        raise SynthError(f"{spice}: no such netlist")
     options = options_for(spice)
     circuit = netlist.read(spice, devices_expected=not options.empty)
     if circuit.name != name:
@@ -248,6 +308,10 @@ def synthesise(spice, build="build", backend="auto", command=None):
         if pin.lower() not in ports:
             raise SynthError(f"{spice.with_suffix('.toml')}: the pin {pin} is no port of {name}")
         options.pins[ports[pin.lower()]] = options.pins.pop(pin)
+    for pin in logic_pins(spice):
+        if pin.lower() not in ports:
+            raise SynthError(f"{spice.with_suffix('.toml')}: [logic] names the pin {pin}, which is no port of "
+                             f"{name}; name the pins of its .subckt line")
     try:
         result = layout_cell(circuit, options, backend)
     except SynthError as error:

@@ -3,6 +3,7 @@ bench. The margin rows are listed with their limits and benches but not their fi
 writes the same pages without a sign-off run."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -10,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 from . import libread
-from .fo4 import BENCHES, NEIGHBOURS, BenchError, read_csv
+from .fo4 import BENCHES, NEIGHBOURS, BenchError, Result, read_csv
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 SHORT = tuple(corner.split("_")[0] for corner in CORNERS)
@@ -91,20 +92,64 @@ def margin_rows(cell, limits, config):
     return rows
 
 
-def fo4_rows(cell, results):
+def delay(results, corner, cell, figure):
+    """One FO4 delay in s; a missing or unreadable one fails and names the cell, figure and corner."""
+    value = results.get(corner, Result(corner)).delays.get((cell, figure))
+    if value is None:
+        raise DatasheetError(f"{cell}: no FO4 {figure} delay at {corner}")
+    if not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"{cell}: an FO4 {figure} delay of {value:g} s at {corner}")
+    return value
+
+
+def edges(cell, benches, results):
+    """The names of the cell's bench figures, the DATA edge first; a cell that carries no wave puts its slower
+    edge at tt first."""
+    bench = benches[cell]
+    names = [figure.name for figure in bench.figures]
+    if bench.data:
+        if bench.data not in names:
+            raise DatasheetError(f"{cell}: its DATA edge {bench.data} is not a figure of its FO4 bench")
+        first = bench.data
+    else:
+        first = max(names, key=lambda name: delay(results, CORNERS[0], cell, name))
+    return [first] + [name for name in names if name != first]
+
+
+def edge_label(cell, benches, name, first):
+    if not first:
+        return name
+    return f"{name}, DATA" if benches[cell].data else f"{name}, slower"
+
+
+def fo4_rows(cell, benches, results):
     """(figure, delay at each corner, neighbour and figure, its delays, ratio at each corner) of each figure."""
     neighbour, pairs = NEIGHBOURS.get(cell, (None, {}))
     rows = []
-    for figure in BENCHES[cell].figures:
-        ours = [results[corner].delays[(cell, figure.name)] * 1e12 for corner in CORNERS]
+    for number, name in enumerate(edges(cell, benches, results)):
+        label = edge_label(cell, benches, name, number == 0)
+        ours = [delay(results, corner, cell, name) * 1e12 for corner in CORNERS]
         if neighbour is None:
-            rows.append((figure.name, *(f"{value:.1f}" for value in ours), "none", *([""] * 2 * len(CORNERS))))
+            rows.append((label, *(f"{value:.1f}" for value in ours), "none", *([""] * 2 * len(CORNERS))))
             continue
-        other, relation = pairs[figure.name]
-        theirs = [results[corner].delays[(neighbour, other)] * 1e12 for corner in CORNERS]
-        label = f"{neighbour.removeprefix('sky130_fd_sc_hd__')} {other}" + (", another event" if relation == "different" else "")
-        rows.append((figure.name, *(f"{value:.1f}" for value in ours), label, *(f"{value:.1f}" for value in theirs),
+        other, relation = pairs[name]
+        theirs = [delay(results, corner, neighbour, other) * 1e12 for corner in CORNERS]
+        against = f"{short_name(neighbour)} {other}" + (", another event" if relation == "different" else "")
+        rows.append((label, *(f"{value:.1f}" for value in ours), against, *(f"{value:.1f}" for value in theirs),
                      *(f"{mine / their:.2f}" for mine, their in zip(ours, theirs))))
+    return rows
+
+
+def short_name(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def leakage_rows(cell, sources, libraries):
+    rows = [("cell", *(f"{leakage(libraries[corner]):.3g}" for corner in CORNERS))]
+    neighbour = NEIGHBOURS.get(cell, (None, {}))[0]
+    if neighbour:
+        theirs = [leakage(libread.cell(sources["kit_liberty"][corner], neighbour)) for corner in CORNERS]
+        rows.append((f"hd {short_name(neighbour)}", *(f"{value:.3g}" for value in theirs)))
     return rows
 
 
@@ -166,15 +211,14 @@ def page(cell, sources):
         lines += ["Delays in ps on the FO4 bench (FO4 bench in the manual), beside the nearest hd cell on the same "
                   "bench.", ""]
         lines += table(("Figure", *SHORT, "hd cell", *SHORT, *(f"Ratio {short}" for short in SHORT)),
-                       fo4_rows(cell, sources["fo4"]))
+                       fo4_rows(cell, sources["benches"], sources["fo4"]))
         neighbour = NEIGHBOURS[cell][0]
         rows = [("cell", *(f"{sources['fo4'][corner].energy[cell] * 1e15:.2f}" for corner in CORNERS))]
         if neighbour:
             rows.append(("hd cell", *(f"{sources['fo4'][corner].energy[neighbour] * 1e15:.2f}" for corner in CORNERS)))
         lines += table(("Energy per cycle (fJ)", *SHORT), rows)
     if libraries:
-        lines += table(("Leakage, mean over states (nW)", *SHORT),
-                       [("cell", *(f"{leakage(libraries[corner]):.3g}" for corner in CORNERS))])
+        lines += table(("Leakage, mean over states (nW)", *SHORT), leakage_rows(cell, sources, libraries))
 
     rows = margin_rows(cell, sources["limits"], sources["config"])
     lines += heading("Margin rows", "-")
@@ -187,40 +231,53 @@ def page(cell, sources):
 
 
 def index(cells, sources):
-    rows = []
+    benches, results = sources["benches"], sources["fo4"]
+    timing, size = [], []
     for cell in cells:
         sites = lef_sites(sources["lef"] / f"{cell}.lef", cell)
         twin = HS_TWINS.get(cell)
         twin_sites = hs_sites(sources["hs_lef"], f"sky130_fd_sc_hs__{twin}") if twin else None
         row = [cell, sites, f"{sites * SITE * HEIGHT:.2f}", twin_sites or "none"]
-        if cell in BENCHES:
-            neighbour = NEIGHBOURS[cell][0]
-            for corner in CORNERS[:2]:
-                result = sources["fo4"][corner]
-                mine = sum(result.delays[(cell, figure.name)] for figure in BENCHES[cell].figures) / 2
-                row.append(f"{mine * 1e12:.1f}")
-                if neighbour:
-                    theirs = sum(result.delays[(neighbour, other)] for other, _ in NEIGHBOURS[cell][1].values()) / 2
-                    row.append(f"{mine / theirs:.2f}")
-                else:
-                    row.append("none")
-            energy = sources["fo4"][CORNERS[0]].energy
-            row += [f"{energy[cell] * 1e15:.1f}", f"{energy[cell] / energy[neighbour]:.2f}" if neighbour else "none"]
+        neighbour = NEIGHBOURS.get(cell, (None, {}))[0]
+        if cell in benches:
+            entries = [cell, short_name(neighbour) if neighbour else "none"]
+            for number, name in enumerate(edges(cell, benches, results)):
+                entries.append(edge_label(cell, benches, name, number == 0))
+                for corner in CORNERS:
+                    mine = delay(results, corner, cell, name)
+                    if neighbour:
+                        theirs = delay(results, corner, neighbour, NEIGHBOURS[cell][1][name][0])
+                        entries.append(f"{mine * 1e12:.1f} ({mine / theirs:.2f})")
+                    else:
+                        entries.append(f"{mine * 1e12:.1f}")
+            timing.append(entries)
+            energy = results[CORNERS[0]].energy
+            row.append(f"{energy[cell] * 1e15:.1f}" + (f" ({energy[cell] / energy[neighbour]:.2f})" if neighbour else ""))
         else:
-            row += ["", "", "", "", "", ""]
-        if cell in BENCHES or cell == "TIEHILO":
+            row.append("")
+        if cell in benches or cell == "TIEHILO":
             row.append(f"{leakage(libread.cell(sources['liberty'][CORNERS[0]], cell)):.3g}")
         else:
             row.append("")
-        rows.append(row)
+        if neighbour:
+            row.append(f"{leakage(libread.cell(sources['kit_liberty'][CORNERS[0]], neighbour)):.3g}")
+        else:
+            row.append("")
+        size.append(row)
     lines = [f".. Generated by `{COMMAND}`; do not edit.", ""] + heading("Datasheets", "=")
-    lines += ["One row per cell. FO4 is the mean of the cell's two bench figures (rise and fall, evaluate and "
-              "precharge, set and reset), and each ratio is to the hd cell's figures on the same bench. Energy and "
-              "leakage are at tt.", ""]
-    lines += table(("Cell", "Sites", "Area (um2)", "hs sites", "FO4 tt (ps)", "Ratio", "FO4 ss (ps)", "Ratio",
-                    "Energy (fJ)", "Ratio", "Leakage (nW)"), rows)
     lines += ["Each cell has its page, ``CELL.rst``, beside this one.", ""]
-    return "\n".join(lines)
+    lines += heading("FO4 delay", "-")
+    lines += ["Delays in ps on the FO4 bench, each edge on its own, with the ratio to the hd cell's edge on the same "
+              "bench in parentheses. The first edge is the edge of the DATA wave (evaluate in a domino cell, inputs "
+              "rising in an NCL gate), and for a cell that carries no wave, its slower edge at tt.", ""]
+    lines += table(("Cell", "hd cell", "First edge", *(f"{short} (ps)" for short in SHORT), "Second edge",
+                    *(f"{short} (ps)" for short in SHORT)), timing)
+    lines += heading("Size, energy and leakage", "-")
+    lines += ["Energy per cycle on the FO4 bench, with its ratio to the hd cell's, and leakage as the mean over the "
+              "Liberty's states, the hd cell's from the kit's Liberty, all at tt.", ""]
+    lines += table(("Cell", "Sites", "Area (um2)", "hs sites", "Energy (fJ)", "Leakage (nW)", "hd leakage (nW)"),
+                   size)
+    return "\n".join(lines).rstrip() + "\n"
 
 
 def main(argv=None):
@@ -233,6 +290,11 @@ def main(argv=None):
     if not flow:
         print("datasheet: FLOW_HOME is not set, so the hs twins' LEF cannot be read", file=sys.stderr)
         return 1
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("datasheet: PDK_ROOT is not set, so the hd cells' Liberty cannot be read", file=sys.stderr)
+        return 1
+    kit = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     build = Path(args.build)
     output = Path(args.output)
     try:
@@ -241,6 +303,8 @@ def main(argv=None):
             "lef": build / "lef",
             "hs_lef": Path(flow) / "platforms" / "sky130hs" / "lef" / "sky130_fd_sc_hs_merged.lef",
             "liberty": {corner: libread.read(build / "lib" / f"galder_{corner}.lib") for corner in CORNERS},
+            "kit_liberty": {corner: libread.read(kit / f"sky130_fd_sc_hd__{corner}.lib") for corner in CORNERS},
+            "benches": BENCHES,
             "fo4": read_csv(build / "fo4" / "fo4.csv"),
             "limits": tomllib.loads(Path("signoff/galder.limits.toml").read_text()),
             "config": tomllib.loads(Path("signoff/galder.toml").read_text()),

@@ -48,21 +48,22 @@ class Bench:
     schedule: tuple     # (net, level) per step; the driver's input is the net "source"
     figures: tuple
     energy: tuple = ()  # names of the two figures whose edges make one cycle
+    data: str = ""      # the figure of the DATA wave's edge; none for a cell that carries no wave
 
 
-def _static(cell, output, inverting, sides=()):
+def _static(cell, output, inverting, sides=(), data=""):
     # the driver's input rises at step 0 and falls at step 1, so its output moves the other way in an inverter
     rising, falling = ("fall", "rise") if inverting else ("rise", "fall")
     return Bench(cell, "A", output, tuple(sides), (("source", 1), ("source", 0)),
                  (Figure("rise", "A", rising, "rise", 0), Figure("fall", "A", falling, "fall", 1)),
-                 ("rise", "fall"))
+                 ("rise", "fall"), data)
 
 
 def _domino(cell):
     return Bench(cell, "A", "X", (("B", 1), ("CLK", "clk")),
                  (("clk", 1), ("source", 1), ("clk", 0), ("source", 0)),
                  (Figure("evaluate", "A", "rise", "rise", 1), Figure("precharge", "CLK", "fall", "fall", 2)),
-                 ("evaluate", "precharge"))
+                 ("evaluate", "precharge"), "evaluate")
 
 
 def _kit_and(cell):
@@ -75,17 +76,18 @@ BENCHES = {
     "INVX1": _static("INVX1", "Y", True),
     "INVX4": _static("INVX4", "Y", True),
     "BUFX2": _static("BUFX2", "X", False),
-    "INCL1W11OF2X2": _static("INCL1W11OF2X2", "Q", True, (("B", 0),)),
+    # inputs rising, so Q falling, is the DATA wave of the inverting NCL gate
+    "INCL1W11OF2X2": _static("INCL1W11OF2X2", "Q", True, (("B", 0),), "fall"),
     "DAND2X1": _domino("DAND2X1"),
     "DAND2X2": _domino("DAND2X2"),
     "NCL2W111OF3X1": Bench("NCL2W111OF3X1", "A", "Q", (("B", "side_b"), ("C", 0)),
                            (("side_b", 1), ("source", 1), ("side_b", 0), ("source", 0)),
                            (Figure("set", "A", "rise", "rise", 1), Figure("reset", "A", "fall", "fall", 3)),
-                           ("set", "reset")),
+                           ("set", "reset"), "set"),
     "RNCL2W11OF2X1": Bench("RNCL2W11OF2X1", "A", "Q", (("B", "side_b"), ("RESET_B", "reset_b")),
                            (("reset_b", 1), ("side_b", 1), ("source", 1), ("side_b", 0), ("source", 0)),
                            (Figure("set", "A", "rise", "rise", 2), Figure("reset", "A", "fall", "fall", 4)),
-                           ("set", "reset")),
+                           ("set", "reset"), "set"),
     "sky130_fd_sc_hd__inv_1": _static("sky130_fd_sc_hd__inv_1", "Y", True),
     "sky130_fd_sc_hd__inv_4": _static("sky130_fd_sc_hd__inv_4", "Y", True),
     "sky130_fd_sc_hd__buf_2": _static("sky130_fd_sc_hd__buf_2", "X", False),
