@@ -94,7 +94,8 @@ unit: all
 	$(BIN)/python -m pytest -q tests
 
 signoff: all
-	signoff run signoff/galder.toml
+	began=$$(date +%s); signoff run signoff/galder.toml; status=$$?; \
+	    echo "signoff run of galder: $$(( $$(date +%s) - began )) s"; exit $$status
 
 # reads the figures of the last signoff run, so that it never starts one
 margin-check:

@@ -367,34 +367,48 @@ side of li.3.
 Synthesis time
 --------------
 
-The plan's aim is a cell in seconds. Two changes that leave every
-layout as it was cut the time of the larger cells by three to four:
-the alignment of two row orders shares what it has worked out with
-every other pair whose rows end alike (``order.Alignments``), and the
-router keeps count of the nets that hold each resource as it rips up and
-routes, instead of searching every net for each step of its maze. Laid
-out after them, the eleven cells and the 24 cases came out the same,
-polygon for polygon, as before them, in a comparison of the GDS run on
-the working tree before commit ``1354482`` and not committed. The times below are wall-clock
-seconds of ``galder synth``, one case at a time on one core each
-(``taskset``), the synthesiser of commit ``3522895`` on core 6 and the
-working tree later committed as ``1354482`` on core 7 (the same router
-and alignment, with an older wording of the log), with other work on the
-remaining six cores:
+The plan's aim is a cell in seconds. Commit ``1354482`` brought two
+changes that cut the time of every regression case, by almost three in
+the fastest and by five in the slowest. The alignment of two row orders
+shares what it has worked out with every other pair whose rows end alike
+(``order.Alignments``), and the router keeps count of the nets that hold
+each resource as it rips up and routes, instead of searching every net
+for each step of its maze.
+
+The times below are wall-clock seconds of ``galder synth`` on clean
+clones of commit ``3522895``, before the changes, and of commit
+``1354482``. Commit ``3522895`` has no ``tests/regressions/``, so both
+clones read the netlists and options files of ``1354482``. Each clone
+laid out one case at a time on a core of its own (``taskset``),
+``3522895`` on core 6 and ``1354482`` on core 7, and the two started
+each case together. A build ran on all eight cores beside them, and the
+one-minute load average, the two clones included, stayed between 2.4
+and 8.3.
 
 =================  ===========  ===========
 Case               ``3522895``  ``1354482``
 =================  ===========  ===========
-OAI22X2            23.7         10.4
-AOI22X2            39.7         13.9
-MAJ3X2             95.9         24.7
-DFFX1              109.1        17.6
-TH23X1             163.5        24.5
+OAI22X2            25.3         9.3
+AOI22X2            42.8         12.8
+MAJ3X2             84.2         24.3
+DFFX1              71.3         20.0
+TH23X1             141.9        27.1
 =================  ===========  ===========
 
-Most of what is left goes to attempts that fail, each ending after 40
-rounds of rip-up, so a cell that routes at its first attempt takes a few
-seconds and one that needs extra columns takes tens.
+Each case routed at the same attempt, in the same rounds of rip-up and
+in the same sites, under both commits. Most of what is left goes to
+attempts that fail, each ending after 40 rounds of rip-up, so a cell
+that routes at its first attempt takes a few seconds and one that needs
+extra columns takes tens.
+
+The two clones also laid out their own eleven library cells and 24 test
+cases, whose netlists and options files are the same at both commits.
+In a KLayout comparison every pair of GDS files came out the same,
+polygon for polygon, with an empty XOR of the merged shapes of the two
+flattened top cells on every layer. Four of the five regression cases
+are the same in the same way. DFFX1 differs in one polygon of li1, at
+the gap described in Regression cases above, where commit ``1354482``
+joins the net's wiring to its own pad.
 
 Mutants
 -------
