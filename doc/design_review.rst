@@ -185,7 +185,7 @@ for that part, where the list has one. Tests are under ``tests/``;
      - No committed run times the model loading alone. Each ngspice
        process of the characterisation prints its time, model loading
        included, and CI times gives those of the CI run on commit
-       ``e9f7d72``.
+       ``600ead8``.
    * - 18
      - nf=2 or mult=2 would be read at the wrong size
      - minor
@@ -378,9 +378,9 @@ for that part, where the list has one. Tests are under ``tests/``;
        in the issue that first runs it. The plan has since gone back to
        one process per cell and corner (Characterisation).
      - CI times sets the plan's budgets beside the lines measured on two
-       cores in the CI run on commit ``e9f7d72``, with three Liberty
-       corners and five margin corners, in which characterisation still
-       runs one ngspice process per cell and corner. The plan now keeps
+       cores in the CI run on commit ``600ead8``, with three Liberty
+       corners and five margin corners, in which characterisation runs
+       one ngspice process per cell and corner. The plan now keeps
        one process per cell and corner, on the benchmark in
        Characterisation, Processes, which found that sharing a process
        saves nothing, and the later cells stand on ``signoff/pending`` as
