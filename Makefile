@@ -7,7 +7,7 @@ CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.p
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-models platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-kinds benchmark-models platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
@@ -72,7 +72,7 @@ JOBS ?= $(shell nproc)
 
 characterise: $(LIBS)
 
-build/extracted/%.spice: build/gds/%.gds
+build/extracted/%.spice: build/gds/%.gds signoff/galder.toml
 	signoff extract signoff/galder.toml $*
 
 $(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=cells/%.toml) $(CHARACTERISER) | $(BIN)/galder
@@ -81,6 +81,11 @@ $(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CELLS:%=build/extracted/%.spice) $(CEL
 # not a test: prints the time and peak memory of characterising every cell at both corners
 benchmark-characterise: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
 	$(BIN)/python benches/characterise/benchmark.py -j $(JOBS) $(CELLS)
+
+# not a test: prints the time of one process of each cell at tt on its capacitance-only and RC netlists, of one cell
+# of each kind with the reference step settings, and the plan's 21 cells projected from them
+benchmark-kinds: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
+	$(BIN)/python benches/characterise/kinds.py
 
 # not a test: prints where an ngspice process spends its time on the models, and what a cell beside idle cells costs
 benchmark-models: build/extracted/INVX1.spice build/extracted/NCL2W111OF3X1.spice build/extracted/RNCL2W11OF2X1.spice

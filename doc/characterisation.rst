@@ -189,17 +189,37 @@ may use) runs the processes, the cells with the most arcs first.
 =====================  ==========================================================
 Step                   Value
 =====================  ==========================================================
-vector change          one input at a time, 50 ps ramps, one settling time apart
+first vector change    0.5 ns after the start, whose operating point is settled
+later vector changes   one input at a time, 50 ps ramps, one settling time apart
 settling time          0.5 ns, plus 40 ps per fF of load over the drive
 window after the edge  the ramp, plus 0.5 ns, plus 80 ps per fF of load over the
                        drive
 largest time step      the transition over 20, or 0.2 ps per fF of load over the
-                       drive where that is more, kept within 1 to 10 ps
+                       drive where that is more, kept within 3 to 10 ps
+linear solver          KLU (``.options klu``)
 =====================  ==========================================================
 
 The largest time step follows the output's edge as well as the input's,
 because a slow input into a small load still gives a fast output edge.
-No committed run sets the tables beside a run with finer steps.
+
+The extraction with resistance gives each net several nodes, joined by
+resistors and coupled by a few hundred capacitors in the larger cells,
+and at each time step ngspice's default solver, Sparse 1.3, took most of
+its time to factor that matrix. KLU factors it about twice as fast and
+gives the same figures to the last digit that ngspice prints. The first
+vector change used to wait a whole settling time and the step floor was
+1 ps. These settings, with Sparse, are kept as
+``characterise.REFERENCE``, and
+``tests/test_steps.py::test_two_cells_come_out_as_with_the_reference_settings``
+characterises INVX1 and DAND2X1 at tt with both and holds every entry
+within 1 % (``python -m galder.verify.libcompare``): a delay or slew
+against itself, with 0.5 ps counted as nothing, pin capacitance and
+leakage against themselves, and the rise and fall energy of an arc as
+their sum, the energy of a cycle, against the largest sum of its table.
+A fall energy alone is a few fJ and crosses zero. In scratch runs of a
+single table point that were not kept, it moved by a quarter of itself
+with the instant of the first change, the other figures of the point
+staying within 0.1 %.
 
 Processes
 ~~~~~~~~~

@@ -262,7 +262,7 @@ def test_each_finished_run_prints_a_line(tmp_path, monkeypatch):
     (build / "extracted").mkdir()
     (build / "extracted" / "INVX1.spice").write_text(NETLIST)
 
-    def measured(cell, corner, folder, pdk_root):
+    def measured(cell, corner, folder, pdk_root, steps):
         jobs, states = jobs_of(cell), cell.logic.states()
         return parse(lines(cell, jobs, states, vdd=corner.vdd), cell, corner, jobs, states, corner.vdd)
 

@@ -188,16 +188,22 @@ def netlist_parts(text, cell, output, pin):
         raise ValueError(f"no .subckt {cell} with elements")
     capacitors, devices = [], []
     for words in lines:
-        if words[0][0] in "Cc" and output in words[1:3]:
-            other = words[2] if words[1] == output else words[1]
-            capacitors.append((other, float(words[3])))
-        elif words[0][0] in "Xx" and output in (words[1], words[3]):
+        if words[0][0] in "Cc" and output in map(net, words[1:3]):
+            other = net(words[2]) if net(words[1]) == output else net(words[1])
+            if other != output:
+                capacitors.append((other, float(words[3])))
+        elif words[0][0] in "Xx" and output in (net(words[1]), net(words[3])):
             values = dict(word.split("=") for word in words[6:])
-            side = "d" if words[1] == output else "s"
-            if words[2] != pin:
+            side = "d" if net(words[1]) == output else "s"
+            if net(words[2]) != pin:
                 raise ValueError(f"{words[0]} on {output} is gated by {words[2]}, not {pin}")
             devices.append((words[5], float(values["w"]), float(values[f"a{side}"]), float(values[f"p{side}"])))
     return capacitors, devices
+
+
+def net(node):
+    """The net of a node: an RC extraction names the pieces of net Y as Y__ and more."""
+    return node.split("__", 1)[0]
 
 
 def own_capacitance(capacitors, devices, pin, volts):
@@ -317,3 +323,17 @@ def test_junction_charge_against_its_integral():
                    for k in range(steps)) * VDD / steps
     assert junction_charge(junction, VDD) == pytest.approx(integral, rel=1e-6)
     assert junction_charge(Junction(1e-3, 0.0, 0.7), VDD) == pytest.approx(1e-3 * VDD)
+
+
+def test_rc_pieces_of_a_net_are_one_net():
+    text = """.subckt INVX1 A VGND VNB VPB VPWR Y
+X0 VPWR__label1 A__label4 Y__label5xt1 VPB sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.8 as=0.3 ps=2.8 w=1.12 l=0.15
+Rw2 Y Y__label5xt1 326.38
+Cw1 Y__label5xt1 Y 1e-17
+Cw2 A__label4 Y__label5xt1 2e-17
+Cw3 Y VGND__label0 3e-17
+.ends INVX1
+"""
+    capacitors, devices = netlist_parts(text, "INVX1", "Y", "A")
+    assert capacitors == [("A", 2e-17), ("VGND", 3e-17)]
+    assert devices == [("sky130_fd_pr__pfet_01v8", 1.12, 0.3, 2.8)]

@@ -217,3 +217,15 @@ def test_deck_run_fails_when_ngspice_exits_non_zero(tmp_path, monkeypatch, statu
         assert margins.printed(margins.run_deck(folder, deck, ["* setup"]), ["fall_ps"]) == {"fall_ps": 135.4}
     assert (folder / "ngspice.log").read_text() == "fall_ps = 135.4\n"
     assert (folder / "setup.inc").read_text() == "* setup\n"
+
+
+def test_devices_of_an_rc_extraction_sit_on_their_nets():
+    text = """.subckt DAND2X1 A B CLK VGND VNB VPB VPWR X
+X2 z__label8xt2 X__label7xt2 VPWR__label1xt1 VPB__label3xt2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+X3 z__label8xt1 CLK__label4 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+X4 z A__label5 n1__label9 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends DAND2X1
+"""
+    found = margins.devices(text, "DAND2X1")
+    assert [device.gate for device in margins.on_net(found, "z", "pfet")] == ["X", "CLK"]
+    assert [device.name for device in margins.on_net(found, "z", "nfet")] == ["x4"]

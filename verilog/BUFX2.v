@@ -24,7 +24,7 @@ module BUFX2 (A, X);
   BUFX2_X u_x (X, A);
 
   specify
-    (A => X) = (0.142, 0.153);
+    (A => X) = (0.152, 0.162);
   endspecify
 endmodule
 `endcelldefine

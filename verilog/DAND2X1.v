@@ -27,9 +27,9 @@ module DAND2X1 (A, B, CLK, X);
   DAND2X1_X u_x (X, CLK, A, B);
 
   specify
-    (CLK => X) = (0.196, 0.238);
-    (A => X) = 0.201;
-    (B => X) = 0.199;
+    (CLK => X) = (0.224, 0.255);
+    (A => X) = 0.226;
+    (B => X) = 0.226;
   endspecify
 endmodule
 `endcelldefine

@@ -27,9 +27,9 @@ module DAND2X2 (A, B, CLK, X);
   DAND2X2_X u_x (X, CLK, A, B);
 
   specify
-    (CLK => X) = (0.181, 0.189);
-    (A => X) = 0.184;
-    (B => X) = 0.183;
+    (CLK => X) = (0.209, 0.207);
+    (A => X) = 0.207;
+    (B => X) = 0.209;
   endspecify
 endmodule
 `endcelldefine

@@ -26,8 +26,8 @@ module INCL1W11OF2X2 (A, B, Q);
   INCL1W11OF2X2_Q u_q (Q, A, B);
 
   specify
-    (A => Q) = (0.140, 0.084);
-    (B => Q) = (0.130, 0.076);
+    (A => Q) = (0.150, 0.092);
+    (B => Q) = (0.138, 0.083);
   endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ module INVX1 (A, Y);
   INVX1_Y u_y (Y, A);
 
   specify
-    (A => Y) = (0.108, 0.078);
+    (A => Y) = (0.114, 0.082);
   endspecify
 endmodule
 `endcelldefine

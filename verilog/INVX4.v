@@ -24,7 +24,7 @@ module INVX4 (A, Y);
   INVX4_Y u_y (Y, A);
 
   specify
-    (A => Y) = (0.106, 0.077);
+    (A => Y) = (0.115, 0.082);
   endspecify
 endmodule
 `endcelldefine

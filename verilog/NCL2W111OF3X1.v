@@ -30,9 +30,9 @@ module NCL2W111OF3X1 (A, B, C, Q);
   NCL2W111OF3X1_Q u_q (Q, A, B, C);
 
   specify
-    (A => Q) = (0.249, 0.303);
-    (B => Q) = (0.252, 0.293);
-    (C => Q) = (0.232, 0.262);
+    (A => Q) = (0.274, 0.331);
+    (B => Q) = (0.276, 0.317);
+    (C => Q) = (0.260, 0.283);
   endspecify
 endmodule
 `endcelldefine

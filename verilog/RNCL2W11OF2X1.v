@@ -28,9 +28,9 @@ module RNCL2W11OF2X1 (A, B, RESET_B, Q);
   RNCL2W11OF2X1_Q u_q (Q, A, B, RESET_B);
 
   specify
-    (A => Q) = (0.208, 0.251);
-    (B => Q) = (0.218, 0.237);
-    (RESET_B => Q) = (0.216, 0.255);
+    (A => Q) = (0.226, 0.278);
+    (B => Q) = (0.237, 0.259);
+    (RESET_B => Q) = (0.236, 0.275);
   endspecify
 endmodule
 `endcelldefine

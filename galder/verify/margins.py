@@ -204,15 +204,20 @@ def devices(text, cell):
         elif inside and words and words[0][0] in "Xx":
             if len(words) < 6:
                 raise MarginError(f"{cell}: '{line.strip()}' is not a device line")
-            found.append(Device(words[0].lower(), words[1], words[2], words[3], words[5]))
+            found.append(Device(words[0].lower(), *(net(word) for word in words[1:4]), words[5]))
     if not found:
         raise MarginError(f"no .subckt {cell} with devices")
     return found
 
 
-def on_net(found, net, kind):
-    """The devices of kind (pfet or nfet) with a drain or source on net."""
-    return [device for device in found if kind in device.model and net in (device.drain, device.source)]
+def net(node):
+    """The net of a node of the extracted netlist: with resistance, the pieces of net z are z__ and more."""
+    return node.split("__", 1)[0]
+
+
+def on_net(found, name, kind):
+    """The devices of kind (pfet or nfet) with a drain or source on the net name."""
+    return [device for device in found if kind in device.model and name in (device.drain, device.source)]
 
 
 def extracted(folder, cell):

@@ -27,8 +27,6 @@ SETTLE_PER_FARAD = 4e4
 WINDOW = 0.5e-9
 WINDOW_PER_FARAD = 8e4
 STEP_PER_FARAD = 4e3
-STEP_FLOOR = 1e-12
-STEP_CEILING = 10e-12
 OPEN_OHMS = 1e15
 HELD_CURRENT = 1e-6
 RAIL_SHARE = 0.1
@@ -38,6 +36,20 @@ LINE = re.compile(r"^galder (job|state)=(\d+)((?: \w+=\S*)*)\s*$")
 
 class CharacteriseError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Steps:
+    """The largest time step of a table point, and what the simulator is left to choose."""
+    floor: float = 3e-12           # s
+    ceiling: float = 10e-12        # s
+    first_settle: str = "short"    # before the first change of the path: "short" or the load's "full" settle
+    solver: str = "klu"            # the linear solver: "klu" or ngspice's default, "sparse"
+
+
+# the settings before the step was made coarser where the waveforms allow it; a test holds the Liberty of two cells
+# within 1 % of what these give
+REFERENCE = Steps(floor=1e-12, ceiling=10e-12, first_settle="full", solver="sparse")
 
 
 @dataclass(frozen=True)
@@ -187,13 +199,28 @@ def jobs_of(cell):
     return jobs
 
 
-def _pwl(pin, start, changes, vdd, edge):
-    """PWL breakpoints as control-language expressions; changes are (step, value), one settling time a step."""
+def largest_step(transition, load, drive, steps):
+    """The largest time step, in s, of a point with an input transition in s and a load in F, as the deck works it
+    out: a twentieth of the input transition, or more where a large load slows the output, within the floor and
+    the ceiling."""
+    step = max(transition / 20, STEP_PER_FARAD / drive / 20 * load)
+    return min(max(step, steps.floor), steps.ceiling)
+
+
+def step_time(step, steps):
+    """When a step of the path begins, each change a full settle after the one before. The operating point at the
+    start is settled already, so the first change may come after the short settle."""
+    first = f"{SETTLE:g}" if steps.first_settle == "short" else "settle"
+    return f"{first}+{step - 1}*settle"
+
+
+def _pwl(pin, start, changes, vdd, edge, steps):
+    """PWL breakpoints as control-language expressions; changes are (step, value)."""
     points = [("0", start * vdd)]
     level = start
     for step, value in changes:
-        points.append((f"{step}*settle", level * vdd))
-        points.append((f"{step}*settle+{PRESET_RAMP:g}", value * vdd))
+        points.append((step_time(step, steps), level * vdd))
+        points.append((f"{step_time(step, steps)}+{PRESET_RAMP:g}", value * vdd))
         level = value
     if edge is not None:
         points.append(("tm", level * vdd))
@@ -208,15 +235,19 @@ def _pwl(pin, start, changes, vdd, edge):
     return lets, f"alter @v_{pin.lower()}[pwl] = [ {' '.join(words)} ]"
 
 
-def deck(cell, corner, pdk_root, jobs, states):
+def deck(cell, corner, pdk_root, jobs, states, steps=Steps()):
+    if steps.first_settle not in ("short", "full") or steps.solver not in ("klu", "sparse"):
+        raise CharacteriseError(f"{cell.name}: no first settle '{steps.first_settle}' or solver '{steps.solver}'")
     logic = cell.logic
     vdd = corner.vdd
     drive = drive_of(cell.name)
     lines = [f"* {cell.name} at {corner.name}, written by galder characterise",
              f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
              f".include {cell.netlist.resolve()}",
-             f".temp {corner.temperature:g}",
-             f"vpwr vpwr 0 {vdd:g}"]
+             f".temp {corner.temperature:g}"]
+    # KLU factors the dense coupling of an RC extraction about twice as fast, to the same figures
+    lines += [".options klu"] if steps.solver == "klu" else []
+    lines += [f"vpwr vpwr 0 {vdd:g}"]
     lines += [f"v_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in logic.inputs]
     lines.append(f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}")
     for output in logic.outputs:
@@ -250,17 +281,17 @@ def deck(cell, corner, pdk_root, jobs, states):
                   f"foreach load {loads}", f"foreach tin {transitions}",
                   f"let settle = {SETTLE:g} + {SETTLE_PER_FARAD / drive:g} * $load",
                   "let tr = $tin / 0.6",
-                  f"let tm = {len(arc.path)} * settle",
+                  f"let tm = {step_time(len(arc.path), steps)}",
                   f"let tend = tm + tr + {WINDOW:g} + {WINDOW_PER_FARAD / drive:g} * $load",
                   "let tmax = $tin / 20",
                   f"if tmax < {STEP_PER_FARAD / drive / 20:g} * $load",
                   f"let tmax = {STEP_PER_FARAD / drive / 20:g} * $load", "end",
-                  f"if tmax < {STEP_FLOOR:g}", f"let tmax = {STEP_FLOOR:g}", "end",
-                  f"if tmax > {STEP_CEILING:g}", f"let tmax = {STEP_CEILING:g}", "end"]
+                  f"if tmax < {steps.floor:g}", f"let tmax = {steps.floor:g}", "end",
+                  f"if tmax > {steps.ceiling:g}", f"let tmax = {steps.ceiling:g}", "end"]
         for index, pin in enumerate(logic.inputs):
             changes = [(step, value) for name, step, value in job.preset if name == pin]
             edge = (1 if arc.input_edge == "rise" else 0) if pin == arc.pin else None
-            lets, alter = _pwl(pin, start[index], changes, vdd, edge)
+            lets, alter = _pwl(pin, start[index], changes, vdd, edge, steps)
             lines += lets + [alter]
         pin, output = arc.pin.lower(), arc.output.lower()
         into = "rise" if arc.input_edge == "rise" else "fall"
@@ -372,7 +403,7 @@ def _check_state(where, logic, state, figures, number):
                                     f"the tie carries {figures[key]:.3g} A (line {number})")
 
 
-def run(cell, corner, folder, pdk_root):
+def run(cell, corner, folder, pdk_root, steps=Steps()):
     """One ngspice process for the cell at the corner, in its own folder."""
     models_section(pdk_root, corner)
     folder = Path(folder)
@@ -382,7 +413,7 @@ def run(cell, corner, folder, pdk_root):
     jobs = jobs_of(cell)
     states = cell.logic.states()
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    (folder / "deck.sp").write_text(deck(cell, corner, pdk_root, jobs, states))
+    (folder / "deck.sp").write_text(deck(cell, corner, pdk_root, jobs, states, steps))
     with open(folder / "ngspice.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -511,12 +542,12 @@ def lef_area(cell, path):
     return float(match[1]) * float(match[2])
 
 
-def timed_run(cell, corner, folder, pdk_root):
+def timed_run(cell, corner, folder, pdk_root, steps):
     began = time.monotonic()
-    return run(cell, corner, folder, pdk_root), time.monotonic() - began
+    return run(cell, corner, folder, pdk_root, steps), time.monotonic() - began
 
 
-def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells", progress=None):
+def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cells", progress=None, steps=Steps()):
     """Runs every cell with logic at every corner, then writes one Liberty file per corner and the Verilog.
     progress takes a line as each cell and corner finishes; by default it is printed."""
     progress = progress or (lambda line: print(line, flush=True))
@@ -546,7 +577,7 @@ def characterise(names, corners, build, jobs, pdk_root, command, cells_dir="cell
     results = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(timed_run, timed[key[0]][0], key[1], build / "characterise" / key[1].name / key[0],
-                               pdk_root): key for key in work}
+                               pdk_root, steps): key for key in work}
         for future in as_completed(futures):
             name, corner = futures[future]
             results[(name, corner)], seconds = future.result()

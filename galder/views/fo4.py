@@ -192,6 +192,7 @@ def deck(benches, netlists, corner, pdk_root):
     lines = [f"* FO4 benches at {corner.name}, written by galder fo4",
              f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
              f".temp {corner.temperature:g}",
+             ".options klu",
              f"vpwr vpwr 0 {corner.vdd:g}"]
     lines += sorted({f".include {Path(netlists[bench.cell]).resolve()}" for bench in benches})
     steps = 0
