@@ -284,32 +284,50 @@ testbench                       0.68 s on ``ks4.v``, 0.61 s on
 The core of 58.56 x 56.61 um is 3315.1 um2, and the 1743.854 um2 of
 cells in it give 0.5260.
 
-=============  =========  ==========  ===================================
-Corner         Wave       Latency     Start of the longest path
-=============  =========  ==========  ===================================
-tt_025C_1v80   DATA       2426.3 ps   a_t[2], 17 cells
-tt_025C_1v80   NULL       2547.8 ps   req, 17 cells
-ss_100C_1v60   DATA       3711.0 ps   req, 17 cells
-ss_100C_1v60   NULL       3716.8 ps   req, 17 cells
-=============  =========  ==========  ===================================
+The latency depends on the Liberty, and so on the extraction that the
+cells were characterised on. With the cells' capacitance-only Liberty
+(C), the tt and ss figures come from the CI run on ``7cc2ef4`` and the ff
+figures from the CI run on commit ``e9f7d72``, which added the fast
+corner's Liberty and gave the same tt and ss figures. With the RC
+Liberty, all three come from ``build/block/ks4/latency.txt`` of the CI
+run of commit ``5b063e2``, whose layout figures above were the same.
+Every path passes 17 cells.
 
-With the fast corner's Liberty added, the CI run on commit ``e9f7d72``
-gave the same tt and ss figures, and at ff_n40C_1v95 1822.8 ps for the
-DATA wave (from a_t[2]) and 1922.3 ps for the NULL wave (from req), each
-through 17 cells.
+=============  =====  ==========  ===========  ==========  ===========
+Corner         Wave   Latency, C  Start, C     Latency,    Start, RC
+                                               RC
+=============  =====  ==========  ===========  ==========  ===========
+tt_025C_1v80   DATA   2426.3 ps   a_t[2]       2703.2 ps   req
+tt_025C_1v80   NULL   2547.8 ps   req          2822.4 ps   req
+ss_100C_1v60   DATA   3711.0 ps   req          4024.8 ps   req
+ss_100C_1v60   NULL   3716.8 ps   req          4028.6 ps   req
+ff_n40C_1v95   DATA   1822.8 ps   a_t[2]       2069.4 ps   a_t[2]
+ff_n40C_1v95   NULL   1922.3 ps   req          2160.8 ps   req
+=============  =====  ==========  ===========  ==========  ===========
+
+Resistance lengthens every path by 8 to 14 %.
 
 The testbench gives a second figure of the same kind. Its specify
 delays are the tt Liberty's at transition index 3 and load index 3
-(``doc/characterisation.rst``), and it prints the longest time from a
-wave's last rail to the edge of done. In the same run that was 2.643 ns
-for a DATA wave (a = 6, b = 9, carry in 0) and 2.606 ns for a NULL wave
-(a = 10, b = 12, carry in 0), 9% above and 2% above OpenSTA's tt
-figures. The two agree to well within a factor of 2, but the DATA and
-NULL figures lie too close together for the comparison to show the two
-edges exchanged. ``tests/test_latency.py`` runs ``block/latency.tcl`` on
-the built database and checks that both corners give both waves, the
-slow corner the slower, and that a platform without Liberty and an
-output with no path each fail.
+(Characterisation, Verilog and CDL), and it prints the longest time from
+a wave's last rail to the edge of done. Carry in is 0 in each of the
+longest waves below.
+
+=============================  ================================  ================================
+Run                            Longest DATA wave                 Longest NULL wave
+=============================  ================================  ================================
+C, ``7cc2ef4``                 2.643 ns (a = 6, b = 9), 9%       2.606 ns (a = 10, b = 12), 2%
+                               above OpenSTA's tt figure         above OpenSTA's tt figure
+RC, ``5b063e2``                2.869 ns (a = 10, b = 5), 6%      2.827 ns (a = 10, b = 12), 0.2%
+                               above OpenSTA's tt figure         above OpenSTA's tt figure
+=============================  ================================  ================================
+
+The two agree to well within a factor of 2 on both netlists, but the
+DATA and NULL figures lie too close together for the comparison to show
+the two edges exchanged. ``tests/test_latency.py`` runs
+``block/latency.tcl`` on the built database and checks that both corners
+give both waves, the slow corner the slower, and that a platform without
+Liberty and an output with no path each fail.
 
 ``signoff run signoff/galder.toml`` passes the routed check in the same
 run: the slice uses every row cell, and its merged GDS is clean in

@@ -243,8 +243,76 @@ INVX1 beside four idle NCL gates, 20 ns transient    13.8 s
 A second circuit sourced into the same process loads the models again,
 and here took longer than two processes would. A circuit that holds
 several cells simulates every one of them at every step, so a cell beside
-idle ones runs as slowly as the whole circuit. With three corners the
-step takes the time given in ``doc/ci.rst``.
+idle ones runs as slowly as the whole circuit.
+
+Resistance makes most processes slower. ``make benchmark-kinds``
+(``benches/characterise/kinds.py``) characterises every cell with logic
+at tt on its capacitance-only and on its RC netlist, both with the default
+step settings, and one cell of each kind also with the reference settings,
+two processes at a time. It was run under ``taskset -c 2,3`` on a clean
+clone of commit ``5b063e2``, while the CI run below held two other cores
+of the same machine, and its 22 processes took 604 s:
+
+=============  ======  ================  ========  ===================
+Cell           Kind    Capacitance only  RC        RC, reference
+                                                   settings
+=============  ======  ================  ========  ===================
+INCL1W11OF2X2  static  18.1 s            30.9 s    38.2 s
+DAND2X1        domino  21.7 s            27.7 s    32.9 s
+RNCL2W11OF2X1  2-of-2  68.6 s            119.1 s   201.5 s
+NCL2W111OF3X1  2-of-3  68.4 s            141.5 s   256.5 s
+DAND2X2                22.8 s            40.3 s
+INVX1                  9.2 s             8.7 s
+INVX4                  10.7 s            18.0 s
+BUFX2                  9.3 s             13.6 s
+TIEHILO                5.9 s             7.4 s
+=============  ======  ================  ========  ===================
+
+On the RC netlists the processes take 1.3 to 2.1 times as long as on the
+capacitance-only ones, NCL2W111OF3X1 the longest, and INVX1 no longer.
+The reference settings take 1.2 to 1.8 times as long as the default, the
+NCL gates the most.
+
+The benchmark then projects the characterisation of the plan's 21 cells,
+19 of them with logic, at three corners, which is 57 processes. It takes
+each corner as long as tt, and each of the ten cells not built yet (an X4
+drive or a set version, listed in ``benches/characterise/kinds.py``) as
+fast as the built cell of its kind, and halves the sum for two processes
+at a time. It counts ngspice processes only, not the extraction or the
+CDL that the plan's budget line of 22 minutes (1320 s) also covers.
+
+=================  ===========  ===========  ====================
+Netlists           Nine cells   Ten cells    Two processes at a
+                   built        not built    time
+=================  ===========  ===========  ====================
+capacitance only   704 s        1461 s       1082 s
+RC                 1222 s       2707 s       1964 s
+=================  ===========  ===========  ====================
+
+The projection fits the budget on the capacitance-only netlists and
+exceeds it by 644 s, or 49 %, on the RC netlists.
+
+In the CI run of commit ``5b063e2`` (CI times), on two cores, the
+characterisation step took 620 s, against 413 s in the capacitance-only
+run of commit ``600ead8`` that CI times gives. Its 27 processes, two at a
+time, took:
+
+=============  ======  ======  ======
+Cell           tt      ss      ff
+=============  ======  ======  ======
+NCL2W111OF3X1  135 s   130 s   137 s
+RNCL2W11OF2X1  124 s   134 s   116 s
+DAND2X2        41 s    36 s    37 s
+DAND2X1        31 s    31 s    29 s
+INCL1W11OF2X2  25 s    26 s    25 s
+INVX4          14 s    13 s    14 s
+BUFX2          13 s    12 s    19 s
+INVX1          10 s    9 s     9 s
+TIEHILO        7 s     7 s     7 s
+=============  ======  ======  ======
+
+They add up to 1191 s, against 1200 s for three times their tt figures,
+so the projection's first assumption holds for the nine cells built.
 
 The characteriser refuses its own results where they cannot be right, and
 names the cell and corner:
@@ -276,32 +344,41 @@ Results
 -------
 
 The figures below are read from the Liberty files of commit ``65f0c71``,
-written by ``make characterise``. Capacitances are at the typical corner
-(the slow corner's are 1 to 3% lower). The delay is the slowest table
-entry of the cell's arcs at the ``specify`` point, 0.122 ns and 9.5 fF
-times the drive (19 fF for the X2 cells, 38 fF for INVX4).
+written by ``make characterise`` on the capacitance-only netlists, and
+the RC delays from those that the CI run of commit ``5b063e2`` wrote on
+the RC netlists, which are the committed files of that commit.
+Capacitances are at the typical corner (the slow corner's are 1 to 3%
+lower). The delay is the slowest table entry of the cell's arcs at the
+``specify`` point, 0.122 ns and 9.5 fF times the drive (19 fF for the X2
+cells, 38 fF for INVX4).
 
-===============  =============================  ===============  ===============
-Cell             Input capacitance, tt (fF)      Mean leakage,    Slowest delay,
-                                                 tt / ss (nW)     tt / ss (ps)
-===============  =============================  ===============  ===============
-INVX1            A 2.78                         0.265 / 1.42     108 / 128
-INVX4            A 10.91                        1.06 / 5.68      106 / 124
-BUFX2            A 2.65                         0.775 / 4.16     153 / 199
+===============  =============================  ===============  ===============  ===============
+Cell             Input capacitance, tt (fF)      Mean leakage,    Slowest delay,   Slowest delay,
+                                                 tt / ss (nW)     tt / ss (ps)     RC, tt / ss
+                                                                                   (ps)
+===============  =============================  ===============  ===============  ===============
+INVX1            A 2.78                         0.265 / 1.42     108 / 128        114 / 134
+INVX4            A 10.91                        1.06 / 5.68      106 / 124        115 / 134
+BUFX2            A 2.65                         0.775 / 4.16     153 / 199        162 / 210
 TIEHILO                                         under 0.001
-DAND2X1          CLK 1.53, A 0.84, B 0.85       0.471 / 2.51     238 / 343
-DAND2X2          CLK 2.55, A 1.15, B 1.14       0.996 / 5.32     189 / 280
-RNCL2W11OF2X1    A 3.57, B 4.19, RESET_B 2.05   0.516 / 2.91     255 / 349
-NCL2W111OF3X1    A 4.84, B 5.10, C 5.10         0.218 / 1.44     303 / 425
-INCL1W11OF2X2    A 6.96, B 7.32                 0.580 / 3.60     140 / 174
-===============  =============================  ===============  ===============
+DAND2X1          CLK 1.53, A 0.84, B 0.85       0.471 / 2.51     238 / 343        255 / 364
+DAND2X2          CLK 2.55, A 1.15, B 1.14       0.996 / 5.32     189 / 280        209 / 310
+RNCL2W11OF2X1    A 3.57, B 4.19, RESET_B 2.05   0.516 / 2.91     255 / 349        278 / 378
+NCL2W111OF3X1    A 4.84, B 5.10, C 5.10         0.218 / 1.44     303 / 425        331 / 458
+INCL1W11OF2X2    A 6.96, B 7.32                 0.580 / 3.60     140 / 174        150 / 185
+===============  =============================  ===============  ===============  ===============
+
+On the RC netlists the input capacitances move by at most 0.02 fF and
+the mean leakage by at most 0.03 %, so the table gives them once. The
+slowest delays grow by 5 to 11 %, most in DAND2X2.
 
 Both devices of TIEHILO are on, so no channel leaks between its rails.
 In ``signoff run signoff/galder.toml --only liberty,logic,arcs`` on the
-same files, liberty, logic and arcs passed every item of the nine cells
-with logic at both corners; each arc was simulated again at one table
-point, with three leakage states, the pin capacitances and one energy sum
-per output.
+same files of ``65f0c71``, liberty, logic and arcs passed every item of
+the nine cells with logic at both corners; each arc was simulated again at
+one table point, with three leakage states, the pin capacitances and one
+energy sum per output. In the CI run of commit ``5b063e2`` the three
+checks passed every item on the RC files at their corners.
 
 FO4 beside the kit
 ------------------
@@ -314,22 +391,26 @@ fo4-schematic`` (``benches/fo4/inverter_schematic.py``) runs the same
 chain on both cells' schematics in ngspice with the combined models, so
 that the two cells are compared on one set of models. The figures are the
 mean of the rising and falling delay, from both targets run on the tree
-of commit ``4ea8fcd``:
+of commit ``4ea8fcd``, whose Liberty was characterised on the
+capacitance-only netlists (C). The RC columns take the same OpenSTA
+points on the Liberty files of the CI run of commit ``5b063e2``, whose
+``make fo4-liberty`` printed the rise and fall of each.
 
-=============  ==============  ==============  =====  ==============  ==============  =====
-Corner         INVX1,          inv_1,          Ratio  INVX1,          inv_1,          Ratio
-               Liberty         kit's Liberty          schematic       schematic
-=============  ==============  ==============  =====  ==============  ==============  =====
-tt_025C_1v80   64.5 ps         64.5 ps         1.00   49.9 ps         59.4 ps         0.84
-ss_100C_1v60   87.6 ps         105.3 ps        0.83   67.2 ps         82.6 ps         0.81
-ff_n40C_1v95   53.6 ps         46.3 ps         1.16   42.5 ps         52.7 ps         0.81
-=============  ==============  ==============  =====  ==============  ==============  =====
+=============  ==========  ==========  ==============  =====  =====  ==========  ==========  =====
+Corner         INVX1,      INVX1,      inv_1,          Ratio  Ratio  INVX1,      inv_1,      Ratio
+               Liberty C   Liberty RC  kit's Liberty   C      RC     schematic   schematic
+=============  ==========  ==========  ==============  =====  =====  ==========  ==========  =====
+tt_025C_1v80   64.5 ps     71.3 ps     64.5 ps         1.00   1.11   49.9 ps     59.4 ps     0.84
+ss_100C_1v60   87.6 ps     95.2 ps     105.3 ps        0.83   0.90   67.2 ps     82.6 ps     0.81
+ff_n40C_1v95   53.6 ps     59.9 ps     46.3 ps         1.16   1.30   42.5 ps     52.7 ps     0.81
+=============  ==========  ==========  ==============  =====  =====  ==========  ==========  =====
 
 The ratio at ff_n40C_1v95 does not sit near the tt ratio, and the cause
 is in the kit's Liberty files rather than in the new corner. On one set of
 models the two schematics keep a ratio of 0.81 to 0.84 at all three
 corners. INVX1's Liberty delay, characterised on the extracted netlist,
-stays 26 to 30% above its schematic delay at every corner. The kit's
+stays 26 to 30% above its schematic delay at every corner on the
+capacitance-only netlist, and 41 to 43 % above it on the RC one. The kit's
 Liberty delay of inv_1 is 9% above its schematic delay at tt, 27% above
 it at ss and 12% below it at ff. The rising edge, which inv_1 drives
 through a pfet_01v8_hvt, gives most of that: 58.2 ps in the kit's ff file

@@ -22,76 +22,93 @@ row ``plan:regression:CASE`` with its reason, and a row of a clean case,
 or of a name that is not a case of ``signoff/regressions.toml``, fails
 too.
 
-The times below come from one run on commit ``600ead8``: a clean clone,
-started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on an
-8-core machine held to two cores, on 2026-12-21, while characterisation
-trials of a scratch clone ran on two to four of the other cores. The
-Debian packages were already installed, so that step only checked them,
-and pip downloaded every Python package afresh. The times of the logic,
-arcs, spec and faults groups are those that ``signoff`` printed for
-them (the groups run side by side), the synthesis times of the cases and
-the regression cases are those that ``python -m galder.verify.cases
-synth`` printed, the FO4 bench's is the one that it printed, the
-testbench times are those that ``make block-tb`` printed, and the whole
-``signoff run`` of galder is the time that ``make signoff`` printed.
-The budgets are those of the plan's table (Build and CI), which are set
-for 21 cells, three Liberty corners and five margin corners.
+Since commit ``5b063e2`` every cell is extracted with resistance as well
+as capacitance. The times below come from two runs, each on a clean
+clone, started with an empty HOME and ``taskset -c 0,1 bash .ci/run`` on
+an 8-core machine held to two cores, on 2026-12-21: commit ``600ead8``,
+the last with capacitance-only extraction, while characterisation trials
+of a scratch clone ran on two to four of the other cores, and commit
+``5b063e2``, with resistance, while ``make benchmark-kinds`` ran on two
+of the other cores. The Debian packages were already installed, so that
+step only checked them, and pip downloaded every Python package afresh.
+The times of the logic, arcs, spec and faults groups are those that
+``signoff`` printed for them (the groups run side by side), the
+synthesis times of the cases and the regression cases are those that
+``python -m galder.verify.cases synth`` printed, the FO4 bench's is the
+one that it printed, the testbench times are those that ``make
+block-tb`` printed, and the whole ``signoff run`` of galder is the time
+that ``make signoff`` printed. The budgets are those of the plan's table
+(Build and CI), which are set for 21 cells, three Liberty corners and
+five margin corners.
 
-===================================  ==========  ===============================
-Step                                 Budget      Measured on two cores
-===================================  ==========  ===============================
-set-up (Debian packages, virtual     2 min       4 s and 29 s
+===================================  ==========  ===================  ===================
+Step                                 Budget      ``600ead8``,         ``5b063e2``, with
+                                                 capacitance only     resistance
+===================================  ==========  ===================  ===================
+set-up (Debian packages, virtual     2 min       4 s and 29 s         3 s and 23 s
 environment)
-unit tests, Euler against brute      3 min       64.8 s (595 tests, as pytest
-force                                            reports), and the comparison
-synthesis of the eleven cells, the   5 min       182 s
+unit tests, Euler against brute      3 min       64.8 s (595 tests)   131.8 s (659 tests)
+force
+synthesis of the eleven cells, the   5 min       182 s                216 s
 24 cases, the seven regression
 cases and the probe cell, .mag
-of which: the 24 cases                           28 s (two at a time)
-of which: the regression cases                   130 s (two at a time, FAX1
-                                                 failing every attempt)
-characterisation, three Liberty      22 min      413 s (27 ngspice processes,
-corners, with extraction and the                 two at a time)
-CDL
-FO4 benches, one ngspice process     3 min       79.4 s (15 benches at three
-per corner                                       corners)
-two-point sizing study of DAND2X1    5 min       not built
-block place and route of the         3 min       17 s, of which the OpenROAD
-slice, block testbench                           flow 15.8 s, and 0.50 s and
-                                                 0.58 s for the testbench on
-                                                 the hand and routed netlists
-signoff run galder (every check at   10 min      165 s
+of which: the 24 cases                           28 s                 35 s
+of which: the regression cases                   130 s                158 s
+characterisation, three Liberty      22 min      413 s                620 s
+corners, with extraction and the
+CDL (27 ngspice processes)
+FO4 benches, one ngspice process     3 min       79.4 s               150.4 s
+per corner
+two-point sizing study of DAND2X1    5 min       not built            not built
+block place and route of the         3 min       17 s                 19 s
+slice, block testbench
+signoff run galder (every check at   10 min      165 s                285 s
 every corner, faults)
-of which: logic                                  60 s
-of which: arcs                                   78 s
-of which: margin benches (spec)                  106 s (23 rows at five
-                                                 corners and their
-                                                 temperatures, and 60
-                                                 mismatch samples at tt)
-of which: faults                                 57 s (seven faults, three of
-                                                 them margin rows)
-signoff run cases, regressions and   2 min       12 s, 8 s and 9 s
+of which: logic                                  60 s                 88 s
+of which: arcs                                   78 s                 102 s
+of which: margin benches (spec)                  106 s                189 s
+of which: faults                                 57 s                 94 s
+signoff run cases, regressions and   2 min       12 s, 8 s and 9 s    21 s, 12 s and 11 s
 probes
-whole run                            55 min      1084 s
-===================================  ==========  ===============================
+whole run                            55 min      1084 s               1609 s
+===================================  ==========  ===================  ===================
 
-The unit-test and signoff step took 439 s in all, of which the lines
-above account for most. Its other parts (the slice's netlist
-comparison, the completion check, the FO4 comparisons, the OpenSTA
-figures, the margin comparison and the Euler comparison) print no time
-of their own.
+The cases and regression cases are laid out two at a time, FAX1 failing
+every attempt. The margin benches are 23 rows at five corners and their
+temperatures, and 60 mismatch samples at tt, and the faults are seven,
+three of them margin rows. The block line is the OpenROAD flow (15.8 s
+and 17.1 s) and the testbench on the hand and routed netlists (0.50 and
+0.58 s, then 0.50 and 0.38 s). The unit tests of ``5b063e2`` include
+``tests/test_steps.py``, which characterises INVX1 and DAND2X1 twice.
 
-The synthesis step takes 182 s of its 300 s. FAX1 alone runs every
+The unit-test and signoff step took 439 s in all on ``600ead8`` and
+728 s on ``5b063e2``, of which the lines above account for most. Its
+other parts (the slice's netlist comparison, the completion check, the
+FO4 comparisons, the OpenSTA figures, the margin comparison and the
+Euler comparison) print no time of their own.
+
+With resistance, characterisation of the 27 processes took 1191 s of
+processor time, from 7 s (TIEHILO) to 137 s (NCL2W111OF3X1 at ff) a
+process. Taking each of the ten later cells of the plan as long as the
+built cell of its kind at each corner (INCL1W11OF2X2 for the three
+static cells, DAND2X1 for DAND2X4, RNCL2W11OF2X1 for the three 2-of-2
+cells and NCL2W111OF3X1 for the three 2-of-3 cells) adds 2647 s, and the
+57 processes of 21 cells come to 1919 s on two cores against the
+1320 s of the budget line. The step stands on ``signoff/pending`` as
+``plan:characterise:budget``. Characterisation, Processes, gives the
+per-kind benchmark and what was done to the characteriser.
+
+The synthesis step takes 216 s of its 300 s. FAX1 alone runs every
 attempt to its end, 40 rounds of rip-up each, because it is a listed
 miss on ``signoff/pending``. ``python -m galder.verify.cases synth``
 starts the largest cases first, so that FAX1 runs beside the other six
 instead of after them.
 
 Each ngspice process of the characterisation prints its time as it ends.
-In that run RNCL2W11OF2X1 took 64 to 100 s at the three corners,
-NCL2W111OF3X1 71 to 73 s, DAND2X1, DAND2X2 and INCL1W11OF2X2 20 to 33 s,
-and the static cells 6 to 11 s, 794 s in all. In the run of commit
-``e9f7d72`` the same 27 processes took 641 s on two cores. The
+In the run of ``600ead8`` RNCL2W11OF2X1 took 64 to 100 s at the three
+corners, NCL2W111OF3X1 71 to 73 s, DAND2X1, DAND2X2 and INCL1W11OF2X2 20
+to 33 s, and the static cells 6 to 11 s, 794 s in all. In the run of
+commit ``e9f7d72`` the same 27 processes took 641 s on two cores. The
 difference between the two runs was not looked into.
 
 The margin comparison's own time is not printed in CI. It took 27 s in an

@@ -411,6 +411,23 @@ for that part, where the list has one. Tests are under ``tests/``;
      - The row keeps its run at -40 C, and the plan says why.
      - Not built yet (``plan:later:NCLP2W111OF3X1``). The hold_high row
        comes with the NCL+ gates.
+   * - 39
+     - Every simulated figure came from capacitance-only extraction,
+       signoff's default, which its help states to be 9 to 14 % fast, so
+       a shorter strap or a run moved onto li1 would simulate as before
+     - serious
+     - parasitics = "rc" in every configuration that extracts a cell,
+       the hd reference included.
+     - ``signoff/galder.toml``, ``signoff/reference.toml``, and the
+       cases', regressions' and probes' configurations set
+       ``parasitics = "rc"`` since commit ``5b063e2``, and every
+       Liberty file, Verilog model and datasheet was rebuilt from the RC
+       netlists. The CI run of ``5b063e2`` passed every check of signoff
+       run, every margin row included, and the FO4 bench's hand checks.
+       The figures with resistance stand beside the earlier ones in FO4
+       bench, Margin benches, Characterisation and the adder slice's
+       page. The li1 issue, which compares margins and NULL edges again,
+       is not built yet.
    * - 40
      - The index's slower edge of a static cell would put the NULL edge of
        INCL1W11OF2X2 (Q rising, 0.71 x nor2_2) first and hide its DATA
@@ -427,3 +444,19 @@ for that part, where the list has one. Tests are under ``tests/``;
        with the two edges in both orders, and
        ``test_slower_edge_of_a_cell_without_a_wave`` picks INVX1's slower
        edge in both orders.
+   * - 41
+     - The characterisation budget was scaled by cells, not by ngspice
+       processes, and the ten later cells add 30 processes
+     - serious
+     - The time is projected per process and kind on RC netlists, and
+       the characteriser is made faster until the projection fits the
+       line.
+     - ``make benchmark-kinds`` times one process of each cell at tt on
+       its capacitance-only and RC netlists and one cell of each kind
+       with the earlier step settings. KLU, an earlier first vector
+       change and a 3 ps step floor made the 2-of-2 and 2-of-3 gates
+       1.7 to 1.8 times faster, and ``tests/test_steps.py`` holds two
+       cells within 1 % of the earlier settings. The projection from the
+       CI run of ``5b063e2``, 1919 s on two cores against 1320 s, does not
+       fit, and stands on ``signoff/pending`` as
+       ``plan:characterise:budget`` (CI times).

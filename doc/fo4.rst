@@ -82,25 +82,36 @@ A check that misses passes only while ``signoff/pending`` holds its row,
 ``plan:fo4:check:CELL:FIGURE``, stating how far apart the two figures
 are, and a row of a check that is met fails.
 
-From the CI run on commit ``0d285f5``:
+The figures on the capacitance-only netlists (C) come from the CI run on
+commit ``0d285f5``, and those on the RC netlists from the CI run of commit
+``5b063e2``:
 
-======================  ========  ====================  ==========  =====  ===========
-Figure                  Bench     Second source         Its figure  Apart  Verdict
-======================  ========  ====================  ==========  =====  ===========
-INVX1 rise              71.1 ps   own Liberty           74.6 ps     4.6%   pass
-INVX1 fall              51.7 ps   own Liberty           50.8 ps     1.9%   pass
-DAND2X1 evaluate        131.7 ps  own Liberty           135.9 ps    3.1%   pass
-inv_1 rise              95.2 ps   kit's Liberty         73.8 ps     29.0%  listed miss
-inv_1 fall              52.8 ps   kit's Liberty         54.7 ps     3.3%   pass
-INVX1 energy per cycle  43.71 fJ  (C_load + C_own) V^2  45.02 fJ    2.9%   pass
-======================  ========  ====================  ==========  =====  ===========
+======================  ====================  ========  ========  =====  ========  ========  =====  ===========
+Figure                  Second source         Bench,    Source,   Apart  Bench,    Source,   Apart  Verdict
+                                              C         C         C      RC        RC        RC
+======================  ====================  ========  ========  =====  ========  ========  =====  ===========
+INVX1 rise              own Liberty           71.1 ps   74.6 ps   4.6%   79.4 ps   83.3 ps   4.6%   pass
+INVX1 fall              own Liberty           51.7 ps   50.8 ps   1.9%   56.9 ps   56.1 ps   1.3%   pass
+DAND2X1 evaluate        own Liberty           131.7 ps  135.9 ps  3.1%   151.1 ps  156.0 ps  3.1%   pass
+inv_1 rise              kit's Liberty         95.2 ps   73.8 ps   29.0%  102.5 ps  74.3 ps   37.9%  listed miss
+inv_1 fall              kit's Liberty         52.8 ps   54.7 ps   3.3%   57.0 ps   55.8 ps   2.1%   pass
+INVX1 energy per cycle  (C_load + C_own) V^2  43.71 fJ  45.02 fJ  2.9%   43.74 fJ  45.11 fJ  3.0%   pass
+======================  ====================  ========  ========  =====  ========  ========  =====  ===========
 
-The rise of inv_1 is the listed miss. Its fall agrees with the kit's
-Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. In
+Resistance slows every edge of the bench by 8 to 15 %, and the project's
+Liberty, characterised on the same netlists, moves with it, so its three
+checks stay as close as before. The kit's Liberty of inv_1 moves only
+because the bench's slower driving copy gives a slower input edge at which
+it is read. The energy per cycle hardly moves, because resistance
+changes when the charge flows but not how much flows.
+
+The rise of inv_1 is the listed miss on both netlists, 37.9 % apart on
+the RC netlist against 29.0 % on the capacitance-only one. Its fall
+agrees with the kit's Liberty, and inv_1 pulls its output up through a pfet_01v8_hvt. In
 ``make fo4-schematic``, run on a clean clone of commit ``0ff5bdb``, even
 its schematic with the combined models and no wiring rises in 78.8 ps at
-tt on the same chain, slower than the 73.8 ps of the kit's Liberty at
-the bench's point, so the kit's Liberty and the combined models part on
+tt on the same chain, slower than the kit's Liberty at the bench's point
+in either run, so the kit's Liberty and the combined models part on
 that pull-up.
 
 The datasheets' PDF, with the margin figures, the layout and a plot of
