@@ -7,7 +7,7 @@ CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.p
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-kinds benchmark-models platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-kinds benchmark-models energy-cycle platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check datasheets test clean sizing sizing-extracted sizing-static sizing-study
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
@@ -91,6 +91,11 @@ benchmark-kinds: $(CELLS:%=build/extracted/%.spice) | $(BIN)/galder
 benchmark-models: build/extracted/INVX1.spice build/extracted/NCL2W111OF3X1.spice build/extracted/RNCL2W11OF2X1.spice
 	$(PYTHON) benches/characterise/models.py
 
+# not a test: prints where INVX1's supply charge goes over one output cycle at the fastest input, at the smallest and
+# the sixth load, beside the own capacitance of the energy hand check and the Liberty's figures
+energy-cycle: build/extracted/INVX1.spice build/lib/galder_tt_025C_1v80.lib | $(BIN)/galder
+	$(BIN)/python benches/characterise/energy_cycle.py
+
 build/cdl/galder.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) galder/views/cdl.py | $(BIN)/galder
 	mkdir -p $(@D)
 	$(BIN)/galder cdl $(CELLS:%=cells/%.spice) --output $@
@@ -101,6 +106,11 @@ unit: all
 signoff: all
 	began=$$(date +%s); signoff run signoff/galder.toml; status=$$?; \
 	    echo "signoff run of galder: $$(( $$(date +%s) - began )) s"; exit $$status
+
+# the PDF of every cell with the margin figures of the last signoff run, which it never starts; the rule of
+# build/datasheets/index.rst empties the folder, so this runs after it
+datasheets: | $(BIN)/galder
+	$(BIN)/python -m galder.views.pdf --klayout-python "$(KLAYOUT_PYTHON)" $(CELLS)
 
 # reads the figures of the last signoff run, so that it never starts one
 margin-check:
@@ -127,7 +137,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty signoff margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty signoff datasheets margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef

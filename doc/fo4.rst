@@ -114,8 +114,22 @@ tt on the same chain, slower than the kit's Liberty at the bench's point
 in either run, so the kit's Liberty and the combined models part on
 that pull-up.
 
-The datasheets' PDF, with the margin figures, the layout and a plot of
-delay against load, is not built yet and stands on ``signoff/pending``.
+PDF datasheets
+--------------
+
+``make datasheets`` (``python -m galder.views.pdf``), run by ``make
+test`` after ``signoff run``, writes ``build/datasheets/CELL.pdf`` for
+every cell: the facts of its page, the worst figure of each margin row
+over its corners and temperatures beside its limit, read from
+``build/signoff/galder/spec/values.csv``, the layout of
+``build/gds/CELL.gds`` drawn by KLayout with the kit's layer properties
+(``tech/draw_cells.py``), and the Liberty delay of each FO4 figure's arc
+at tt against load, at the table transition nearest the bench's input
+slew, beside the neighbour's from the kit's Liberty, with the FO4 load
+marked. A margin row that the run does not hold at every corner, a
+figure that cannot be read, or a layout that KLayout cannot draw fails
+the step and names the cell. The PDFs carry no dates, so a rebuild gives
+the same files, and they are not committed.
 
 From the Liberty files
 ----------------------

@@ -19,6 +19,11 @@ SUPPLIES = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 # a doubled energy lands at 2.0 times and a halved one at 0.67 times the hand figure, so 25% fails both
 # while leaving room for the device charges that the hand figure leaves out
 ENERGY_TOLERANCE = 0.25
+# at a large load the output sits at its rail through the fast input edge, so no charge runs back through the
+# device that turns off and the capacitor and channel parts are all of the cell's own; 10 % still fails a factor of
+# 2 and an energy booked on the wrong edge
+LARGE_LOAD_TOLERANCE = 0.10
+OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
 
 # the Liberty leakage is a settled state of the same circuit, so it agrees with op to well under 1%; 5% still
 # fails a factor of 2, and the two input states are over a hundred times apart, so a swap fails too
@@ -42,6 +47,8 @@ class Device:
     sidewall: Junction
     gate_edge: Junction
     overlap: float      # gate to drain, F/m of width
+    oxide: float        # toxe, m
+    threshold: float    # V when on, as ngspice's vth gives it in make energy-cycle
 
 
 # typical-corner figures of the kit's models. Each junction and overlap value is taken from
@@ -56,12 +63,14 @@ KIT = {
         area=Junction(1.35e-3, 0.44, 0.729),                            # cjs = sw_nsd_pw_cj, mjs, pbs
         sidewall=Junction(3.67354204e-11, 9e-4, 0.2),                   # cjsws, mjsws, pbsws
         gate_edge=Junction(2.38232788e-10, 0.8, 0.95578),               # cjswgs, mjswgs, pbswgs
-        overlap=2.449068e-10 + 1.4067e-12),                             # cgdo + cf, cgdl = 0
+        overlap=2.449068e-10 + 1.4067e-12,                              # cgdo + cf, cgdl = 0
+        oxide=4.148e-9, threshold=0.766),
     "sky130_fd_pr__pfet_01v8": Device(
         area=Junction(7.408e-4, 0.34629, 0.6587),                       # cjs = sw_psd_nw_cj, mjs, pbs
         sidewall=Junction(9.888892e-11 * PSD_SCALE, 0.29781, 0.7418),   # cjsws, mjsws, pbsws
         gate_edge=Junction(2.39155046e-10 * PSD_SCALE, 0.9274, 1.4338),  # cjswgs, mjswgs, pbswgs
-        overlap=5.248925e-11 + 9.54827175e-12 + 1.2e-11),               # cgdo + cgdl (taken whole) + cf
+        overlap=5.248925e-11 + 9.54827175e-12 + 1.2e-11,                # cgdo + cgdl (taken whole) + cf
+        oxide=4.23e-9, threshold=0.751),
 }
 
 
@@ -197,7 +206,8 @@ def netlist_parts(text, cell, output, pin):
             side = "d" if net(words[1]) == output else "s"
             if net(words[2]) != pin:
                 raise ValueError(f"{words[0]} on {output} is gated by {words[2]}, not {pin}")
-            devices.append((words[5], float(values["w"]), float(values[f"a{side}"]), float(values[f"p{side}"])))
+            devices.append((words[5], float(values["w"]), float(values[f"a{side}"]), float(values[f"p{side}"]),
+                            float(values["l"])))
     return capacitors, devices
 
 
@@ -213,7 +223,7 @@ def own_capacitance(capacitors, devices, pin, volts):
     rail its other plate sits on, so the sum of both edges is set by (C_load + C_own) VDD^2. A capacitor to the
     input sees A and Y move in opposite directions, a swing of 2 VDD per edge, so it is counted twice.
     """
-    parts = {"supplies": 0.0, "miller": 0.0, "junction": 0.0, "overlap": 0.0}
+    parts = {"supplies": 0.0, "miller": 0.0, "junction": 0.0, "overlap": 0.0, "channel": 0.0}
     for other, value in capacitors:
         if other == pin:
             parts["miller"] += 2 * value
@@ -225,13 +235,17 @@ def own_capacitance(capacitors, devices, pin, volts):
     # the diffusion perimeter pd includes its gate edge (permod = 1), which takes cjswgs instead of cjsws.
     # each junction reverse-biases from 0 to VDD once per cycle, so it is taken at its charge over that
     # swing divided by VDD, not at its larger zero-bias value.
-    for model, width, area, perimeter in devices:
+    # an on device holds half its channel charge at the output, with the output at its rail; the half at the rail
+    # is drawn from it and given back to it, so only the output's half is charge of the cycle
+    for model, width, area, perimeter, length in devices:
         device = KIT[model]
         charge = (junction_charge(device.area, volts) * area * 1e-12
                   + junction_charge(device.sidewall, volts) * (perimeter - width) * 1e-6
                   + junction_charge(device.gate_edge, volts) * width * 1e-6)
         parts["junction"] += charge / volts
         parts["overlap"] += 2 * device.overlap * width * 1e-6
+        oxide = OXIDE_PERMITTIVITY / device.oxide * width * length * 1e-12
+        parts["channel"] += oxide * (volts - device.threshold) / 2 / volts
     return parts
 
 
@@ -239,8 +253,8 @@ def test_inverter_energy_matches_switched_capacitance():
     text = built(TYPICAL)
     capacitors, devices = netlist_parts(built(EXTRACTED), "INVX1", "Y", "A")
 
-    # the channel charge each device hands to Y and the share of the Miller charge that a still-conducting
-    # device returns to its own rail on a fast input edge are left out; they pull opposite ways and partly cancel
+    # at this small load the fast input edge drives Y past its rail, and the device turning off carries part of
+    # the charge back from its own rail, which the hand figure leaves out
     parts = own_capacitance(capacitors, devices, "A", VDD)
     load = SMALLEST_PF * 1e-12
     expected = (load + sum(parts.values())) * VDD ** 2 * 1e12
@@ -251,6 +265,25 @@ def test_inverter_energy_matches_switched_capacitance():
     assert abs(found / expected - 1) <= ENERGY_TOLERANCE, (
         f"rise {rise:.6f} pJ + fall {fall:.6f} pJ + C_load V^2 = {found:.6f} pJ against (C_load + C_own) V^2 = "
         f"{expected:.6f} pJ, with C_own from {spelled}")
+
+
+def test_inverter_energy_at_a_large_load_matches_switched_capacitance():
+    text = built(TYPICAL)
+    capacitors, devices = netlist_parts(built(EXTRACTED), "INVX1", "Y", "A")
+    parts = own_capacitance(capacitors, devices, "A", VDD)
+    expected = sum(parts.values()) * VDD ** 2 * 1e12
+    rise = energy(text, "INVX1", "Y", "A", "rise", FASTEST_NS, LARGE_PF)
+    fall = energy(text, "INVX1", "Y", "A", "fall", FASTEST_NS, LARGE_PF)
+    spelled = ", ".join(f"{name} {value * 1e15:.3f} fF" for name, value in parts.items())
+    assert abs((rise + fall) / expected - 1) <= LARGE_LOAD_TOLERANCE, (
+        f"rise {rise:.6f} pJ + fall {fall:.6f} pJ against C_own V^2 = {expected:.6f} pJ, with C_own from {spelled}")
+
+
+def test_channel_charge_of_an_inverter_by_hand():
+    # the figures that make energy-cycle prints for INVX1: 0.719 fC of the pfet and 0.478 fC of the nfet at Y
+    parts = own_capacitance([], [("sky130_fd_pr__pfet_01v8", 1.12, 0.0, 0.0, 0.15),
+                                 ("sky130_fd_pr__nfet_01v8", 0.74, 0.0, 0.0, 0.15)], "A", VDD)
+    assert parts["channel"] * VDD == pytest.approx(0.719e-15 + 0.478e-15, rel=0.01)
 
 
 def test_inverter_energy_edges_at_a_large_load():
@@ -336,4 +369,4 @@ Cw3 Y VGND__label0 3e-17
 """
     capacitors, devices = netlist_parts(text, "INVX1", "Y", "A")
     assert capacitors == [("A", 2e-17), ("VGND", 3e-17)]
-    assert devices == [("sky130_fd_pr__pfet_01v8", 1.12, 0.3, 2.8)]
+    assert devices == [("sky130_fd_pr__pfet_01v8", 1.12, 0.3, 2.8, 0.15)]
