@@ -418,6 +418,57 @@ against 76.3 ps on the schematic. The kit's Liberty corners therefore
 spread wider than the combined models' sections do, and a ratio to the
 kit's Liberty moves with the corner for that reason alone.
 
+Energy beside the hand figure
+-----------------------------
+
+``tests/test_hand_figures.py`` sets INVX1's internal energy at the
+fastest transition beside a hand figure, (C_load + C_own) V\ :sup:`2`,
+at the smallest load within 25 % and at 68 fF within 10 %. C_own is
+built from the extracted netlist and the kit's model parameters: the
+wiring to the supplies, the wiring to A counted twice, the drain
+junctions, the gate-drain overlaps and the channel charge that each
+device holds at Y while it is on, half of C_ox W L (VDD - V_t). The last
+part was missing at first, and the internal energy at 68 fF came out at
+1.34 times the hand figure.
+
+``make energy-cycle`` (``benches/characterise/energy_cycle.py``) shows
+where the charge goes. It runs INVX1's RC extraction at tt through one
+output cycle with the characteriser's 0.01 ns input, step settings and
+windows, at 0.5 fF and 67.8882 fF, and takes the charge at Y from the
+models' terminal charges, their overlap and junction capacitances and
+the extracted capacitors. The cell's own charge is VPWR's charge over the
+cycle less C_load V. From its run on a clean clone of commit
+``8644b67``:
+
+==========================================  ========  ===========  ==========
+Part (fC)                                   0.5 fF    67.8882 fF   Hand
+==========================================  ========  ===========  ==========
+wiring to the supplies                      0.570     0.570        0.570
+wiring to A, counted twice                  0.194     0.194        0.194
+junctions                                   1.622     1.620        1.622
+overlaps                                    0.944     0.944        0.955
+channel charge at Y                         1.204     1.204        1.197
+reverse conduction of the device turning    -0.653    -0.025
+off
+rest (the measure and the balance at Y)     -0.041    -0.005
+own charge                                  3.841     4.502        4.538
+==========================================  ========  ===========  ==========
+
+The capacitor parts agree with the hand figure within 1.2 %. With Y at
+its rail an on device's channel charge is split evenly between its ends.
+The half at the rail is drawn from that rail and given back to it, and
+the half at Y, 0.771 fC in the pfet and 0.436 fC in the nfet, is charge
+that VPWR supplies over each rise. At 67.8882 fF, Y stays within 11 mV of
+its rail through the input edge, and the own charge is the hand figure
+within 1 %. At 0.5 fF the fast input edge drives Y 224 mV below VGND on
+the rise and 257 mV above VPWR on the fall, and the device that is
+turning off carries 0.653 fC back from its own rail, which VPWR then
+does not supply. That share depends on the load and on how long the
+device stays on during the ramp, so the hand figure leaves it out and
+the small load keeps the wider tolerance. The windows play no part: VPWR
+moves 0.001 fC or less outside them, and the leakage taken off over them
+is 0.003 fJ or less.
+
 Verilog and CDL
 ---------------
 

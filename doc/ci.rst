@@ -59,6 +59,7 @@ corners, with extraction and the
 CDL (27 ngspice processes)
 FO4 benches, one ngspice process     3 min       79.4 s               150.4 s
 per corner
+PDF datasheets of the eleven cells                                        10.5 s (``8644b67``)
 two-point sizing study of DAND2X1    5 min       not built            not built
 block place and route of the         3 min       17 s                 19 s
 slice, block testbench
@@ -80,6 +81,11 @@ three of them margin rows. The block line is the OpenROAD flow (15.8 s
 and 17.1 s) and the testbench on the hand and routed netlists (0.50 and
 0.58 s, then 0.50 and 0.38 s). The unit tests of ``5b063e2`` include
 ``tests/test_steps.py``, which characterises INVX1 and DAND2X1 twice.
+
+The PDF datasheets came after those runs. ``make datasheets`` took
+10.5 s in the CI run of commit ``8644b67``, run in the same way while
+``make energy-cycle`` and the build it needs ran on two other cores; the
+plan's table gives it no line of its own.
 
 The unit-test and signoff step took 439 s in all on ``600ead8`` and
 728 s on ``5b063e2``, of which the lines above account for most. Its

@@ -267,9 +267,10 @@ for that part, where the list has one. Tests are under ``tests/``;
        own.
      - The FO4 benches of a corner run in one ngspice process, and the
        datasheet pages list margin rows and limits without figures; CI
-       times gives the bench its measured line. The PDF and the sizing
-       study are not built yet (``plan:datasheet:pdf``,
-       ``plan:sizing:study``).
+       times gives the bench its measured line, and ``make datasheets``
+       writes the PDF with the figures of the same run (FO4 bench, PDF
+       datasheets). The sizing study is not built yet
+       (``plan:sizing:study``).
    * - 25
      - Energy per cycle had no hand calculation or second simulation, so
        a bench that integrated one edge only would halve every figure
@@ -279,9 +280,13 @@ for that part, where the list has one. Tests are under ``tests/``;
      - Energy per cycle is set beside the hand figure (C_load + C_own)
        V^2 within 25 %, which fails a factor of 2.
      - ``test_hand_figures.py`` sets the Liberty energy of INVX1 at the
-       smallest load and fastest transition of the tt table beside that
-       hand figure
-       (``test_inverter_energy_matches_switched_capacitance``), and
+       fastest transition of the tt table beside that hand figure, at
+       the smallest load
+       (``test_inverter_energy_matches_switched_capacitance``) and at
+       68 fF within 10 %
+       (``test_inverter_energy_at_a_large_load_matches_switched_capacitance``),
+       with C_own holding the devices' channel charge at Y
+       (Characterisation, Energy beside the hand figure), and
        fails an energy booked on the wrong edge
        (``test_inverter_energy_edges_at_a_large_load``). ``make
        fo4-check`` sets the bench's energy per cycle of INVX1 beside the
@@ -312,8 +317,9 @@ for that part, where the list has one. Tests are under ``tests/``;
      - Datasheets are built into ``build/datasheets/`` and copied by
        ``make views``.
      - The ``[[rebuilt]]`` entry of ``doc/datasheets/*.rst`` against
-       ``build/datasheets/*.rst`` in signoff run. The datasheets' PDF is
-       not built yet (``plan:datasheet:pdf``).
+       ``build/datasheets/*.rst`` in signoff run. The PDF of ``make
+       datasheets`` is written into ``build/datasheets/`` and not
+       committed.
    * - 29
      - FO4 loads held at their enabling levels never precharge after the
        first evaluate
