@@ -7,7 +7,7 @@ CHARACTERISER := $(addprefix galder/views/,__init__.py characterise.py liberty.p
 SOURCES := $(wildcard galder/*.py galder/layout/*.py) \
     tech/template.toml tech/gds2mag.tcl
 
-.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-kinds benchmark-models energy-cycle platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check datasheets test clean sizing sizing-extracted sizing-static sizing-study
+.PHONY: all venv cells cases views characterise benchmark-characterise benchmark-kinds benchmark-models energy-cycle platform block block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty unit signoff margin-check cases-check regressions regression-check euler-check probes probe-check datasheets test clean sizing sizing-extracted sizing-static sizing-study sizing-two-point sizing-plots
 .DELETE_ON_ERROR:
 
 all: cells build/lef/galder_site.lef cases regressions probes characterise build/cdl/galder.cdl build/datasheets/index.rst block
@@ -137,7 +137,7 @@ probe-check: probes build/gds/TAP.gds build/gds/INVX1.gds build/gds/DAND2X1.gds
 euler-check: | $(BIN)/galder
 	$(BIN)/python -m galder.verify.brute
 
-test: unit block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty signoff datasheets margin-check cases-check regression-check probe-check euler-check
+test: unit block-check block-tb completion-check fo4-schematic fo4-check fo4-liberty signoff sizing-two-point datasheets margin-check cases-check regression-check probe-check euler-check
 
 # run-time block platform: the kit's 3.33 um technology LEF with the galder_core site, and the cells as built
 KIT_TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -263,6 +263,16 @@ sizing-extracted: $(SIZING_SHARED:%=build/sizing_extracted/%/ngspice.log)
 
 sizing-study: build/sizing/dand2x2_study/ngspice.log
 	$(PYTHON) benches/sizing/dand2x2_study.py $(SIZING_COMMIT) benches/sizing/results_dand2x2_study.txt $<
+
+# the sizing study's tool on two points of DAND2X1, its present sizes and a longer keeper; a point that fails
+# fails the target
+sizing-two-point: | $(BIN)/galder
+	$(BIN)/galder size DAND2X1 --study benches/sizing/DAND2X1.two_point.study.toml --build build/size-ci \
+	    --output build/size-ci/study-DAND2X1.csv -j $(JOBS)
+
+# delay against the tightest margin of each cell, from the committed study CSVs of the design runs
+sizing-plots: | $(BIN)/galder
+	$(BIN)/python -m galder.study.plots $(SIZING_NAMES:%=benches/sizing/study-%.csv) --output build/sizing-plots
 
 sizing-static: $(SIZING_STATIC:%=build/sizing_static/%/ngspice.log)
 	$(PYTHON) benches/sizing/static.py $(SIZING_COMMIT) benches/sizing/results_static.txt $^

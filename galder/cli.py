@@ -1,11 +1,13 @@
 import argparse
 import os
+import shlex
 import sys
 import traceback
 from pathlib import Path
 
 from .block import blockcheck, completion, platform
 from .layout import synth, write
+from .study import run as study
 from .views import cdl, characterise
 from .netlist import SynthError
 
@@ -34,7 +36,28 @@ def main(argv=None):
     library = commands.add_parser("cdl", help="write the library's CDL from the cells' netlists")
     library.add_argument("netlists", nargs="+")
     library.add_argument("--output", required=True)
+    sizing = commands.add_parser("size", help="run the sizing study of a dynamic cell on its extracted layouts")
+    sizing.add_argument("cell")
+    sizing.add_argument("--study", help="the study file (default benches/sizing/CELL.study.toml)")
+    sizing.add_argument("--build", default="build/size", help="the folder of the points' folders")
+    sizing.add_argument("--output", help="the CSV (default benches/sizing/study-CELL.csv)")
+    sizing.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs())
     args = parser.parse_args(argv)
+
+    if args.command == "size":
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            print("galder: PDK_ROOT is not set", file=sys.stderr)
+            return 1
+        words = ["galder", *(sys.argv[1:] if argv is None else argv)]
+        try:
+            outcomes, _ = study.size(args.study or f"benches/sizing/{args.cell}.study.toml", args.build,
+                                     args.output or f"benches/sizing/study-{args.cell}.csv", args.jobs, pdk_root,
+                                     shlex.join(words), cell=args.cell)
+        except study.StudyError as error:
+            print(f"galder: {error}", file=sys.stderr)
+            return 1
+        return 0 if all(outcome.ok for outcome in outcomes) else 1
 
     if args.command == "characterise":
         pdk_root = os.environ.get("PDK_ROOT")

@@ -2,7 +2,7 @@ import ast
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parent.parent / "galder"
-SUBPACKAGES = {"layout", "views", "block", "verify"}
+SUBPACKAGES = {"layout", "views", "block", "verify", "study"}
 
 
 def part(path):

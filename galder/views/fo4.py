@@ -49,6 +49,11 @@ class Bench:
     figures: tuple
     energy: tuple = ()  # names of the two figures whose edges make one cycle
     data: str = ""      # the figure of the DATA wave's edge; none for a cell that carries no wave
+    label: str = ""     # names the chain, its nets and figures where one deck holds two benches of a cell
+
+    @property
+    def key(self):
+        return self.label or self.cell
 
 
 def _static(cell, output, inverting, sides=(), data=""):
@@ -128,7 +133,7 @@ def _net(cell, role):
 def chain(bench, ports, corner):
     """The driver, the cell under test and its four loads, each on its own supply source for the energy."""
     vdd = corner.vdd
-    name = bench.cell
+    name = bench.key
     n1, n2, source = _net(name, "in"), _net(name, "out"), _net(name, "source")
     shared = {net: _net(name, net) for net, _ in bench.schedule if net != "source"}
     shared["source"] = source
@@ -147,7 +152,7 @@ def chain(bench, ports, corner):
                 if level is None:
                     raise BenchError(f"{name}: port {port} has no level in its FO4 bench")
                 nodes.append(shared[level] if isinstance(level, str) else ("vpwr" if level else "0"))
-        return f"x{name.lower()}_{label} {' '.join(nodes)} {name}"
+        return f"x{name.lower()}_{label} {' '.join(nodes)} {bench.cell}"
 
     lines = [f"* FO4 chain of {name}",
              instance("driver", source, n1),
@@ -169,13 +174,13 @@ def chain(bench, ports, corner):
 
 
 def measures(bench, vdd):
-    name = bench.cell.lower()
+    name = bench.key.lower()
     lines = []
     for figure in bench.figures:
-        trigger = _net(bench.cell, "in") if figure.pin == bench.input else _net(bench.cell, "clk")
+        trigger = _net(bench.key, "in") if figure.pin == bench.input else _net(bench.key, "clk")
         begin = (figure.step + 1) * SETTLE
         lines.append(f"meas tran fo4_{name}_{figure.name} trig v({trigger}) val={vdd / 2:g} td={begin:g} "
-                     f"{figure.edge}=1 targ v({_net(bench.cell, 'out')}) val={vdd / 2:g} td={begin:g} "
+                     f"{figure.edge}=1 targ v({_net(bench.key, 'out')}) val={vdd / 2:g} td={begin:g} "
                      f"{figure.output_edge}=1")
         first, second = (0.2, 0.8) if figure.edge == "rise" else (0.8, 0.2)
         lines.append(f"meas tran fo4_{name}_{figure.name}_slew trig v({trigger}) val={first * vdd:g} td={begin:g} "
@@ -218,7 +223,7 @@ def parse(text, benches, corner):
             raise BenchError(f"{corner.name}: cannot read {name} = {value}") from None
     result = Result(corner.name)
     for bench in benches:
-        prefix = f"fo4_{bench.cell.lower()}_"
+        prefix = f"fo4_{bench.key.lower()}_"
         for figure in bench.figures:
             value = found.get(prefix + figure.name)
             if value is None:
@@ -226,27 +231,31 @@ def parse(text, benches, corner):
                                  f"{bench.output} {figure.output_edge}) at {corner.name}")
             if value <= 0:
                 raise BenchError(f"{bench.cell}: {figure.name} delay of {value:g} s at {corner.name}")
-            result.delays[(bench.cell, figure.name)] = value
+            result.delays[(bench.key, figure.name)] = value
             slew = found.get(prefix + figure.name + "_slew")
             if slew is None or slew <= 0:
                 raise BenchError(f"{bench.cell}: no slew of {figure.pin} {figure.edge} at {corner.name}")
-            result.slews[(bench.cell, figure.name)] = slew
+            result.slews[(bench.key, figure.name)] = slew
         charge = found.get(prefix + "charge")
         if charge is None:
             raise BenchError(f"{bench.cell}: no supply charge over a cycle at {corner.name}")
-        result.energy[bench.cell] = -charge * corner.vdd
-        if result.energy[bench.cell] <= 0:
-            raise BenchError(f"{bench.cell}: an energy per cycle of {result.energy[bench.cell]:g} J at {corner.name}")
+        result.energy[bench.key] = -charge * corner.vdd
+        if result.energy[bench.key] <= 0:
+            raise BenchError(f"{bench.key}: an energy per cycle of {result.energy[bench.key]:g} J at {corner.name}")
     return result
 
 
 def run(cells, netlists, corner_name, folder, pdk_root):
     """The benches of the cells at one corner, in one ngspice process in its own folder."""
-    corner = Corner.parse(corner_name)
     missing = [cell for cell in cells if cell not in BENCHES]
     if missing:
         raise BenchError(f"no FO4 bench for {', '.join(missing)}")
-    benches = [BENCHES[cell] for cell in cells]
+    return run_benches([BENCHES[cell] for cell in cells], netlists, corner_name, folder, pdk_root)
+
+
+def run_benches(benches, netlists, corner_name, folder, pdk_root):
+    """Benches at one corner in one ngspice process, netlists naming each bench's cell."""
+    corner = Corner.parse(corner_name)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)

@@ -14,12 +14,12 @@ support cells.
 | Command | Does |
 |---|---|
 | `make` | sets up `.venv` with the Python packages, builds every cell of `cells/` into `build/`, characterises them, and places and routes the adder slice `block/ks4` |
-| `make test` | runs the unit tests, compares the routed slice with its netlist (`make block-check`), runs the slice's testbench on its hand netlist and on the routed one (`make block-tb`), checks that its completion tree sees every output pair and every domino data input (`make completion-check`), sets INVX1 beside the kit's inv_1 on both schematics (`make fo4-schematic`), sets the figures of the FO4 bench, which `make` writes to `build/fo4/fo4.csv`, beside their second sources (`make fo4-check`), takes the same point from the Liberty files through OpenSTA (`make fo4-liberty`), runs `signoff run signoff/galder.toml` whole, writes the PDF datasheet of every cell with that run's margin figures into `build/datasheets/` (`make datasheets`), compares three of its margin figures with operating-point runs and a second deck (`make margin-check`), grades `signoff run signoff/cases.toml --only drc,lvs,pex,lef,original` on the 24 test cases (`make cases-check`) and `signoff run signoff/regressions.toml` with the same checks on the regression cases, each on its own (`make regression-check`), runs `signoff run signoff/probes.toml --only drc,lvs,abutment` on the probe cells of `tests/probes/` beside library cells (`make probe-check`) and sets the Euler ordering beside brute force (`make euler-check`) |
+| `make test` | runs the unit tests, compares the routed slice with its netlist (`make block-check`), runs the slice's testbench on its hand netlist and on the routed one (`make block-tb`), checks that its completion tree sees every output pair and every domino data input (`make completion-check`), sets INVX1 beside the kit's inv_1 on both schematics (`make fo4-schematic`), sets the figures of the FO4 bench, which `make` writes to `build/fo4/fo4.csv`, beside their second sources (`make fo4-check`), takes the same point from the Liberty files through OpenSTA (`make fo4-liberty`), runs `signoff run signoff/galder.toml` whole, writes the PDF datasheet of every cell with that run's margin figures into `build/datasheets/` (`make datasheets`), runs a two-point sizing study of DAND2X1 into `build/size-ci/` (`make sizing-two-point`), compares three of its margin figures with operating-point runs and a second deck (`make margin-check`), grades `signoff run signoff/cases.toml --only drc,lvs,pex,lef,original` on the 24 test cases (`make cases-check`) and `signoff run signoff/regressions.toml` with the same checks on the regression cases, each on its own (`make regression-check`), runs `signoff run signoff/probes.toml --only drc,lvs,abutment` on the probe cells of `tests/probes/` beside library cells (`make probe-check`) and sets the Euler ordering beside brute force (`make euler-check`) |
 
 `make views` copies the built LEF, Liberty, Verilog and CDL into `lef/`,
 `lib/`, `verilog/` and `cdl/` for committing, `make characterise` runs
 `galder characterise` on the extracted cells,
-`.venv/bin/galder synth cells/CELL.spice` lays out one cell (after `make venv`, or plain `galder` once
+`.venv/bin/galder size CELL` runs the sizing study of `benches/sizing/CELL.study.toml` into `benches/sizing/study-CELL.csv`, `make sizing-plots` draws the studies into `build/sizing-plots/`, `.venv/bin/galder synth cells/CELL.spice` lays out one cell (after `make venv`, or plain `galder` once
 `source .venv/bin/activate` has put the environment on the PATH), `make cases` lays
 out the test cases of `tests/cases/` into `build/cases/`, `make regressions` the regression cases of `tests/regressions/` into `build/regressions/`, and `make sizing` and
 `make sizing-extracted` run the margin decks of the dynamic cells on the
